@@ -1,0 +1,55 @@
+PNR load driven by a differential current at 3f/4
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../cells/catsy_ind.spice
+.include ../../cells/catsy_pnr.spice
+.include ../../cells/catsy_caparray.spice
+.include ../../cells/catsy_bias.spice
+
+* SETTINGS
+.param vdd=1.8 code=4 f0=2.44e9 idc=1.6m idrive=1m proc=0
+.param code={proc < -0.5 ? 2 : (proc > 0.5 ? 6 : 4)}
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+VENA ena 0 {vdd}
+VENB enb 0 0
+IBIAS 0 ibias 50u
+XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp catsy_bias
+XNBD 0 nb_div 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XNBG 0 nb_gc 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* ONE LOAD
+XL tp tn ct catsy_ind
+XP tp tn vbp vdd catsy_pnr
+XA tp tn sw0 sw1 sw2 vdd 0 catsy_caparray
+VS0 sw0 0 {vdd*(code - 2*floor(code/2))}
+VS1 sw1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VS2 sw2 0 {vdd*floor(code/4)}
+* quad drains, buffer input and wiring as seen in the whole generator
+CQP tp 0 140f
+CQN tn 0 140f
+
+* THE MIXER AS A DC SINK WITH A DIFFERENTIAL TONE
+IP tp 0 dc {idc} sin({idc} {idrive/2} {f0} 0 0 0)
+IN tn 0 dc {idc} sin({idc} {-idrive/2} {f0} 0 0 0)
+
+.save v(tp) v(tn) v(vbp)
+.tran 2p 50n 0 4p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let k = 0
+foreach drive 0.05m 0.2m 0.4m 0.6m 0.8m 1.0m 1.3m 1.8m 2.5m 3.5m
+  alterparam idrive = $drive
+  reset
+  run
+  let f = 0*time + $drive
+  wrdata load_$&k v(tp) v(tn) f
+  let k = k + 1
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,35 @@
+Catsy whole generator from EN to a settled LO
+.include ../cells/catsy_top.spice
+.include ../cells/catsy_core.spice
+
+* SETTINGS
+.param fvco=3.25333e9 proc=0 vdd=1.8
+.param code={proc < -0.5 ? 2 : (proc > 0.5 ? 6 : 4)}
+.param ten=2n
+
+* SUPPLY THROUGH 1 OHM
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+
+.include parts/lo2.sp
+.include parts/en.sp
+VENS ens 0 pulse(0 {vdd} {ten-50p} 50p 50p 1 2)
+.include parts/dut.sp
+VTEN ten_v 0 {ten}
+RTEN ten_v 0 1meg
+
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) i(vsup) v(fvco_v) v(ten_v)
+.tran 2p 82n 0 4p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let idd = -i(vsup)
+let fvco = v(fvco_v)
+let ten = v(ten_v)
+wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) idd fvco ten
+.endc
+.end

@@ -1,0 +1,114 @@
+"""Figures of the Catsy benches from the records their decks write.
+
+Run from the project root as `python3 -m catsy.post BENCH [FOLDER]`. The folder defaults to
+$SIGNOFF_DIR. Each figure is printed as `name = value`.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from catsy import spectrum
+from catsy.spectrum import RecordError
+
+OUTPUTS = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)")
+OUT_PAIRS = (("v(out_ip)", "v(out_in)"), ("v(out_qp)", "v(out_qn)"))
+TANK_PAIRS = (("v(xtop.tip)", "v(xtop.tin)"), ("v(xtop.tqp)", "v(xtop.tqn)"))
+FINAL_NS = 20.0
+WAKE_WINDOW_NS = 20.0
+
+
+def constant(record, name):
+    values = record.signal(name)
+    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
+        raise RecordError(f"{name} should be constant in the record")
+    return float(values[0])
+
+
+def time_mean(record, values, start, stop):
+    """Time-weighted mean over [start, stop] of a record with uneven steps."""
+    if start < record.time[0] or stop > record.time[-1]:
+        raise RecordError(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the record")
+    inside = (record.time > start) & (record.time < stop)
+    times = np.concatenate(([start], record.time[inside], [stop]))
+    samples = np.interp(times, record.time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def gen(record):
+    fvco = constant(record, "fvco")
+    enable = constant(record, "ten")
+    quarter = fvco / 4
+    stop = record.time[-1]
+    start = stop - spectrum.periods_in(FINAL_NS * 1e-9, quarter) / quarter
+    yield "isrr_db", spectrum.isrr_db(record, OUT_PAIRS, fvco, start, stop)
+    yield "tone_mv", spectrum.tone_mv(record, OUTPUTS, fvco, start, stop)
+    yield "quad_db", spectrum.quadrature_db(record, *OUT_PAIRS, fvco, start, stop)
+    yield "idd_ma", time_mean(record, record.signal("idd"), start, stop) * 1e3
+    yield "isrr_tank_db", spectrum.isrr_db(record, TANK_PAIRS, fvco, start, stop)
+    yield "tank_mv", min(abs(spectrum.phasor(record, spectrum.differential(record, *pair), 3 * quarter, start, stop))
+                         for pair in TANK_PAIRS) * 1e3
+    for label, pairs in (("tank", TANK_PAIRS), ("out", OUT_PAIRS)):
+        for multiple, name in ((5, "spur5"), (2, "spur2")):
+            yield f"{name}_{label}_dbc", max(spectrum.spur_dbc(record, pair, fvco, multiple, start, stop)
+                                             for pair in pairs)
+    wake = spectrum.wake_ns(record, OUT_PAIRS, fvco, enable, start, stop)
+    yield "wake_ns", wake
+
+    # The wake window can run past the record when the wake is late; that is a missing figure.
+    wake_start = enable + wake * 1e-9
+    periods = math.ceil(WAKE_WINDOW_NS * 1e-9 * quarter - 1e-9)
+    yield "wake_isrr_db", spectrum.isrr_db(record, OUT_PAIRS, fvco, wake_start, wake_start + periods / quarter)
+
+
+def kick(record):
+    for name, (start, stop) in (("small_mv", (40e-9, 50e-9)), ("large_mv", (80e-9, 90e-9))):
+        if start < record.time[0] or stop > record.time[-1]:
+            raise RecordError(f"the record ends before {stop * 1e9:.0f} ns")
+        inside = (record.time >= start) & (record.time <= stop)
+        worst = 0.0
+        for pair in TANK_PAIRS:
+            values = spectrum.differential(record, *pair)
+            mean = time_mean(record, values, start, stop)
+            worst = max(worst, float(np.max(np.abs(values[inside] - mean))))
+        yield name, worst * 1e3
+
+
+def pd(record):
+    yield "idd_ua", time_mean(record, record.signal("idd"), 70e-9, 100e-9) * 1e6
+
+
+def start(record):
+    fvco = constant(record, "fvco")
+    quarter = fvco / 4
+    stop = constant(record, "tramp") + 100e-9
+    begin = stop - spectrum.periods_in(20e-9, quarter) / quarter
+    yield "tone_mv", spectrum.tone_mv(record, OUTPUTS, fvco, begin, stop)
+
+
+BENCHES = {"gen": gen, "kick": kick, "pd": pd, "start": start}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m catsy.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        record = spectrum.read_record(Path(folder) / f"{argv[1]}.txt")
+        for name, value in BENCHES[argv[1]](record):
+            print(f"{name} = {value:.4g}", flush=True)
+    except RecordError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

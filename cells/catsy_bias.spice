@@ -1,0 +1,75 @@
+.subckt catsy_bias VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP
+
+* WAKE PULSE
+* PULSE is high from the EN edge until ENB_DLY falls through the NAND threshold (3.1 ns at tt, 3.9 ns at ss_cold).
+XRPD ENB ENB_DLY VSS sky130_fd_pr__res_high_po W=0.35 L=20 ; about 20 kOhm, with XCPD sets the pulse width
+XCPD ENB_DLY VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 ; about 0.1 pF
+XMPA PRE_B ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND, drives 0.4 pF of pull-up gates
+XMPB PRE_B ENB_DLY VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND
+XMNA PRE_B ENA NAND_MID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND stack
+XMNB NAND_MID ENB_DLY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND stack
+XMPI PULSE PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; inverter, drives the clamp switches
+XMNI PULSE PRE_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter
+* PRE_B2 lags PRE_B, so the PMIR clamp lets go only after the PMIR pull-down has stopped.
+XMPI2 PRE_B2 PULSE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; inverter
+XMNI2 PRE_B2 PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter
+
+* REFERENCE DIODE
+XMN0A IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 uA of IBIAS, L=1 to match XMN1 at its lower drain
+XMN0B IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 uA of IBIAS
+XMS0 IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp, the source is off in sleep
+* The pad is pulled up during PULSE and held near its running value by the switched clamp XMKIB.
+XMPRE IBIAS PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=15.4 L=0.5 nf=2 ad=2.233 as=4.466 pd=15.98 ps=31.96 ; pull-up sized against XMKIB; L=0.5 keeps its leakage out of sleep
+XMKIB IBIAS IBIAS KIB VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake clamp, six L=0.5 units
+XMKSIB KIB PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; clamp switch
+
+* PMOS MASTER
+XMN1A PMIR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 uA
+XMN1B PMIR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 uA
+XMP0A PMIR PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 25 uA; wide so PMIR stays above 0.35 V at ss_cold
+XMP0B PMIR PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 25 uA
+XMPS0 PMIR ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
+* PMIR carries about 1 pF of mirror gates, so it is pulled down during PULSE against the switched clamp XMKPM.
+XMPPRE PMIR PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; pull-down, sized against XMKPM
+XMKPM PMIR PMIR KPM VDD sky130_fd_pr__pfet_01v8 W=76.8 L=0.15 nf=16 ad=11.136 as=12.528 pd=81.44 ps=91.62 ; clamp, limits the undershoot at tt and ff
+XMKSPM KPM PRE_B2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; clamp switch
+
+* NB_DIV LINE
+XMPDIV NB_DIV PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; 50 uA
+XMDDIVA NB_DIV NB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit, narrowed for its drain at V_GS
+XMDDIVB NB_DIV NB_DIV VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit, narrowed for its drain at V_GS
+XMSDIV NB_DIV ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sleep clamp for 1.1 pF of tails
+XMUDIV NB_DIV PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 ; wake pull-up
+XMKDIV NB_DIV NB_DIV KDIV VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; wake clamp, eight units
+XMKSDIV KDIV PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; clamp switch
+
+* NB_GC LINE
+XMPGC NB_GC PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 ; 150 uA, six units for 4.3 pF of tails
+XMDGCA NB_GC NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit
+XMDGCB NB_GC NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit
+XMDGCC NB_GC NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit
+XMDGCD NB_GC NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit
+XMDGCE NB_GC NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit
+XMDGCF NB_GC NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=4.54 L=0.5 nf=1 ad=1.317 as=1.317 pd=9.66 ps=9.66 ; one unit
+XMSGC NB_GC ENB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sleep clamp for 4.3 pF of tails
+XMUGC NB_GC PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; wake pull-up
+XMKGC NB_GC NB_GC KGC VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 ; wake clamp, twenty units
+XMKSGC KGC PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; clamp switch
+
+* GM REPLICA
+XMPGM VGM PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 ; 150 uA
+XMRGM VGM VGM GM_TAIL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 uA/um like the Gm device
+XRGM GM_TAIL VSS VSS sky130_fd_pr__res_high_po W=2 L=9.5 ; 0.25 V at 150 uA
+XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
+* The pull-up overdrives VGM during PULSE so that the Gm gates behind 5 kOhm catch up.
+XMUGM VGM PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake pull-up
+
+* LOAD PMOS REPLICA
+* WR = 2 um, WD = 3.6 um and I_R = 62.5 uA are 1/32 of the load pair, which its owner may retune.
+XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; WR, triode like the load
+XMD VBP VBP VBP_X VDD sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; WD
+XMIR VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; I_R, 2.5 reference units
+* VBP floats up in sleep, so it is pulled down during PULSE.
+XMKBP VBP PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wake pull-down
+
+.ends catsy_bias

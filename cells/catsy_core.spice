@@ -1,0 +1,32 @@
+.subckt catsy_core TIP TIN TQP TQN LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
+* SSB-I: cos(a)cos(b) - sin(a)sin(b), the second cell's outputs crossed
+XGA TIP TIN LO2_IP LO2_IN I4P I4N VGM NB_GC VSS catsy_gilbert
+XGB TIN TIP LO2_QP LO2_QN Q4P Q4N VGM NB_GC VSS catsy_gilbert
+
+* SSB-Q: sin(a)cos(b) + cos(a)sin(b)
+XGC TQP TQN LO2_QP LO2_QN I4P I4N VGM NB_GC VSS catsy_gilbert
+XGD TQP TQN LO2_IP LO2_IN Q4P Q4N VGM NB_GC VSS catsy_gilbert
+
+* LOADS
+XPI TIP TIN VBP VDD catsy_pnr
+XAI TIP TIN SW0 SW1 SW2 VDD VSS catsy_caparray
+XPQ TQP TQN VBP VDD catsy_pnr
+XAQ TQP TQN SW0 SW1 SW2 VDD VSS catsy_caparray
+
+* WIRE LOAD ESTIMATES
+* tank nets: about 120 um of met4 across two cells, the pair and the array
+Cw_tip TIP VSS 18f
+Cw_tin TIN VSS 18f
+Cw_tqp TQP VSS 18f
+Cw_tqn TQN VSS 18f
+* LO nets: about 150 um of met2 to two quads
+Cw_lo2ip LO2_IP VSS 22f
+Cw_lo2in LO2_IN VSS 22f
+Cw_lo2qp LO2_QP VSS 22f
+Cw_lo2qn LO2_QN VSS 22f
+* f/4 nets: about 120 um of met2 to two coupling caps
+Cw_i4p I4P VSS 18f
+Cw_i4n I4N VSS 18f
+Cw_q4p Q4P VSS 18f
+Cw_q4n Q4N VSS 18f
+.ends catsy_core
