@@ -4,7 +4,7 @@ Catsy whole generator from EN to a settled LO
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
-.param code={proc < -0.5 ? 2 : (proc > 0.5 ? 6 : 4)}
+.include parts/code.sp
 .param ten=2n
 
 * SUPPLY THROUGH 1 OHM

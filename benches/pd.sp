@@ -4,7 +4,7 @@ Catsy power-down current after running
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
-.param code={proc < -0.5 ? 2 : (proc > 0.5 ? 6 : 4)}
+.include parts/code.sp
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}

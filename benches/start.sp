@@ -4,7 +4,7 @@ Catsy start-up from a supply ramp with EN tied high
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
-.param code={proc < -0.5 ? 2 : (proc > 0.5 ? 6 : 4)}
+.include parts/code.sp
 .param tramp=0
 
 * SUPPLY RAMP THROUGH 1 OHM

@@ -1,11 +1,20 @@
 .subckt catsy_core TIP TIN TQP TQN LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
+* LO LOW-PASS
+* 580 ohm of poly and the gates of four quad devices put a pole near 2 GHz. It takes the LO's
+* 3rd harmonic down by about 6 dB more than its fundamental, and so the 5f/4 that the buffers
+* fold onto the image.
+XRIP LO2_IP LIP sky130_fd_pr__res_generic_po W=1 L=12
+XRIN LO2_IN LIN sky130_fd_pr__res_generic_po W=1 L=12
+XRQP LO2_QP LQP sky130_fd_pr__res_generic_po W=1 L=12
+XRQN LO2_QN LQN sky130_fd_pr__res_generic_po W=1 L=12
+
 * SSB-I: cos(a)cos(b) - sin(a)sin(b), the second cell's outputs crossed
-XGA TIP TIN LO2_IP LO2_IN I4P I4N VGM NB_GC VSS catsy_gilbert
-XGB TIN TIP LO2_QP LO2_QN Q4P Q4N VGM NB_GC VSS catsy_gilbert
+XGA TIP TIN LIP LIN I4P I4N VGM NB_GC VSS catsy_gilbert
+XGB TIN TIP LQP LQN Q4P Q4N VGM NB_GC VSS catsy_gilbert
 
 * SSB-Q: sin(a)cos(b) + cos(a)sin(b)
-XGC TQP TQN LO2_QP LO2_QN I4P I4N VGM NB_GC VSS catsy_gilbert
-XGD TQP TQN LO2_IP LO2_IN Q4P Q4N VGM NB_GC VSS catsy_gilbert
+XGC TQP TQN LQP LQN I4P I4N VGM NB_GC VSS catsy_gilbert
+XGD TQP TQN LIP LIN Q4P Q4N VGM NB_GC VSS catsy_gilbert
 
 * LOADS
 XPI TIP TIN VBP VDD catsy_pnr
@@ -20,10 +29,10 @@ Cw_tin TIN VSS 18f
 Cw_tqp TQP VSS 18f
 Cw_tqn TQN VSS 18f
 * LO nets: about 150 um of met2 to two quads
-Cw_lo2ip LO2_IP VSS 22f
-Cw_lo2in LO2_IN VSS 22f
-Cw_lo2qp LO2_QP VSS 22f
-Cw_lo2qn LO2_QN VSS 22f
+Cw_lip LIP VSS 22f
+Cw_lin LIN VSS 22f
+Cw_lqp LQP VSS 22f
+Cw_lqn LQN VSS 22f
 * f/4 nets: about 120 um of met2 to two coupling caps
 Cw_i4p I4P VSS 18f
 Cw_i4n I4N VSS 18f

@@ -6,8 +6,8 @@ PNR load driven by a differential current at 3f/4
 .include ../../cells/catsy_bias.spice
 
 * SETTINGS
-.param vdd=1.8 code=4 f0=2.44e9 idc=1.6m idrive=1m proc=0
-.param code={proc < -0.5 ? 2 : (proc > 0.5 ? 6 : 4)}
+.param vdd=1.8 f0=2.44e9 idc=2m idrive=1m proc=0
+.include ../parts/code.sp
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
