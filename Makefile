@@ -2,10 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 CORNER ?= tt
+SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start
 
-.PHONY: all setup ctrl gen test unit signoff pending benches clean $(addprefix bench-,$(BLOCK_BENCHES))
+.PHONY: all setup ctrl gen test unit signoff pending clean bench-ind $(addprefix bench-,$(SIGNOFF_BENCHES))
 
 all: ctrl
 
@@ -37,15 +37,16 @@ signoff: ctrl
 pending:
 	@echo "Pending (signoff/pending):"; grep -v '^\s*$$' signoff/pending
 
-# BLOCK BENCHES, PLAIN NGSPICE, ONE FOLDER EACH
-benches: $(addprefix bench-,$(BLOCK_BENCHES))
+# BLOCK BENCHES
+# Each runs through signoff at one corner: make bench-load CORNER=ss_cold
+$(addprefix bench-,$(SIGNOFF_BENCHES)): bench-%: ctrl
+	$(SIGNOFF) sim signoff/catsy.toml $* --corner $(CORNER) --samples 0 --out build/blocks/$*-$(CORNER)
 
-# The kit's models need ngspice's HSPICE compatibility, set in each run folder.
-$(addprefix bench-,$(BLOCK_BENCHES)): bench-%: ctrl
-	mkdir -p build/blocks/$*
-	printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/blocks/$*/.spiceinit
-	cd build/blocks/$* && ngspice -b $(CURDIR)/benches/blocks/$*.sp > run.log 2>&1; status=$$?; \
-	grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
+# The inductor model needs no kit, and its bench sweeps temperature itself.
+bench-ind:
+	mkdir -p build/blocks/ind
+	cd build/blocks/ind && ngspice -b $(CURDIR)/benches/blocks/ind.sp > run.log 2>&1
+	grep -E '^q_[a-z0-9]+ = ' build/blocks/ind/run.log
 
 clean:
 	rm -rf build

@@ -55,6 +55,12 @@ def gen(record):
         for multiple, name in ((5, "spur5"), (2, "spur2")):
             yield f"{name}_{label}_dbc", max(spectrum.spur_dbc(record, pair, fvco, multiple, start, stop)
                                              for pair in pairs)
+    inside = (record.time >= start) & (record.time <= stop)
+    tank_low = np.minimum(record.signal("v(xtop.tip)"), record.signal("v(xtop.tin)"))
+    quad_source = np.maximum(record.signal("v(xtop.xcore.xga.dp)"), record.signal("v(xtop.xcore.xga.dn)"))
+    yield "quad_vds_min_mv", float(np.min((tank_low - quad_source)[inside])) * 1e3
+    yield "tank_dc_mv", time_mean(record, (record.signal("v(xtop.tip)") + record.signal("v(xtop.tin)")) / 2,
+                                  start, stop) * 1e3
     wake = spectrum.wake_ns(record, OUT_PAIRS, fvco, enable, start, stop)
     yield "wake_ns", wake
 
@@ -89,7 +95,20 @@ def start(record):
     yield "tone_mv", spectrum.tone_mv(record, OUTPUTS, fvco, begin, stop)
 
 
-BENCHES = {"gen": gen, "kick": kick, "pd": pd, "start": start}
+def gilbert(record):
+    fvco = constant(record, "fvco")
+    quarter = fvco / 4
+    stop = record.time[-1]
+    begin = stop - 8 / quarter
+    current = record.signal("iout")
+    fundamental = spectrum.phasor(record, current, quarter, begin, stop)
+    yield "gm_ma", abs(fundamental) * 1e3
+    yield "gm_hd3_dbc", -spectrum.ratio_db(fundamental, spectrum.phasor(record, current, 3 * quarter, begin, stop))
+    inside = record.time >= begin
+    yield "tail_min_mv", min(record.signal(name)[inside].min() for name in ("v(xg.sp)", "v(xg.sn)")) * 1e3
+
+
+BENCHES = {"gen": gen, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert}
 
 
 def main(argv):

@@ -65,14 +65,15 @@ XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMUGM VGM PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake pull-up
 
 * LOAD PMOS REPLICA
-* WR = 2 um in triode under WD = 3.6 um, with I_R = 62.5 uA, is 1/32 of the load pair.
-XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; WR, triode like the load
-XMD VBP_D VBP VBP_X VDD sky130_fd_pr__pfet_01v8 W=3.6 L=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; WD
-XMIR VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 ; I_R, 2.5 reference units
+* WR = 8 um in triode under WD = 14.4 um, with I_R = 250 uA, is 1/8 of the load pair. A 1/32
+* replica was too weak to bring 3 pF of pair gates up to VBP within the wake budget.
+XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; WR, triode like the load
+XMD VBP_D VBP VBP_X VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=2.088 as=3.132 pd=15.9 ps=23.85 ; WD
+XMIR VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_R, 10 reference units
 * VBP is held at VSS in sleep and rises at wake, so the load pair comes up from deep triode,
 * where it only adds loss. Coming down from above it passed through its negative-conductance
 * region and the tanks rang for tens of ns. The switch opens the stack in sleep.
-XMSD VBP_D ENA VBP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 mV at 62.5 uA, Md stays saturated
+XMSD VBP_D ENA VBP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 mV at 250 uA, Md stays saturated
 XMSBP VBP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
 
 .ends catsy_bias

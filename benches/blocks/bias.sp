@@ -1,25 +1,22 @@
 catsy_bias block bench, wake from EN and sleep current
 
-* CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.param supply=1.8
-.temp 27
+.param vdd=1.8
 
 .include ../../cells/catsy_bias.spice
 
 * SUPPLIES
 * The block has its own VDD source so that loads and stimulus stay out of IDD.
-Vdd VDD 0 {supply}
+Vdd VDD 0 {vdd}
 Vtail TAIL 0 0.25
 Vgmd GM_DRAIN 0 0.8 ; Gm drains at the quad sources
 Vdivout DIVOUT 0 1.2 ; divider outputs, quiet for this bench
-Vload VLOAD 0 {supply}
-Vtank TANK 0 {supply-0.15}
+Vload VLOAD 0 {vdd}
+Vtank TANK 0 {vdd-0.15}
 
 * ENABLE
 * 100 ps edges at 2 ns through 100 Ohm
-Vena ENA_SRC 0 PWL(0 0 2n 0 2.1n {supply})
-Venb ENB_SRC 0 PWL(0 {supply} 2n {supply} 2.1n 0)
+Vena ENA_SRC 0 PWL(0 0 2n 0 2.1n {vdd})
+Venb ENB_SRC 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 Rena ENA_SRC ENA 100
 Renb ENB_SRC ENB 100
 * ENA and ENB also drive about 1 pF of gates in the other blocks.

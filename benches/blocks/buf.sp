@@ -1,9 +1,6 @@
 catsy_buf two-tone fold, drive and enable
 
-* CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 
 .include ../../cells/catsy_buf.spice
 

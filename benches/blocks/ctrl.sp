@@ -1,25 +1,21 @@
 catsy_ctrl block bench, levels, delay and leakage
 
-* CORNER
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
-.param supply=1.98
-.temp 85
+.param vdd=1.98
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/ctrl/catsy_ctrl.spice
 
 * SUPPLIES
 * The block has its own VDD source so that load gate leakage stays out of IDD.
-Vdd VDD 0 {supply}
-Vload VLOAD 0 {supply}
+Vdd VDD 0 {vdd}
+Vload VLOAD 0 {vdd}
 
 * INPUTS
 * 100 ps edges through 100 Ohm. EN and the code bits toggle in turn so that
 * every output is seen high and low with the others static.
-Ven EN_SRC 0 PWL(0 0 10n 0 10.1n {supply} 40n {supply} 40.1n 0)
-Vc0 C0_SRC 0 PWL(0 0 15n 0 15.1n {supply} 45n {supply} 45.1n 0)
-Vc1 C1_SRC 0 PWL(0 0 20n 0 20.1n {supply} 50n {supply} 50.1n 0)
-Vc2 C2_SRC 0 PWL(0 0 25n 0 25.1n {supply} 55n {supply} 55.1n 0)
+Ven EN_SRC 0 PWL(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0)
+Vc0 C0_SRC 0 PWL(0 0 15n 0 15.1n {vdd} 45n {vdd} 45.1n 0)
+Vc1 C1_SRC 0 PWL(0 0 20n 0 20.1n {vdd} 50n {vdd} 50.1n 0)
+Vc2 C2_SRC 0 PWL(0 0 25n 0 25.1n {vdd} 55n {vdd} 55.1n 0)
 Ren EN_SRC EN 100
 Rc0 C0_SRC CODE0 100
 Rc1 C1_SRC CODE1 100
@@ -50,10 +46,10 @@ XLSW2 SW2 switch_load
 set num_threads=1
 save v(VDD) v(EN) v(CODE0) v(CODE1) v(CODE2) v(ENA) v(ENB) v(SW0) v(SW1) v(SW2) i(Vdd)
 tran 5p 60n 0 5p
-meas tran supply find v(VDD) at=1n
-let vh = 0.9*supply
-let vl = 0.1*supply
-let vm = 0.5*supply
+meas tran vdd find v(VDD) at=1n
+let vh = 0.9*vdd
+let vl = 0.1*vdd
+let vm = 0.5*vdd
 
 * LEVELS
 * Sampled before the first edge, with every input high and after every input fell.

@@ -1,10 +1,7 @@
 Catsy CML divide-by-two: f/4 quadrature at the Gm gates, current, wake
 
-* CORNER
 * tt as below. For ss_cold use ss, vdd=1.62 and -40, for ff_hot use ff, vdd=1.98 and 85.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.temp 27
 
 * STIMULUS
 * f2 is the LO2 frequency (1.60 to 1.66 GHz), and the outputs run at f2/2

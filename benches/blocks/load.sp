@@ -1,5 +1,4 @@
 PNR load driven by a differential current at 3f/4
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/catsy_ind.spice
 .include ../../cells/catsy_pnr.spice
 .include ../../cells/catsy_caparray.spice

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Reviewers worked concrete cases
+through it by hand and reported only faults that they could show. This table keeps each
+finding, its fix or the reason for none, and the bench or run that now covers it. Figures are
+from the schematic, at the run named in the last column; the README lists the runs.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the centre tap and the PMOS sources both at VDD, the pair sees no DC and can only
+       absorb power; wired straight across it would be a -gm pair and oscillate.
+     - blocks the technique
+     - The centre tap carries no DC. The pair carries its mixer's 2 mA a side from VDD, its
+       gates cross-coupled through 0.6 pF of MIM and biased into triode by a 1/32 replica.
+     - ``make bench-load`` and the load bench at each corner: net conductance at rest positive,
+       loaded Q at swing above the inductor's own. Rows kick_small, kick_large, tone, isrr.
+   * - R2
+     - 3.8 ohm of inductor loss gave Q = 10.1, not 8.
+     - costs margin
+     - 5.75 ohm per 3 nH half with tc1 = 3.9e-3/K.
+     - ``make bench-ind``: Q at 2.44 GHz at 27, -40 and 85 C.
+   * - R3
+     - The whole differential current was put into each side's resistance, doubling the swing.
+     - costs margin
+     - Swing is 46 ohm times the desired current per unit of loaded Q; the gen bench prints the
+       tank swing (tank_mv).
+     - gen (tank_mv); load bench (swing against drive).
+   * - R4
+     - The quads' third harmonic gives 5f/4, which every limiting buffer stage folds onto f/4.
+     - blocks isrr_40, thins isrr
+     - 580 ohm in series with each LO line in the core filters the quads' LO; the buffer is
+       budgeted for the fold.
+     - buffer two-tone bench (fold_dbc); gen prints spur5_tank_dbc and spur5_out_dbc.
+   * - R5
+     - A PNR that cancels most of the loss at tt goes negative at -40 C and large swing.
+     - blocks kick_large and wake at ss_cold
+     - Replica-biased pair, held in deep triode at rest; loads checked at every corner and code.
+     - kick_large at every corner and code; crossing run at ff, -40 C, 1.98 V, code 0 (open).
+   * - R6
+     - The MIM corners and wiring move f0 by more than a 20 % array covers.
+     - costs margin at ff_hot
+     - The array covers 2.59 to 2.24 GHz at tt; the code table comes from the tune bench.
+     - tune bench: f0 against code at each corner; gen at the band edges.
+   * - R7
+     - Every f/4 coupling cap had to recharge at wake from one weak stage.
+     - blocks wake at ss_cold
+     - Gate-bias resistors of 5 kOhm and a wake pulse on every bias line.
+     - bias bench (settle times); row wake at ss_cold.
+   * - R8
+     - A load whose Q grows with amplitude settles slowly and can stay on a low branch.
+     - can block wake
+     - Swing grows monotonically with drive at every corner; epsilon is printed.
+     - load bench (single_branch, onset_mv, eps_op); row wake at every corner.
+   * - R9
+     - One shared tail left the Gm tail node at 0.05 V at ss_cold.
+     - costs margin at ss_cold
+     - Split tails with 50 ohm across them, Gm gate bias from a replica that holds the tails
+       at 0.25 V.
+     - Gilbert bench at ss_cold (tail minimum, Gm HD3).
+   * - R10
+     - A CODE latch transparent only in sleep never opened when EN powered up high.
+     - blocks kick rows and power-up
+     - Control is combinational; kick starts with EN low.
+     - kick at every code; startup; logic_reset (not built).
+   * - R11
+     - An 800 mV kick lay inside the operating swing, and pd never started from a running tank.
+     - hides oscillation in sleep
+     - Large kick of 1.2 V peak differential; pd runs the generator for 28 ns first.
+     - kick_large; pd.
+   * - R12
+     - Faults aimed at band rows would rerun nine gen runs each.
+     - costs the 30 min aim
+     - Circuit faults aim at pd, kick or model.
+     - CI wall time in the README.
+   * - R13
+     - A model without the buffer predicts 45 dB where the transistors give about 35 dB.
+     - blocks model_agree
+     - The model will carry the buffer as a limiter that folds 5f/4 onto f/4.
+     - model_agree (not built).
