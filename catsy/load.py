@@ -1,11 +1,13 @@
 """Amplitude law of the PNR load from the load bench's transient records.
 
-Each record holds one drive level: the mixer's differential current at f0 into the tank.
-The fundamental of the differential tank voltage over the last whole periods gives the
-load's own conductance per side, G(A) = Re(i/v), at that swing A.
+Each record holds one forced differential swing across the load at f0, with the mixer's DC
+current drawn from both sides. The fundamental of the source's current over the last whole
+periods gives the load's admittance Y(A) = i/v at that swing. Its real part, per side, is the
+conductance that the mixer's current must feed, and |Y(A)| A is the drive that holds swing A.
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -16,30 +18,33 @@ from catsy.spectrum import RecordError
 
 F0 = 2.44e9
 L_HALF = 3e-9
-R_HALF = 5.75
+R_HALF = 5.75  # at 27 C, as in catsy_ind
+TC1 = 3.9e-3
 SETTLED_NS = 15.0
 
 
-def inductor_conductance(frequency=F0, resistance=R_HALF):
+def inductor_conductance(frequency=F0, temperature=27.0):
     """Parallel loss conductance of one inductor half with its series resistance."""
+    resistance = R_HALF * (1 + TC1 * (temperature - 27.0))
     reactance = 2 * math.pi * frequency * L_HALF
     return resistance / (reactance ** 2 + resistance ** 2)
 
 
 def point(path, frequency=F0):
     record = spectrum.read_record(path)
-    drive = float(record.signal("f")[0])
     stop = record.time[-1]
     start = stop - math.floor(SETTLED_NS * 1e-9 * frequency) / frequency
     voltage = spectrum.phasor(record, spectrum.differential(record, "v(tp)", "v(tn)"), frequency, start, stop)
-    # the sinks pull idc + idrive/2 sin(wt) from tp, so the current into the tank is -idrive sin(wt)
-    current = -drive * (-1j)
+    # ngspice's source current flows into its positive node, so the load draws the negative
+    current = -spectrum.phasor(record, record.signal("iswing"), frequency, start, stop)
     admittance = current / voltage
-    return drive, abs(voltage), admittance.real
+    # Per side the load is two halves in series, so its conductance to ground is 2 Re(Y). The
+    # mixer's differential current i_d puts i_d/2 through the load, so the drive is 2 |i|.
+    return 2 * abs(current), abs(voltage), 2 * admittance.real
 
 
 def law(folder):
-    points = sorted(point(path) for path in Path(folder).glob("load_*"))
+    points = sorted((point(path) for path in Path(folder).glob("load_*")), key=lambda item: item[1])
     if len(points) < 3:
         raise RecordError(f"{folder}: fewer than three load records")
     return np.array(points)
@@ -52,14 +57,13 @@ def interpolate_zero(x, y):
     return math.nan
 
 
-def figures(points, swing, frequency=F0):
+def figures(points, swing, frequency=F0, temperature=27.0):
     drive, amplitude, conductance = points.T
-    inductor = inductor_conductance(frequency)
+    inductor = inductor_conductance(frequency, temperature)
     pair = conductance - inductor
     quality = 1 / (conductance * 2 * math.pi * frequency * L_HALF)
     log_q, log_a = np.log(quality), np.log(amplitude)
     slope = np.gradient(log_q, log_a)
-    current = amplitude * conductance
     return {
         "g_net_rest_ms": conductance[0] * 1e3,
         "g_pair_rest_ms": pair[0] * 1e3,
@@ -70,7 +74,7 @@ def figures(points, swing, frequency=F0):
         "eps_op": float(np.interp(swing, amplitude, slope)),
         "swing_op_mv": swing * 1e3,
         "drive_op_ma": float(np.interp(swing, amplitude, drive)) * 1e3,
-        "single_branch": int(np.all(np.diff(current) > 0) and np.all(np.diff(amplitude) > 0)),
+        "single_branch": int(np.all(np.diff(drive) > 0)),
     }
 
 
@@ -85,7 +89,8 @@ def main(argv):
         return 1
     for drive, amplitude, conductance in points:
         print(f"drive {drive * 1e3:6.3f} mA  swing {amplitude * 1e3:7.1f} mV  G {conductance * 1e3:6.3f} mS")
-    for name, value in figures(points, float(argv[2])).items():
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    for name, value in figures(points, float(argv[2]), temperature=temperature).items():
         print(f"{name} = {value:.4g}")
     return 0
 

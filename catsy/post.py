@@ -55,10 +55,12 @@ def gen(record):
         for multiple, name in ((5, "spur5"), (2, "spur2")):
             yield f"{name}_{label}_dbc", max(spectrum.spur_dbc(record, pair, fvco, multiple, start, stop)
                                              for pair in pairs)
+    # smallest drain-source voltage across any quad device of the first I cell; below zero
+    # a device conducts backwards whenever its gate is up
     inside = (record.time >= start) & (record.time <= stop)
-    tank_low = np.minimum(record.signal("v(xtop.tip)"), record.signal("v(xtop.tin)"))
-    quad_source = np.maximum(record.signal("v(xtop.xcore.xga.dp)"), record.signal("v(xtop.xcore.xga.dn)"))
-    yield "quad_vds_min_mv", float(np.min((tank_low - quad_source)[inside])) * 1e3
+    drains = [record.signal(name)[inside] for name in ("v(xtop.tip)", "v(xtop.tin)")]
+    sources = [record.signal(name)[inside] for name in ("v(xtop.xcore.xga.dp)", "v(xtop.xcore.xga.dn)")]
+    yield "quad_vds_min_mv", min(float(np.min(drain - source)) for drain in drains for source in sources) * 1e3
     yield "tank_dc_mv", time_mean(record, (record.signal("v(xtop.tip)") + record.signal("v(xtop.tin)")) / 2,
                                   start, stop) * 1e3
     wake = spectrum.wake_ns(record, OUT_PAIRS, fvco, enable, start, stop)

@@ -1,11 +1,11 @@
-PNR load driven by a differential current at 3f/4
+PNR load under a forced differential swing at 3f/4
 .include ../../cells/catsy_ind.spice
 .include ../../cells/catsy_pnr.spice
 .include ../../cells/catsy_caparray.spice
 .include ../../cells/catsy_bias.spice
 
 * SETTINGS
-.param vdd=1.8 f0=2.44e9 idc=2m idrive=1m proc=0
+.param vdd=1.8 f0=2.44e9 idc=2m swing=0.6 proc=0
 .include ../parts/code.sp
 
 * SUPPLY AND BIAS
@@ -28,11 +28,14 @@ VS2 sw2 0 {vdd*floor(code/4)}
 CQP tp 0 140f
 CQN tn 0 140f
 
-* THE MIXER AS A DC SINK WITH A DIFFERENTIAL TONE
-IP tp 0 dc {idc} sin({idc} {idrive/2} {f0} 0 0 0)
-IN tn 0 dc {idc} sin({idc} {-idrive/2} {f0} 0 0 0)
+* THE MIXER AS A DC SINK, AND THE SWING FORCED ACROSS THE LOAD
+* Forcing the swing, not the drive, gives the load's admittance on every branch, so a swing
+* that a current drive could jump over still shows.
+IP tp 0 {idc}
+IN tn 0 {idc}
+VSWING tp tn sin(0 {swing} {f0} 0 0 0)
 
-.save v(tp) v(tn) v(vbp)
+.save v(tp) v(tn) i(vswing)
 .tran 2p 50n 0 4p
 
 .control
@@ -41,12 +44,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 let k = 0
-foreach drive 0.05m 0.2m 0.4m 0.6m 0.8m 1.0m 1.3m 1.8m 2.5m 3.5m
-  alterparam idrive = $drive
+foreach level 0.02 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.4
+  alterparam swing = $level
   reset
   run
-  let f = 0*time + $drive
-  wrdata load_$&k v(tp) v(tn) f
+  let iswing = i(vswing)
+  wrdata load_$&k v(tp) v(tn) iswing
   let k = k + 1
   destroy all
 end
