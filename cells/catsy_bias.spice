@@ -65,10 +65,10 @@ XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMUGM VGM PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake pull-up
 
 * LOAD PMOS REPLICA
-* WR = 8 um in triode under WD = 12 um, with I_R = 250 uA, is 1/8 of the load pair. A 1/32
+* WR = 8 um in triode under WD = 9 um, with I_R = 250 uA, is 1/8 of the load pair. A 1/32
 * replica was too weak to bring 3 pF of pair gates up to VBP within the wake budget.
 XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; WR, triode like the load
-XMD VBP_D VBP VBP_X VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=3 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; WD
+XMD VBP_D VBP VBP_X VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16 ; WD
 XMIR VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_R, 10 reference units
 * VBP is held at VSS in sleep and rises at wake, so the load pair comes up from deep triode,
 * where it only adds loss. Coming down from above it passed through its negative-conductance

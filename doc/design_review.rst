@@ -89,3 +89,45 @@ First review
      - blocks model_agree
      - The model will carry the buffer as a limiter that folds 5f/4 onto f/4.
      - model_agree (not built).
+
+Second review
+-------------
+
+A second reading of the plan gave three more cases. We ran the shortest bench for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With V_SD of 0.15 V at rest the pair adds 5 mS a side, the drive settles on a low branch
+       near 0.16 V, and R8's onset test does not see it. The right test is that the drive
+       needed to hold every swing below the operating one rises with the swing.
+     - blocks the technique
+     - The load bench now forces the swing and reads the load's admittance on every branch.
+       The case holds at ss_cold for the load alone (two branches, net conductance below zero
+       from 0.6 to 1.3 V). In the whole generator the quads load the troughs and the kick rows
+       pass. Still open.
+     - own rows load_single_branch and load_passive at every corner; both listed as pending
+       at ss_cold.
+   * - S2
+     - The headroom budget takes the tank at its rest level, but the level falls as the PNR
+       pair self-biases at swing, and the quads lose their headroom at the troughs.
+     - costs margin at ss_cold
+     - The case holds. At ss_cold the tank settles 0.63 V below VDD at 1.1 V of swing, and the
+       quads see a negative drain-source voltage at the troughs. Rejection still passes there
+       with 7 dB of margin. Capping the ss_cold swing needs the load of S1 to be weaker at cold.
+       Still open.
+     - own row quad_headroom (gen prints quad_vds_min_mv and tank_dc_mv); listed as pending.
+   * - S3
+     - IBIAS in sleep was undefined: on, it would add 50 uA to the sleep current; off, the
+       diode line starts from 0 V and the wake is late.
+     - blocks pd or wake
+     - IBIAS is off in sleep and on with EN in every bench. The bias pulls every line up during
+       a 3 ns wake pulse from EN, and the VBP line is held low in sleep.
+     - pd (1.0 uA at ff_hot); wake at every corner.
