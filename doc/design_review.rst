@@ -46,8 +46,10 @@ First review
    * - R5
      - A PNR that cancels most of the loss at tt goes negative at -40 C and large swing.
      - blocks kick_large and wake at ss_cold
-     - Replica-biased pair, held in deep triode at rest; loads checked at every corner and code.
-     - kick_large at every corner and code; crossing run at ff, -40 C, 1.98 V, code 0 (open).
+     - Replica-biased pair that cancels 43 % of the inductor's loss at tt (load bench), held in
+       deep triode at rest and in sleep, so that it wakes from the lossy side.
+     - kick_large at every corner and code; load_passive; crossing run at ff, -40 C, 1.98 V,
+       code 0 (not run yet).
    * - R6
      - The MIM corners and wiring move f0 by more than a 20 % array covers.
      - costs margin at ff_hot
@@ -56,19 +58,24 @@ First review
    * - R7
      - Every f/4 coupling cap had to recharge at wake from one weak stage.
      - blocks wake at ss_cold
-     - Gate-bias resistors of 5 kOhm and a wake pulse on every bias line.
-     - bias bench (settle times); row wake at ss_cold.
+     - Gate-bias resistors of 5 kOhm and a 3 to 5 ns wake pulse on every bias line. The lines
+       reach 1 % in 6 to 27 ns, slower than the 5 ns of the plan, but the tone is within 1 dB
+       in 8.8 to 17.2 ns.
+     - ``make bench-bias`` at each corner (settle times); row wake at every corner.
    * - R8
      - A load whose Q grows with amplitude settles slowly and can stay on a low branch.
      - can block wake
-     - Swing grows monotonically with drive at every corner; epsilon is printed.
+     - Negative conductance sets in at 348 to 914 mV, below the unboosted swing only at
+       ss_cold; epsilon at 0.6 V is 0.90 at tt, above the plan's 0.5. The wake rows pass (17 ns
+       at worst), so the slow growth costs time we have.
      - load bench (single_branch, onset_mv, eps_op); row wake at every corner.
    * - R9
      - One shared tail left the Gm tail node at 0.05 V at ss_cold.
      - costs margin at ss_cold
      - Split tails with 50 ohm across them, Gm gate bias from a replica that holds the tails
-       at 0.25 V.
-     - Gilbert bench at ss_cold (tail minimum, Gm HD3).
+       at 0.25 V. At ss_cold the tail node stays above 264 mV; the Gm HD3 is -33 dBc, 2 dB
+       above the plan's budget, which the tank's 30 dB at f/4 covers.
+     - ``make bench-gilbert CORNER=ss_cold`` (tail_min_mv, gm_hd3_dbc).
    * - R10
      - A CODE latch transparent only in sleep never opened when EN powered up high.
      - blocks kick rows and power-up
@@ -110,20 +117,19 @@ A second reading of the plan gave three more cases. We ran the shortest bench fo
        needed to hold every swing below the operating one rises with the swing.
      - blocks the technique
      - The load bench now forces the swing and reads the load's admittance on every branch.
-       The case holds at ss_cold for the load alone (two branches, net conductance below zero
-       from 0.6 to 1.3 V). In the whole generator the quads load the troughs and the kick rows
-       pass. Still open.
-     - own rows load_single_branch and load_passive at every corner; both listed as pending
-       at ss_cold.
+       The case holds at ss_cold for the load alone: it stays passive (0.05 mS at its least)
+       but has two branches. We weakened the replica ratio over three attempts. In the whole
+       generator the quads load the troughs and every kick row passes. Still open.
+     - own rows load_passive (met) and load_single_branch (listed as pending at ss_cold).
    * - S2
      - The headroom budget takes the tank at its rest level, but the level falls as the PNR
        pair self-biases at swing, and the quads lose their headroom at the troughs.
      - costs margin at ss_cold
-     - The case holds. At ss_cold the tank settles 0.63 V below VDD at 1.1 V of swing, and the
-       quads see a negative drain-source voltage at the troughs. Rejection still passes there
-       with 7 dB of margin. Capping the ss_cold swing needs the load of S1 to be weaker at cold.
-       Still open.
-     - own row quad_headroom (gen prints quad_vds_min_mv and tank_dc_mv); listed as pending.
+     - The case held for the first cut: with a stronger load the tank settled 0.63 V below VDD
+       at 1.1 V of swing at ss_cold, and the quads saw a negative drain-source voltage at the
+       troughs. With the weaker replica of S1 the ss_cold swing is 0.64 to 0.75 V, the tank
+       sits 0.41 V below VDD and the quads keep at least 138 mV. Fixed.
+     - own row quad_headroom (gen prints quad_vds_min_mv and tank_dc_mv), met at every corner.
    * - S3
      - IBIAS in sleep was undefined: on, it would add 50 uA to the sleep current; off, the
        diode line starts from 0 V and the wake is late.

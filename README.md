@@ -19,7 +19,59 @@ image rejection.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is extracted yet), from the whole signoff
+run `signoff run signoff/catsy.toml` of 2026-12-20, the run that `make test` makes. Each is the
+worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C), the three band points
+and, for kicks, the eight codes.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 89.1 dB | tt, 2.40 GHz |
+| main | at least 30 dB | 69.6 dB | ss_cold, 2.40 GHz |
+| isrr, image rejection at the outputs | at least 30 dB | 33.4 dB | ff_hot, 2.48 GHz |
+| isrr_mismatch, 20 seeds | at least 26 dB | 34.5 dB (34.5 to 38.0) | tt, 2.44 GHz |
+| isrr_40, stretch | at least 40 dB | 34.9 dB, missed | tt, 2.48 GHz |
+| tone, 3f/4 on each pin | at least 250 mV | 752 mV | ss_cold, 2.48 GHz |
+| wake, EN to within 1 dB | at most 40 ns | 17.2 ns | ss_cold, 2.48 GHz |
+| wake_isrr, 20 ns after wake | at least 30 dB | 30.2 dB | tt, 2.48 GHz |
+| idd, 1.8 V and 27 C | at most 24 mA | 17.1 mA | ff process, 2.48 GHz |
+| pd, after running | at most 10 uA | 1.02 uA | ff_hot |
+| kick_small, 50 mV kick | at most 10 mV | 0.004 mV | ss_cold, code 1 |
+| kick_large, 1.2 V kick | at most 10 mV | 0.001 mV | ss_cold, code 7 |
+| loop_pm, buffer self-bias | at least 45 deg | 81.0 deg | ss_cold |
+| startup, supply ramp | at least 250 mV | 764 mV | ss_cold |
+| model_agree, pn_added, logic and flow rows | | not built | |
+
+Rows of our own, from the second review of the plan:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| load_passive, one load alone | at least 0 mS | 0.046 mS | ss_cold |
+| load_single_branch, one load alone | 1 | 0, missed | ss_cold |
+| quad_headroom | at least 0 mV | 138 mV | ss_cold, 2.44 GHz |
+| tank_swing, band centre | at least 500 mV | 263 mV, missed (406 mV at tt) | ff_hot |
+
+Everything that is missed or not built stands in `signoff/pending`, which CI prints. The run
+ends SIGNOFF OPEN.
+
+### Block benches
+
+These ran on the schematic through `make bench-NAME CORNER=...` on 2026-12-20 and are not
+part of CI.
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ind: inductor Q at 2.44 GHz (27, -40, 85 C) | 8.00 | 10.83 | 6.52 |
+| load: net conductance at rest, per side | 5.84 mS | 4.30 mS | 6.57 mS |
+| load: least net conductance up to 1.4 V | 1.54 mS | 0.046 mS | 2.84 mS |
+| load: swing where the pair turns negative | 581 mV | 348 mV | 914 mV |
+| load: loaded Q at 0.6 V (inductor alone 8.0, 10.8, 6.5) | 8.4 | 33 | 5.4 |
+| load: epsilon, d ln Q / d ln A at 0.6 V | 0.90 | 3.1 | 0.53 |
+| buf: f/4 folded from a 5f/4 tone at -32 dBc | -37.9 dBc | -33.2 dBc | -39.0 dBc |
+| gilbert: tail-node minimum, Gm HD3 | | 264 mV, -33.1 dBc | |
+| bias: slowest line to 1 % after EN | 27.4 ns | 27.4 ns | 25.6 ns |
+| div: f/4 at the Gm gates, HD3, I/Q error | 279 mV, -24.3 dBc, 0.02 deg | | |
+| tune: tank centre at the table's code | 2.422 GHz | 2.460 GHz | 2.421 GHz |
 
 ## Using it
 
@@ -72,4 +124,6 @@ Two commands do everything on a fresh machine with the tools below:
 
 ## Run time
 
-RUN_TIME
+One gen run at tt (82 ns of the whole generator) took 210 s of CPU time, measured with
+`/usr/bin/time` on ngspice alone, within the plan's 4 CPU-minutes. The whole signoff run took
+1383 s (23 minutes) on 8 cores, which is most of the CI run. CI_WALL
