@@ -65,9 +65,9 @@ First review
    * - R8
      - A load whose Q grows with amplitude settles slowly and can stay on a low branch.
      - can block wake
-     - Negative conductance sets in at 348 to 914 mV, below the unboosted swing only at
-       ss_cold; epsilon at 0.6 V is 0.90 at tt, above the plan's 0.5. The wake rows pass (17 ns
-       at worst), so the slow growth costs time we have.
+     - The load bench prints where the pair turns negative (348 to 914 mV) and epsilon, which
+       is 0.90 at tt at 0.6 V, above the plan's 0.5. The wake rows pass (17 ns at worst), so the
+       slower growth costs time that the budget has. S1 replaces R8's onset test.
      - load bench (single_branch, onset_mv, eps_op); row wake at every corner.
    * - R9
      - One shared tail left the Gm tail node at 0.05 V at ss_cold.
