@@ -1,6 +1,6 @@
 .subckt catsy_pnr TP TN VBP VDD
 * PNR PAIR
-* 64 um carries the mixer's 2 mA per side at about 0.2 V source-drain, in triode at rest
+* 64 um carries the mixer's 2 mA per side at about 0.25 V source-drain, in triode at rest
 XM1 TP GP VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.86 as=11.14 pd=76.6 ps=86.6
 XM2 TN GN VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.86 as=11.14 pd=76.6 ps=86.6
 
