@@ -126,4 +126,5 @@ Two commands do everything on a fresh machine with the tools below:
 
 One gen run at tt (82 ns of the whole generator) took 210 s of CPU time, measured with
 `/usr/bin/time` on ngspice alone, within the plan's 4 CPU-minutes. The whole signoff run took
-1383 s (23 minutes) on 8 cores, which is most of the CI run. CI_WALL
+1383 s (23 minutes) on 8 cores, which is most of the CI run. `.ci/run` on a clean clone took 1472 s (24.5 minutes) wall time
+on 8 cores, ending SIGNOFF OPEN with every locked row that has a bench met.

@@ -4,7 +4,7 @@
 
 Each of the four outputs has its own buffer, driven from one side of a tank. A 53 fF MIM couples the tank node into the gate of the first stage, and a high-po resistor of about 38 kohm from the first stage output back to that gate sets the DC point. Two pseudo-NMOS gain stages follow, then two CMOS inverters with a taper of about 4 drive the 150 fF pin load. The output is in phase with the tank node (four inversions).
 
-The gain stages are pseudo-NMOS rather than CMOS inverters because at ss_cold the CMOS switching point leaves both devices below threshold (see buf-cmos-gain.md). Their PMOS loads are always on while ENB is low, so the NMOS sits near Vth + 0.15 V and keeps a useful fT. The second stage is the first scaled by 2, so it settles at the same DC point with no offset to amplify. The third stage has Wp/Wn = 2, which puts its switching point close to that bias.
+The gain stages are pseudo-NMOS rather than CMOS inverters because at ss_cold the CMOS switching point leaves both devices below threshold (see the note on CMOS gain at ss_cold). Their PMOS loads are always on while ENB is low, so the NMOS sits near Vth + 0.15 V and keeps a useful fT. The second stage is the first scaled by 2, so it settles at the same DC point with no offset to amplify. The third stage has Wp/Wn = 2, which puts its switching point close to that bias.
 
 | Port | Direction | Function |
 |------|-----------|----------|

@@ -6,7 +6,7 @@ Neither latch drives the Gm inputs directly. Each latch output goes through its 
 
 ## Output shaping
 
-A latch output is close to a square wave (HD3 about -10 dBc), and RC rounding alone cannot reach -20 dBc without losing most of the amplitude (see div-output-harmonics.md). The buffer weights its output current with LO2_Q instead. While CKA is high (the middle half of every output half period) the whole tail reaches the loads, and while CKB is high only 0.4 of it does, because three of the five fingers of that data pair dump into VDD. The load current is then a three-level staircase, which has no 3rd or 5th harmonic for a weight of sqrt(2)-1. The latch delay (63 ps at tt, 18 degrees of f/4) skews the staircase, so we keep two RC poles after it: 2.0 kOhm with 100 fF at the load, then 1.2 kOhm into 25 fF and the Gm inputs.
+A latch output is close to a square wave (HD3 about -10 dBc), and RC rounding alone cannot reach -20 dBc without losing most of the amplitude (see the note on the output harmonics). The buffer weights its output current with LO2_Q instead. While CKA is high (the middle half of every output half period) the whole tail reaches the loads, and while CKB is high only 0.4 of it does, because three of the five fingers of that data pair dump into VDD. The load current is then a three-level staircase, which has no 3rd or 5th harmonic for a weight of sqrt(2)-1. The latch delay (63 ps at tt, 18 degrees of f/4) skews the staircase, so we keep two RC poles after it: 2.0 kOhm with 100 fF at the load, then 1.2 kOhm into 25 fF and the Gm inputs.
 
 ## Sleep
 
