@@ -1,4 +1,4 @@
-.subckt catsy_core TIP TIN TQP TQN LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
+.subckt catsy_core TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
 * LO LOW-PASS
 * 580 ohm of poly and the gates of four quad devices put a pole near 2 GHz. It takes the LO's
 * 3rd harmonic down by about 6 dB more than its fundamental, and so the 5f/4 that the buffers
@@ -17,9 +17,9 @@ XGC TQP TQN LQP LQN I4P I4N VGM NB_GC VSS catsy_gilbert
 XGD TQP TQN LIP LIN Q4P Q4N VGM NB_GC VSS catsy_gilbert
 
 * LOADS
-XPI TIP TIN VBP VDD catsy_pnr
+XPI TIP TIN CTI VBP VDD catsy_pnr
 XAI TIP TIN SW0 SW1 SW2 VDD VSS catsy_caparray
-XPQ TQP TQN VBP VDD catsy_pnr
+XPQ TQP TQN CTQ VBP VDD catsy_pnr
 XAQ TQP TQN SW0 SW1 SW2 VDD VSS catsy_caparray
 
 * WIRE LOAD ESTIMATES

@@ -7,7 +7,7 @@ XBIAS VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP catsy_bias
 XDIV VDD VSS LO2_IP LO2_IN LO2_QP LO2_QN NB_DIV ENB I4P I4N Q4P Q4N catsy_div
 
 * MIXER CORE AND TANK INDUCTORS
-XCORE TIP TIN TQP TQN LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS catsy_core
+XCORE TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS catsy_core
 XLI TIP TIN CTI catsy_ind
 XLQ TQP TQN CTQ catsy_ind
 

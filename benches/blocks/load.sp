@@ -19,7 +19,7 @@ XNBG 0 nb_gc 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10
 
 * ONE LOAD
 XL tp tn ct catsy_ind
-XP tp tn vbp vdd catsy_pnr
+XP tp tn ct vbp vdd catsy_pnr
 XA tp tn sw0 sw1 sw2 vdd 0 catsy_caparray
 VS0 sw0 0 {vdd*(code - 2*floor(code/2))}
 VS1 sw1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
