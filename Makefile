@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start
 
-.PHONY: all setup ctrl gen test unit signoff pending clean bench-ind $(addprefix bench-,$(SIGNOFF_BENCHES))
+.PHONY: all setup ctrl gen gen-long test unit signoff pending clean bench-ind $(addprefix bench-,$(SIGNOFF_BENCHES))
 
 all: ctrl
 
@@ -24,6 +24,16 @@ build/ctrl/catsy_ctrl.spice: rtl/catsy_ctrl.sv scripts/ctrl_synth.ys scripts/ctr
 # MAIN JOB: THE WHOLE GENERATOR AT TYPICAL
 gen: ctrl
 	$(SIGNOFF) sim signoff/catsy.toml gen --corner tt
+
+# The same deck over 250 ns at every corner and band point, to show that CI's 82 ns
+# record ends on a settled tank. Figures land in build/long/CORNER/.
+gen-long: ctrl
+	mkdir -p build/long
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/catsy.toml gen --corner $$corner --samples 0 --at tstop=250n -j 4 \
+	    --out build/long/$$corner > build/long/$$corner.log || { tail -5 build/long/$$corner.log; exit 1; }; \
+	  grep '^gen ' build/long/$$corner.log; \
+	done
 
 # TESTS
 test: setup ctrl unit signoff pending

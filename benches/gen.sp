@@ -5,7 +5,7 @@ Catsy whole generator from EN to a settled LO
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param ten=2n
+.param ten=2n tstop=82n
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}
@@ -19,7 +19,7 @@ VTEN ten_v 0 {ten}
 RTEN ten_v 0 1meg
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga.dp) v(xtop.xcore.xga.dn) i(vsup) v(fvco_v) v(ten_v)
-.tran 2p 82n 0 4p
+.tran 2p {tstop} 0 4p
 
 .control
 set num_threads=1

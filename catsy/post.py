@@ -38,6 +38,20 @@ def time_mean(record, values, start, stop):
     return float(np.sum((samples[1:] + samples[:-1]) * np.diff(times)) / 2 / (stop - start))
 
 
+def drift_db(record, pair, fvco, start, stop):
+    """3f/4 amplitude of the window's second half over its first, in dB."""
+    quarter = fvco / 4
+    periods = round((stop - start) * quarter)
+    if periods < 2:
+        raise RecordError("the final window is too short to halve")
+    middle = start + (periods // 2) / quarter
+    begin = middle - (periods // 2) / quarter
+    values = spectrum.differential(record, *pair)
+    first = abs(spectrum.phasor(record, values, 3 * quarter, begin, middle))
+    second = abs(spectrum.phasor(record, values, 3 * quarter, middle, middle + (periods // 2) / quarter))
+    return spectrum.ratio_db(second, first)
+
+
 def gen(record):
     fvco = constant(record, "fvco")
     enable = constant(record, "ten")
@@ -51,6 +65,7 @@ def gen(record):
     yield "isrr_tank_db", spectrum.isrr_db(record, TANK_PAIRS, fvco, start, stop)
     yield "tank_mv", min(abs(spectrum.phasor(record, spectrum.differential(record, *pair), 3 * quarter, start, stop))
                          for pair in TANK_PAIRS) * 1e3
+    yield "tank_drift_db", max(abs(drift_db(record, pair, fvco, start, stop)) for pair in TANK_PAIRS)
     for label, pairs in (("tank", TANK_PAIRS), ("out", OUT_PAIRS)):
         for multiple, name in ((5, "spur5"), (2, "spur2")):
             yield f"{name}_{label}_dbc", max(spectrum.spur_dbc(record, pair, fvco, multiple, start, stop)

@@ -64,16 +64,24 @@ XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 * The pull-up overdrives VGM during PULSE so that the Gm gates behind 5 kOhm catch up.
 XMUGM VGM PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake pull-up
 
-* LOAD PMOS REPLICA
-* WR = 8 um in triode under WD = 9 um, with I_R = 250 uA, is 1/8 of the load pair. A 1/32
-* replica was too weak to bring 3 pF of pair gates up to VBP within the wake budget.
-XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 ; WR, triode like the load
-XMD VBP_D VBP VBP_X VDD sky130_fd_pr__pfet_01v8 W=9 L=0.15 nf=2 ad=1.305 as=2.61 pd=10.58 ps=21.16 ; WD
+* LOAD REPLICA
+* One side of a load at 1/8: its share of the centre-tap feed, 8 x (2 x 400 + 5.75) ohm of the
+* same poly, beside a 1/8 pair device, both sunk by I_R = 250 uA, 1/8 of the mixer's 2 mA a side.
+* VBP_X then sits at the tank's rest level, and VBP a diode, a switch and a resistor below it.
+* A fixed overdrive above V_SD, not one that grows with the pair's mobility, keeps the pair's
+* strength from growing at cold, where the inductor needs the least help.
+XRR VDD VBP_X sky130_fd_pr__res_generic_po W=2 L=267.5 ; 6.45 kOhm
+XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.15 nf=2 ad=1.015 as=2.03 pd=8.16 ps=16.32 ; 1/8 of a pair device
+* The sleep switch drops 70 to 150 mV, most at ss_cold, which takes strength from the pair where
+* the inductor's own loss is least. Low in the stack as an NMOS its drop was largest at ff_hot.
+XMSD VBP_S ENB VBP_X VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; opens the stack in sleep
+* wide, near weak inversion, so its overdrive moves little over corners; body on its own source
+XMD VBP_D VBP_D VBP_S VBP_S sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.76 pd=92.64 ps=101.92
+XRC VBP_D VBP sky130_fd_pr__res_generic_po W=2 L=4.15 ; 100 ohm, the fixed part of the overdrive
 XMIR VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 ; I_R, 10 reference units
 * VBP is held at VSS in sleep and rises at wake, so the load pair comes up from deep triode,
 * where it only adds loss. Coming down from above it passed through its negative-conductance
-* region and the tanks rang for tens of ns. The switch opens the stack in sleep.
-XMSD VBP_D ENA VBP VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 30 mV at 250 uA, Md stays saturated
+* region and the tanks rang for tens of ns.
 XMSBP VBP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
 
 .ends catsy_bias

@@ -1,20 +1,23 @@
 .subckt catsy_pnr TP TN CT VBP VDD
 * PNR PAIR
-* 64 um carries the mixer's 2 mA per side at about 0.25 V source-drain, in triode at rest
-XM1 TP GP VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.86 as=11.14 pd=76.6 ps=86.6
-XM2 TN GN VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=16 ad=9.86 as=11.14 pd=76.6 ps=86.6
+* 56 um carries most of the mixer's 2 mA a side at rest, in triode, with V_SD near 0.25 V
+XM1 TP GP VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.15 nf=14 ad=8.12 as=9.14 pd=65.66 ps=73.78
+XM2 TN GN VDD VDD sky130_fd_pr__pfet_01v8 W=56 L=0.15 nf=14 ad=8.12 as=9.14 pd=65.66 ps=73.78
 
 * CROSS COUPLING
-* 0.6 pF against about 0.1 pF of gate keeps 85 % of the swing on the opposite gate
+* 0.6 pF against about 90 fF of gate keeps 87 % of the swing on the opposite gate
 XC1 GP TN sky130_fd_pr__cap_mim_m3_1 W=17 L=17 mult=1
 XC2 GN TP sky130_fd_pr__cap_mim_m3_1 W=17 L=17 mult=1
 
 * GATE BIAS
-* 4 kOhm with 0.75 pF: high-pass at 53 MHz, 3 ns to follow VBP at wake, 0.2 mS of loss at the tank
-XR1 GP VBP VDD sky130_fd_pr__res_high_po W=0.69 L=8
-XR2 GN VBP VDD sky130_fd_pr__res_high_po W=0.69 L=8
+* 8 kOhm with 0.7 pF: 6 ns to follow VBP at wake, 0.1 mS of loss at the tank
+XR1 GP VBP VDD sky130_fd_pr__res_high_po W=0.69 L=16
+XR2 GN VBP VDD sky130_fd_pr__res_high_po W=0.69 L=16
 
 * CENTRE-TAP FEED
-* 96 ohm carries most of the mixer DC through the inductor halves and holds the tank level
-XRCT CT VDD sky130_fd_pr__res_generic_po W=5 L=10
+* As the swing grows the pair's mean current falls and the tank level with it, which is what
+* turns the pair negative. 400 ohm takes over the mixer DC that the pair gives up, so the level
+* stops falling and the pair conducts backwards at the peaks of a swing well above the operating
+* one. The pair alone, with no feed, let the swing grow until the quads lost their headroom.
+XRCT CT VDD sky130_fd_pr__res_generic_po W=3 L=24.9
 .ends catsy_pnr
