@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start
 
-.PHONY: all setup ctrl gen test unit signoff pending clean bench-ind $(addprefix bench-,$(SIGNOFF_BENCHES))
+.PHONY: all setup ctrl gen test unit signoff pending clean bench-ind crossings crossing-runs \
+	$(addprefix bench-,$(SIGNOFF_BENCHES))
 
 all: ctrl
 
@@ -47,6 +48,36 @@ bench-ind:
 	mkdir -p build/blocks/ind
 	cd build/blocks/ind && ngspice -b $(CURDIR)/benches/blocks/ind.sp > run.log 2>&1
 	grep -E '^q_[a-z0-9]+ = ' build/blocks/ind/run.log
+
+# CROSSINGS
+# Every block bench once at each corner of the crossing configuration, outside CI. Three runs at
+# a time, each on one core. The kick bench runs at code 0 alone.
+CROSSING_CONFIG := crossings/catsy_crossings.toml
+CROSSING_BENCHES := bias div gilbert load buf ctrl loop tune kick
+CROSSING_CORNERS = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).status))
+CROSSING_AT_kick := --at code=0
+# signoff stops a bench at its own time-out; this one only catches a hung signoff
+CROSSING_TIMEOUT := 60m
+
+crossings: ctrl
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	date -u +%s > build/crossings/start
+	$(MAKE) --no-print-directory -j3 crossing-runs
+	date -u +%s > build/crossings/stop
+	$(PYTHON) scripts/crossings_table.py $(CROSSING_CONFIG) build/crossings doc/crossings.md $(CROSSING_BENCHES)
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A run that fails still writes its status, so that every case reaches the table.
+build/crossings/%.status:
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); start=$$(date +%s); \
+	echo "$$bench at $$corner"; \
+	timeout $(CROSSING_TIMEOUT) $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+		$(CROSSING_AT_$(word 1,$(subst -, ,$*))) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
 clean:
 	rm -rf build
