@@ -82,6 +82,8 @@ Two commands do everything on a fresh machine with the tools below:
 
 `make test` is what CI runs. Block benches run one at a time through signoff, for example
 `make bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone.
+`make crossings` runs every block bench at the eight crossings of the supply, temperature and
+process ranges, outside CI, and writes the crossing table (about 13 minutes on three cores).
 
 ### Tools
 
@@ -119,8 +121,9 @@ Two commands do everything on a fresh machine with the tools below:
 | `benches/` | ngspice decks of the signoff rows; `benches/blocks/` holds the block benches |
 | `catsy/` | the rejection extractor and the benches' post scripts |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the notes on each design failure |
-| `tests/` | unit tests of the extractor; `tests/cases/` holds the synthetic records they read |
+| `crossings/` | the configuration of the crossing corners, kept out of CI |
+| `doc/` | the design review table, the crossing table and the notes on each design failure |
+| `tests/` | unit tests of the extractor and the crossing table; `tests/cases/` holds synthetic records |
 
 ## Run time
 
