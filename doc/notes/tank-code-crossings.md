@@ -1,0 +1,40 @@
+# Tank code table: out of band where the MIM corner opposes the transistors
+
+The code table picks the cap code from the transistor process alone (0 at ss, 3 at tt, 6 at ff).
+At the locked corners the MIM corner moves with the transistors (high with ss, low with ff), so
+the table holds there. At the crossings, where the passives are set against the transistors, the
+tune bench puts the tank well outside the band at the table's code:
+
+| crossing | table code | centre at that code | centre at the nearest code |
+|---|---|---|---|
+| ss, low MIM, every supply and temperature | 0 | 2.697 to 2.718 GHz | 2.443 to 2.460 GHz (code 5) |
+| ff, high MIM, every supply and temperature | 6 | 2.158 to 2.168 GHz | 2.464 to 2.477 GHz (code 0) |
+
+The tank's centre follows the MIM corner and hardly the transistors. At code 0 the tune bench gives:
+
+| transistors | high MIM, -40 C, 1.62 V | low MIM, 85 C, 1.98 V |
+|---|---|---|
+| ss | 2.452 GHz (ss_cold) | 2.718 GHz (ss_hot_1v98_low_rc) |
+| ff | 2.464 GHz (ff_cold_1v62_high_rc) | 2.729 GHz (ff_hot) |
+
+The transistor corner moves the centre by 11 to 12 MHz, and supply and temperature by under
+25 MHz, so nearly all of the 250 MHz between the columns is the MIM corner. The array's range is
+wide enough at every crossing, and only the choice of code is wrong.
+
+In the whole generator (gen at 2.44 GHz, ss_cold_1v62_low_rc) the table's code 0 gives 176 mV of
+tone, below the 250 mV of the tone row, and a 40.9 ns wake. Code 5 gives 263 mV and 39.7 ns. Both
+codes still miss isrr and tank_swing there, but so does tt on the same design (27.8 dB and 180 mV),
+because the load with its centre-tap feed has a loaded Q of 3.2 at tt. That part is not a
+crossing case and is left to the load's redesign.
+
+## Proposed fix
+
+- Key the code table by the MIM corner, not by the transistor process: code 0 with high MIM, 3
+  with typical and 5 with low. This puts every locked corner and every crossing in the band
+  (ff_hot moves from code 6 at 2.422 GHz to code 5 at 2.466 GHz).
+- A user can't know a part's MIM corner, so the datasheet should give the code as a per-part trim
+  at test, taken from the tank's centre or from the tone's peak against code, or from a MIM
+  monitor on the wafer.
+
+Until then the case stands in the pending list, and the tune bench keeps the table's code as its
+criterion at the crossings.
