@@ -83,7 +83,7 @@ Two commands do everything on a fresh machine with the tools below:
 `make test` is what CI runs. Block benches run one at a time through signoff, for example
 `make bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone.
 `make crossings` runs every block bench at the eight crossings of the supply, temperature and
-process ranges, outside CI, and writes the crossing table (about 13 minutes on three cores).
+process ranges, outside CI, and writes the crossing table (13 to 18 minutes on three cores).
 
 ### Tools
 
