@@ -6,6 +6,8 @@ Catsy loads kicked with the input held static
 .param fvco=3.25333e9 proc=0 vdd=1.8 code=4
 .param ten=2n
 .param corner_process={proc}
+.param mim={proc}
+.param corner_mim={mim}
 
 * TANK CAPACITANCE PER CODE
 * From the tune bench at tt: 1.258 pF at code 0 and 61 fF a step. A kick of charge q on

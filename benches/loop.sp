@@ -3,6 +3,8 @@ Catsy buffer self-bias loop, broken at the first stage output
 * its bias resistor cut at the first stage, as catsy_buf_open, and runs this deck on it.
 .param vdd=1.8 proc=0
 .param tank_dc={vdd-0.3}
+.param mim={proc}
+.param corner_mim={mim}
 
 * SUPPLIES AND TANK
 VDD vdd 0 {vdd}

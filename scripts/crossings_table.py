@@ -71,11 +71,17 @@ def read_config(path, seen=()):
 
 def code_table():
     text = CODE_TABLE.read_text()
-    match = re.search(r"code=\{proc < -0\.5 \? (\d+) : \(proc > 0\.5 \? (\d+) : (\d+)\)\}", text)
+    match = re.search(r"code=\{mim < -0\.5 \? (\d+) : \(mim > 0\.5 \? (\d+) : (\d+)\)\}", text)
     if not match:
         raise Unreadable("the code table has an unexpected form")
-    slow, fast, typical = (int(value) for value in match.groups())
-    return lambda proc: slow if proc < -0.5 else fast if proc > 0.5 else typical
+    high, low, typical = (int(value) for value in match.groups())
+    return lambda mim: high if mim < -0.5 else low if mim > 0.5 else typical
+
+
+def mim_index(corner):
+    """The MIM corner that selects the code; it defaults to the process index, as in code.sp."""
+    params = corner.get("params", {})
+    return params.get("mim", params.get("proc", 0))
 
 
 def criteria(rows):
@@ -188,7 +194,7 @@ def read_case(folder, bench, corner):
 
 
 # JUDGEMENT
-def judge(case, checks, bench, proc, table):
+def judge(case, checks, bench, mim, table):
     """Figures that could not be judged, and those that miss, for one run."""
     unjudged = [f"printed no {name}" for name in COLUMNS.get(bench, []) if name not in case.figures]
     if not checks and bench != "tune":
@@ -213,7 +219,7 @@ def judge(case, checks, bench, proc, table):
             unjudged.append(f"signoff judged row {check.row} {case.rows[check.row]}, this table did not")
         misses += found
     if bench == "tune":
-        code = table(proc)
+        code = table(mim)
         values = case.figures.get(f"f0_code{code}", [])
         if len(values) != 1 or not math.isfinite(values[0]):
             unjudged.append(f"f0_code{code} is not one number")
@@ -248,11 +254,11 @@ def write(config_path, folder, output, benches):
              for bench in benches for corner in corners}
     verdicts = {}
     for (bench, name), case in cases.items():
-        proc = next(corner for corner in corners if corner["name"] == name).get("params", {}).get("proc", 0)
+        mim = mim_index(next(corner for corner in corners if corner["name"] == name))
         if case.failure:
             verdicts[bench, name] = ("FAILED", case.failure)
             continue
-        unjudged, misses = judge(case, checks.get(bench, []), bench, proc, table)
+        unjudged, misses = judge(case, checks.get(bench, []), bench, mim, table)
         if unjudged:
             verdicts[bench, name] = ("FAILED", "; ".join(unjudged + misses))
         elif misses:
@@ -272,16 +278,16 @@ def write(config_path, folder, output, benches):
         "",
         "Each block's shortest bench runs once at every crossing of the specification's ranges: slow and "
         "fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low "
-        "with ss and high with ff, and proc selects the cap code from the code table, as at the locked "
-        "corners.",
+        "with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) selects the cap code from the "
+        "code table, as it does at the locked corners.",
         "",
-        "| corner | process | VDD (V) | temperature (C) | res and cap | proc | table code |",
+        "| corner | process | VDD (V) | temperature (C) | res and cap | mim | table code |",
         "|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
-        proc = corner.get("params", {}).get("proc", 0)
+        mim = mim_index(corner)
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
-                     f"{corner.get('res', 'typical')} | {proc} | {table(proc)} |")
+                     f"{corner.get('res', 'typical')} | {mim} | {table(mim)} |")
 
     lines += ["", "## Results", ""]
     bad = [(bench, name, verdict) for (bench, name), verdict in verdicts.items() if verdict[0] != "meets"]

@@ -1,2 +1,5 @@
-* CODE TABLE OF THE DATASHEET, BY PROCESS CORNER
-.param code={proc < -0.5 ? 0 : (proc > 0.5 ? 6 : 3)}
+* CODE TABLE OF THE DATASHEET, BY MIM CORNER
+* The tank follows the MIM corner and hardly the transistors. At the locked corners the MIM moves
+* with the process, so mim defaults to proc; a corner that sets the two apart sets mim.
+.param mim={proc}
+.param code={mim < -0.5 ? 0 : (mim > 0.5 ? 6 : 3)}
