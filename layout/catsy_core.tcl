@@ -1,0 +1,342 @@
+# CATSY MIXER CORE
+# Draws catsy_core from the kit's device generators with explicit wires, and writes
+# build/layout/catsy_core.gds and the .mag files. Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/catsy_core.tcl
+
+# DEVICE SIZES, NAMED AFTER THE SCHEMATIC INSTANCES
+# w and l in um; a MOS w is its total width over nf fingers, as in the schematic.
+# LO low-pass (catsy_core): XRIP XRIN XRQP XRQN
+set CORE_XRIP   {w 1 l 12}
+# Gilbert cell (catsy_gilbert): XCIP XCIN, XRGP XRGN, XM1 XM2, XRD, XM5 XM6, XM7 to XM10
+set GC_XCIP     {w 11 l 11}
+set GC_XRGP     {w 0.69 l 10}
+set GC_XM1      {w 40 l 0.15 nf 8}
+set GC_XRD      {w 2 l 2}
+set GC_XM5      {w 200 l 0.5 nf 40}
+set GC_XM7      {w 20 l 0.15 nf 4}
+# PNR load (catsy_pnr): XM1 XM2, XC1 XC2, XR1 XR2, XRCT
+set PNR_XM1     {w 64 l 0.15 nf 16}
+set PNR_XC1     {w 17 l 17}
+set PNR_XR1     {w 0.69 l 8}
+set PNR_XRCT    {w 5 l 10}
+# Cap array (catsy_caparray): XCF1 XCF2, unit XC0P (every bit cap and the dummies),
+# switches XS0 XS1 XS2, pull-downs XD*, pull-ups XU*
+set ARR_XCF1    {w 22.3 l 22.3}
+set ARR_XC0P    {w 5.6 l 5.6}
+set ARR_XS0     {w 10 l 0.15 nf 2}
+set ARR_XS1     {w 20 l 0.15 nf 4}
+set ARR_XS2     {w 40 l 0.15 nf 8}
+set ARR_XD0A    {w 0.42 l 0.15 nf 1}
+set ARR_XU0A    {w 0.42 l 0.15 nf 1}
+
+# DRAWING PROCS
+# Coordinates are in um, snapped to the 5 nm grid.
+proc sn {v} { expr {round($v * 200) / 200.0} }
+proc um {v} { format %.3fum [sn $v] }
+proc p {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+# a via stack from metal a to metal b (1..5) with each metal grown by g around it
+proc vs {a b x0 y0 x1 y1 {g 0.1}} {
+    set metals {0 m1 m2 m3 m4 m5}
+    for {set k $a} {$k <= $b} {incr k} {
+        set e [expr {($k == $a || $k == $b) ? $g : max($g, 0.1)}]
+        p [lindex $metals $k] [expr {$x0 - $e}] [expr {$y0 - $e}] [expr {$x1 + $e}] [expr {$y1 + $e}]
+    }
+    for {set k $a} {$k < $b} {incr k} { p via$k $x0 $y0 $x1 $y1 }
+}
+# li to m1 on a guard ring or pad: one mcon with its m1 enclosure
+proc mc {x y} {
+    p m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    p mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+proc ibox {name} { select cell $name; lmap v [box values] {expr {$v * 0.005}} }
+# Magic places no copy of a cell exactly on another, so each new device starts in a place of its own.
+proc gen {kind name pars} {
+    global GENS
+    set y [expr {[incr GENS] * 40}]
+    box -2000um [um $y] -2000um [um $y]
+    set d [sky130::${kind}_defaults]
+    foreach {k v} $pars { dict set d $k $v }
+    magic::gencell sky130::$kind $name {*}$d
+    ibox $name
+}
+proc put {name x y} { select cell $name; move to [um $x] [um $y]; ibox $name }
+proc flip {name x y} { select cell $name; sideways; put $name $x $y }
+proc wid {b} { expr {[lindex $b 2] - [lindex $b 0]} }
+proc hgt {b} { expr {[lindex $b 3] - [lindex $b 1]} }
+
+# MOS finger pitch of the generator, measured once for each kind, width and length
+proc pitch {kind fw l} {
+    global PITCH
+    set key $kind/$fw/$l
+    if {![info exists PITCH($key)]} {
+        set a [gen $kind pitch_a [list w $fw l $l nf 2]]
+        set b [gen $kind pitch_b [list w $fw l $l nf 3]]
+        set PITCH($key) [sn [expr {[wid $b] - [wid $a]}]]
+        foreach n {pitch_a pitch_b} { select cell $n; delete }
+    }
+    return $PITCH($key)
+}
+
+# One MOS piece: nf fingers of width fw. Returns a dict of its box, centre, strip
+# centres (strip 0 on the left), gate centres and the rows of its gate pads.
+proc mos {kind name fw l nf x y {extra {}}} {
+    set pt [pitch $kind $fw $l]
+    gen $kind $name [concat [list w $fw l $l nf $nf] $extra]
+    set b [put $name $x $y]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    set strips {}
+    for {set s 0} {$s <= $nf} {incr s} { lappend strips [sn [expr {$cx + ($s - $nf / 2.0) * $pt}]] }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} { lappend gates [sn [expr {$cx + ($i + 0.5 - $nf / 2.0) * $pt}]] }
+    dict create box $b cx $cx cy $cy strips $strips gates $gates pitch $pt fw $fw \
+        top [list [expr {[lindex $b 3] - 0.89}] [expr {[lindex $b 3] - 0.66}]] \
+        bot [list [expr {[lindex $b 1] + 0.66}] [expr {[lindex $b 1] + 0.89}]]
+}
+# m1 bars over the top and bottom gate pads, and a link down the left side inside the ring
+proc gatebars {d {link 1}} {
+    set b [dict get $d box]
+    set xl [expr {[lindex $b 0] + 0.18}]
+    set xr [expr {[lindex [dict get $d gates] end] + 0.25}]
+    lassign [dict get $d top] t0 t1
+    lassign [dict get $d bot] b0 b1
+    p m1 $xl $t0 $xr $t1
+    p m1 $xl $b0 $xr $b1
+    if {$link} { p m1 $xl $b0 [expr {$xl + 0.32}] $t1 }
+}
+# via1 from every strip in a list of strip indices to an m2 track [y0 y1]
+proc tap {d idx y0 y1} {
+    set xs [dict get $d strips]
+    foreach s $idx {
+        set x [lindex $xs $s]
+        p m1 [expr {$x - 0.13}] [expr {$y0 + 0.05}] [expr {$x + 0.13}] [expr {$y1 - 0.05}]
+        p via1 [expr {$x - 0.13}] [expr {$y0 + 0.1}] [expr {$x + 0.13}] [expr {$y1 - 0.1}]
+    }
+}
+proc evens {d} { set r {}; for {set s 0} {$s < [llength [dict get $d strips]]} {incr s 2} { lappend r $s }; return $r }
+proc odds {d} { set r {}; for {set s 1} {$s < [llength [dict get $d strips]]} {incr s 2} { lappend r $s }; return $r }
+# m2 track k of n over a MOS row, top first, inside its strips with 0.2 um between tracks
+proc track {d k n} {
+    set s [expr {[dict get $d fw] / 2.0 - 0.1}]
+    set h [expr {(2 * $s - ($n - 1) * 0.2) / $n}]
+    set y1 [expr {[dict get $d cy] + $s - $k * ($h + 0.2)}]
+    list [sn [expr {$y1 - $h}]] [sn $y1]
+}
+proc size {pars key} { dict get $pars $key }
+
+# GILBERT CELL
+# One cell, drawn once and placed four times. Rows from the bottom: input caps and
+# resistors, the two tail rows (2x2 common centroid), the gate lines, the Gm pair
+# (ABBA halves) and the quad (eight halves, 7 8 9 10 10 9 8 7). Its pins, in its own um:
+# LO risers (m1) and output risers (m3) at the top edge, the f/4 stubs (m4) at the
+# bottom edge, and VGM (m2), NB (m1) and VSS (m2 and m4) running edge to edge.
+proc draw_gc {} {
+    global GC_XCIP GC_XRGP GC_XM1 GC_XRD GC_XM5 GC_XM7 GC
+    load catsy_core_gc
+    set nfet sky130_fd_pr__nfet_01v8
+    # QUAD, GM AND TAIL PIECES
+    set qnf [expr {[size $GC_XM7 nf] / 2}]
+    set qfw [expr {double([size $GC_XM7 w]) / [size $GC_XM7 nf]}]
+    set gnf [expr {[size $GC_XM1 nf] / 2}]
+    set gfw [expr {double([size $GC_XM1 w]) / [size $GC_XM1 nf]}]
+    set tnf [expr {[size $GC_XM5 nf] / 2}]
+    set tfw [expr {double([size $GC_XM5 w]) / [size $GC_XM5 nf]}]
+    set bq [gen $nfet sizeq [list w $qfw l [size $GC_XM7 l] nf $qnf]]
+    set bg [gen $nfet sizeg [list w $gfw l [size $GC_XM1 l] nf $gnf]]
+    set bt [gen $nfet sizet [list w $tfw l [size $GC_XM5 l] nf $tnf]]
+    set bm [gen sky130_fd_pr__cap_mim_m3_1 xcip [list w [size $GC_XCIP w] l [size $GC_XCIP l]]]
+    gen sky130_fd_pr__cap_mim_m3_1 xcin [list w [size $GC_XCIP w] l [size $GC_XCIP l]]
+    set br [gen sky130_fd_pr__res_high_po_0p69 xrgp $GC_XRGP]
+    gen sky130_fd_pr__res_high_po_0p69 xrgn $GC_XRGP
+    set bd [gen sky130_fd_pr__res_generic_po xrd $GC_XRD]
+    foreach n {sizeq sizeg sizet} { select cell $n; delete }
+    set wq [wid $bq]; set hq [hgt $bq]
+    set wg [wid $bg]; set hg [hgt $bg]
+    set wt [wid $bt]; set ht [hgt $bt]
+    set wm [wid $bm]; set hm [hgt $bm]
+    set wr [wid $br]; set hr [hgt $br]
+    set wd [wid $bd]; set hd [hgt $bd]
+
+    # PLAN
+    set sc 2.5
+    set inrow [expr {2 * ($wm + 0.8 + $wr) + $wd + 2 * 4.5 + 1.2}]
+    set wi [expr {max(8 * $wq, 4 * $wg, 2 * $wt, $inrow)}]
+    set W [sn [expr {$wi + 2 * $sc}]]
+    set xc [expr {$W / 2.0}]
+    set yin 2.2
+    set hin [expr {max($hm, $hr, $hd)}]
+    set yt2 [sn [expr {$yin + $hin + 1.0}]]
+    set yt1 [sn [expr {$yt2 + $ht}]]
+    set ych [sn [expr {$yt1 + $ht}]]
+    set yg [sn [expr {$ych + 2.8}]]
+    set yq [sn [expr {$yg + $hg}]]
+    set H [sn [expr {$yq + $hq + 0.3}]]
+    set gpl [list [expr {$ych + 1.7}] [expr {$ych + 2.3}]]
+    set gnl [list [expr {$ych + 0.5}] [expr {$ych + 1.1}]]
+
+    # QUAD
+    set xq0 [sn [expr {$xc - 4 * $wq}]]
+    set order {7 8 9 10 10 9 8 7}
+    set risers {}
+    for {set k 0} {$k < 8} {incr k} {
+        set dev [lindex $order $k]
+        set d [mos $nfet xm${dev}[expr {$k < 4 ? "a" : "b"}] $qfw [size $GC_XM7 l] $qnf [expr {$xq0 + $k * $wq}] $yq]
+        if {$k == 0} { set q0 $d }
+        gatebars $d
+        set xl [expr {[lindex [dict get $d box] 0] + 0.18}]
+        p m1 $xl [lindex [dict get $d top] 0] [expr {$xl + 0.32}] $H
+        lappend risers [list [expr {$dev == 7 || $dev == 10 ? "LOP" : "LON"}] $xl [expr {$xl + 0.32}]]
+        tap $d [odds $d] {*}[track $d [expr {$dev == 7 || $dev == 9 ? 0 : 1}] 4]
+        tap $d [evens $d] {*}[track $d [expr {$dev == 7 || $dev == 8 ? 2 : 3}] 4]
+    }
+    set xq1 [expr {$xq0 + 8 * $wq}]
+    lassign [track $q0 0 4] op0 op1
+    lassign [track $q0 1 4] on0 on1
+    lassign [track $q0 2 4] dp0 dp1
+    lassign [track $q0 3 4] dn0 dn1
+    p m2 [expr {$xq0 - 1.6}] $op0 [expr {$xq1 - 0.3}] $op1
+    p m2 [expr {$xq0 + 0.3}] $on0 [expr {$xq1 + 1.6}] $on1
+    p m2 [expr {$xq0 + 0.3}] $dp0 [expr {$xq1 - 0.3}] $dp1
+    p m2 [expr {$xq0 + 0.3}] $dn0 [expr {$xq1 - 0.3}] $dn1
+    # output risers, OUTP on the left and OUTN on the right
+    p m3 [expr {$xq0 - 1.6}] $op0 [expr {$xq0 - 0.4}] $H
+    p via2 [expr {$xq0 - 1.4}] [expr {$op0 + 0.1}] [expr {$xq0 - 0.6}] [expr {$op1 - 0.1}]
+    p m3 [expr {$xq1 + 0.4}] $on0 [expr {$xq1 + 1.6}] $H
+    p via2 [expr {$xq1 + 0.6}] [expr {$on0 + 0.1}] [expr {$xq1 + 1.4}] [expr {$on1 - 0.1}]
+
+    # GM PAIR
+    set xg0 [sn [expr {$xc - 2 * $wg}]]
+    set order {1 2 2 1}
+    for {set k 0} {$k < 4} {incr k} {
+        set dev [lindex $order $k]
+        set d [mos $nfet xm${dev}[expr {$k < 2 ? "a" : "b"}] $gfw [size $GC_XM1 l] $gnf [expr {$xg0 + $k * $wg}] $yg]
+        if {$k == 0} { set g0 $d }
+        gatebars $d
+        set xl [expr {[lindex [dict get $d box] 0] + 0.18}]
+        set line [expr {$dev == 1 ? $gpl : $gnl}]
+        p m1 $xl [lindex $line 0] [expr {$xl + 0.32}] [lindex [dict get $d bot] 1]
+        p via1 [expr {$xl + 0.03}] [expr {[lindex $line 0] + 0.1}] [expr {$xl + 0.29}] [expr {[lindex $line 1] - 0.1}]
+        tap $d [odds $d] {*}[track $d [expr {$dev == 1 ? 0 : 1}] 4]
+        tap $d [evens $d] {*}[track $d [expr {$dev == 1 ? 2 : 3}] 4]
+    }
+    set xg1 [expr {$xg0 + 4 * $wg}]
+    foreach k {0 1 2 3} {
+        lassign [track $g0 $k 4] y0 y1
+        p m2 [expr {$xg0 - 0.5}] $y0 [expr {$xg1 + 0.5}] $y1
+        set gt($k) [list $y0 $y1]
+    }
+    p m2 0.6 [lindex $gpl 0] [expr {$xg0 + 3 * $wg + 0.8}] [lindex $gpl 1]
+    p m2 [expr {$xg0 + $wg - 0.3}] [lindex $gnl 0] [expr {$W - 0.6}] [lindex $gnl 1]
+    # DP and DN from the quad sources down to the Gm drains
+    foreach {x0 qt gk} [list [expr {$xc - 3.0}] [list $dp0 $dp1] 0 [expr {$xc + 2.0}] [list $dn0 $dn1] 1] {
+        lassign $qt y0 y1
+        lassign $gt($gk) z0 z1
+        p m3 $x0 $z0 [expr {$x0 + 1.0}] $y1
+        p via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 0.9}] [expr {$y1 - 0.1}]
+        p via2 [expr {$x0 + 0.1}] [expr {$z0 + 0.1}] [expr {$x0 + 0.9}] [expr {$z1 - 0.1}]
+    }
+
+    # TAILS, 2x2: M5a M6a over M6b M5b
+    set xt0 [sn [expr {$xc - $wt}]]
+    set tl [l2 $GC_XM5]
+    set t(5a) [mos $nfet xm5a $tfw $tl $tnf $xt0 $yt1]
+    set t(6a) [mos $nfet xm6a $tfw $tl $tnf [expr {$xt0 + $wt}] $yt1]
+    set t(6b) [mos $nfet xm6b $tfw $tl $tnf $xt0 $yt2]
+    set t(5b) [mos $nfet xm5b $tfw $tl $tnf [expr {$xt0 + $wt}] $yt2]
+    foreach n {5a 6a 6b 5b} {
+        set d $t($n)
+        set b [dict get $d box]
+        lassign [track $d 0 2] y0 y1
+        p m2 [expr {[lindex $b 0] + 0.6}] $y0 [expr {[lindex $b 2] - 0.6}] $y1
+        tap $d [odds $d] $y0 $y1
+        set td($n) [list $y0 $y1]
+        lassign [track $d 1 2] y0 y1
+        tap $d [evens $d] $y0 $y1
+        set tv([string index $n 1]) [list $y0 $y1]
+    }
+    # NB: the bottom gate bars of the upper row and the top bars of the lower row, edge to edge
+    p m1 0 [expr {$yt1 - 0.89}] $W [expr {$yt1 + 0.89}]
+    # VSS tracks edge to edge, the outer rings tied to them, and the m4 strap over both rows
+    set xt1 [expr {$xt0 + 2 * $wt}]
+    foreach r {a b} {
+        lassign $tv($r) y0 y1
+        p m2 0 $y0 $W $y1
+        foreach x [list [expr {$xt0 + 0.265}] [expr {$xt1 - 0.265}]] {
+            p m1 [expr {$x - 0.18}] [expr {$y0 + 0.1}] [expr {$x + 0.18}] [expr {$y1 - 0.1}]
+            p mcon [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y0 + 0.47}]
+            p via1 [expr {$x - 0.13}] [expr {$y0 + 0.7}] [expr {$x + 0.13}] [expr {$y1 - 0.2}]
+        }
+        foreach dx {-15 -12 -9 -1 1 9 12 15} {
+            set x [expr {$xc + $dx}]
+            if {$x < $xt0 + 1 || $x > $xt1 - 1} continue
+            vs 2 4 [expr {$x - 0.4}] [expr {$y0 + 0.2}] [expr {$x + 0.4}] [expr {$y1 - 0.2}]
+        }
+    }
+    p m4 0 [expr {$yt2 + 0.3}] $W [expr {$yt1 + $ht - 0.3}]
+    # SP and SN from the Gm sources to the tails and the degeneration resistor
+    lassign $gt(2) sp0 sp1
+    lassign $gt(3) sn0 sn1
+
+    # INPUT ROW: MIM, gate resistor, degeneration resistor, gate resistor, MIM
+    set bmp [put xcip 0.6 $yin]
+    set bmn [flip xcin [expr {$W - 0.6 - $wm}] $yin]
+    set xr [sn [expr {0.6 + $wm + 0.8}]]
+    set brp [put xrgp $xr $yin]
+    set brn [put xrgn [expr {$W - $xr - $wr}] $yin]
+    set bdd [put xrd [sn [expr {$xc - $wd / 2.0}]] [sn [expr {$yin + ($hin - $hd) / 2.0}]]]
+    set ydc [expr {([lindex $bdd 1] + [lindex $bdd 3]) / 2.0}]
+    set dl [expr {[size $GC_XRD l] / 2.0}]
+    set dtop [list [expr {$ydc + $dl + 0.4}] [expr {$ydc + $dl + 1.4}]]
+    set dbot [list [expr {$ydc - $dl - 1.4}] [expr {$ydc - $dl - 0.4}]]
+    foreach {x0 gy ty jog} [list \
+            [expr {$xc - 6.5}] $gt(2) $td(5a) {} \
+            [expr {$xc + 5.5}] $gt(3) $td(6a) {} \
+            [expr {$xc + 3.5}] $gt(2) $td(5b) $dtop \
+            [expr {$xc - 4.5}] $gt(3) $td(6b) $dbot] {
+        lassign $gy y0 y1
+        lassign $ty z0 z1
+        set bot [expr {$jog eq "" ? $z0 : [lindex $jog 0]}]
+        p m3 $x0 $bot [expr {$x0 + 1.0}] $y1
+        p via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x0 + 0.9}] [expr {$y1 - 0.1}]
+        p via2 [expr {$x0 + 0.1}] [expr {$z0 + 0.2}] [expr {$x0 + 0.9}] [expr {$z1 - 0.2}]
+        if {$jog ne ""} {
+            lassign $jog j0 j1
+            p m3 [expr {min($x0, $xc - 0.5)}] $j0 [expr {max($x0 + 1.0, $xc + 0.5)}] $j1
+            vs 1 3 [expr {$xc - 0.3}] [expr {$j0 + 0.2}] [expr {$xc + 0.3}] [expr {$j1 - 0.2}] 0.1
+        }
+    }
+    # GP and GN down the side channels to the MIM bottom plates and the gate resistors
+    set rl [expr {[size $GC_XRGP l] / 2.0}]
+    set ryc [expr {$yin + $hr / 2.0}]
+    set rtop [list [expr {$ryc + $rl + 0.5}] [expr {$ryc + $rl + 1.3}]]
+    set rbot [list [expr {$ryc - $rl - 1.3}] [expr {$ryc - $rl - 0.5}]]
+    foreach {x0 line rb} [list 0.6 $gpl $brp [expr {$W - 1.8}] $gnl $brn] {
+        lassign $line y0 y1
+        p m3 $x0 [expr {$yin + $hm - 0.1}] [expr {$x0 + 1.2}] $y1
+        p via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.1}] [expr {$x0 + 1.0}] [expr {$y1 - 0.1}]
+        set rx [expr {([lindex $rb 0] + [lindex $rb 2]) / 2.0}]
+        lassign $rtop r0 r1
+        p m2 [expr {min($x0, $rx - 0.3)}] $r0 [expr {max($x0 + 1.2, $rx + 0.3)}] $r1
+        p via1 [expr {$rx - 0.13}] [expr {$r0 + 0.1}] [expr {$rx + 0.13}] [expr {$r1 - 0.1}]
+        p via2 [expr {$x0 + 0.2}] [expr {$r0 + 0.1}] [expr {$x0 + 1.0}] [expr {$r1 - 0.1}]
+        # VGM end of the resistor
+        lassign $rbot r0 r1
+        p m1 [expr {$rx - 0.2}] 0.4 [expr {$rx + 0.2}] $r1
+        p via1 [expr {$rx - 0.13}] 0.5 [expr {$rx + 0.13}] 1.1
+    }
+    p m2 0 0.4 $W 1.2
+    # f/4 stubs from the MIM top plates down to the cell's bottom edge
+    set sp [list [expr {[lindex $bmp 0] + 2.0}] [expr {[lindex $bmp 0] + 6.0}]]
+    set snn [list [expr {[lindex $bmn 2] - 6.0}] [expr {[lindex $bmn 2] - 2.0}]]
+    p m4 [lindex $sp 0] 0 [lindex $sp 1] [expr {$yin + 1.5}]
+    p m4 [lindex $snn 0] 0 [lindex $snn 1] [expr {$yin + 1.5}]
+
+    set GC [dict create W $W H $H risers $risers \
+        outp [list [expr {$xq0 - 1.6}] [expr {$xq0 - 0.4}]] outn [list [expr {$xq1 + 0.4}] [expr {$xq1 + 1.6}]] \
+        inp $sp inn $snn vgm {0.4 1.2} nb [list [expr {$yt1 - 0.89}] [expr {$yt1 + 0.89}]] \
+        vss [list [expr {$yt2 + 0.3}] [expr {$yt1 + $ht - 0.3}]]]
+}
+proc l2 {pars} { dict get $pars l }
