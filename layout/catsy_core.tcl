@@ -340,3 +340,129 @@ proc draw_gc {} {
         vss [list [expr {$yt2 + 0.3}] [expr {$yt1 + $ht - 0.3}]]]
 }
 proc l2 {pars} { dict get $pars l }
+
+# PNR LOAD
+# Coupling caps side by side at the bottom (XC1 under the left half, XC2 mirrored), the
+# gate lines above them, then the PMOS pair as ABBA halves between its gate resistors, and
+# the centre-tap resistor at the right. A VDD plate on m4 and m5 covers the upper band.
+# Pins: TN (under XC1) and TP (under XC2) as m3 stubs at the bottom edge, VBP (m2) and CT
+# (m3) at the top edge, the VDD plate.
+proc draw_pnr {} {
+    global PNR_XM1 PNR_XC1 PNR_XR1 PNR_XRCT PNR
+    load catsy_core_pnr
+    set pfet sky130_fd_pr__pfet_01v8
+    set pnf [expr {[size $PNR_XM1 nf] / 2}]
+    set pfw [expr {double([size $PNR_XM1 w]) / [size $PNR_XM1 nf]}]
+    set bp [gen $pfet sizep [list w $pfw l [size $PNR_XM1 l] nf $pnf]]
+    select cell sizep; delete
+    set bc [gen sky130_fd_pr__cap_mim_m3_1 xc1 [list w [size $PNR_XC1 w] l [size $PNR_XC1 l]]]
+    gen sky130_fd_pr__cap_mim_m3_1 xc2 [list w [size $PNR_XC1 w] l [size $PNR_XC1 l]]
+    set br [gen sky130_fd_pr__res_high_po_0p69 xr1 [concat $PNR_XR1 {n_guard 1}]]
+    gen sky130_fd_pr__res_high_po_0p69 xr2 [concat $PNR_XR1 {n_guard 1}]
+    set bx [gen sky130_fd_pr__res_generic_po xrct $PNR_XRCT]
+    set wp [wid $bp]; set hp [hgt $bp]
+    set wc [wid $bc]; set hc [hgt $bc]
+    set wr [wid $br]; set hr [hgt $br]
+    set wx [wid $bx]; set hx [hgt $bx]
+
+    # PLAN
+    set yc 1.0
+    set bc1 [put xc1 0.5 $yc]
+    set bc2 [flip xc2 [expr {1.5 + $wc}] $yc]
+    set xc [expr {1.0 + $wc}]
+    set ych [sn [expr {$yc + $hc + 1.2}]]
+    set gnl [list [expr {$ych + 0.2}] [expr {$ych + 0.8}]]
+    set gpl [list [expr {$ych + 1.4}] [expr {$ych + 2.0}]]
+    set yp [sn [expr {$ych + 2.6}]]
+    set xp0 [sn [expr {$xc - 2 * $wp}]]
+    set brl [put xr1 [expr {$xp0 - 1.4 - $wr}] $yp]
+    set brr [put xr2 [expr {$xp0 + 4 * $wp + 1.4}] $yp]
+    set bxx [put xrct [expr {[lindex $brr 2] + 1.0}] $yp]
+    set W [sn [expr {max(2.0 + 2 * $wc, [lindex $bxx 2] + 0.5)}]]
+    set yv [sn [expr {$yp + max($hr, $hx, $hp) + 0.8}]]
+    set H [sn [expr {$yv + 1.4}]]
+
+    # PMOS PAIR: M1a M2a M2b M1b
+    set order {1 2 2 1}
+    for {set k 0} {$k < 4} {incr k} {
+        set dev [lindex $order $k]
+        set d [mos $pfet xm${dev}[expr {$k < 2 ? "a" : "b"}] $pfw [size $PNR_XM1 l] $pnf [expr {$xp0 + $k * $wp}] $yp]
+        if {$k == 0} { set p0 $d }
+        set pd($k) $d
+        gatebars $d
+        set xl [expr {[lindex [dict get $d box] 0] + 0.18}]
+        set line [expr {$dev == 1 ? $gpl : $gnl}]
+        p m1 $xl [lindex $line 0] [expr {$xl + 0.32}] [lindex [dict get $d bot] 1]
+        p via1 [expr {$xl + 0.03}] [expr {[lindex $line 0] + 0.1}] [expr {$xl + 0.29}] [expr {[lindex $line 1] - 0.1}]
+        tap $d [evens $d] {*}[track $d 0 3]
+        tap $d [odds $d] {*}[track $d [expr {$dev == 1 ? 2 : 1}] 3]
+    }
+    set xp1 [expr {$xp0 + 4 * $wp}]
+    foreach k {0 1 2} {
+        lassign [track $p0 $k 3] y0 y1
+        p m2 [expr {$xp0 + 0.6}] $y0 [expr {$xp1 - ($k ? 0.2 : -0.1)}] $y1
+        set pt($k) [list $y0 $y1]
+    }
+    # the wells of the pair and the gate resistors are one, tied to VDD at the right end
+    lassign $pt(0) y0 y1
+    set x [expr {$xp1 - 0.265}]
+    p m1 [expr {$x - 0.18}] [expr {$y0 + 0.1}] [expr {$x + 0.18}] [expr {$y1 - 0.1}]
+    p mcon [expr {$x - 0.085}] [expr {$y0 + 0.2}] [expr {$x + 0.085}] [expr {$y0 + 0.37}]
+    p via1 [expr {$x - 0.13}] [expr {$y0 + 0.5}] [expr {$x + 0.13}] [expr {$y1 - 0.2}]
+    p nwell [lindex $brl 2] $yp $xp0 [expr {$yp + $hp}]
+    p nwell $xp1 $yp [lindex $brr 0] [expr {$yp + $hp}]
+    # VDD: sources up to the plate
+    foreach dx {-10 -7 0 7 10} {
+        set x [expr {$xc + $dx}]
+        if {$x < $xp0 + 1.2 || $x > $xp1 - 1.2} continue
+        vs 2 4 [expr {$x - 0.4}] [expr {$y0 + 0.15}] [expr {$x + 0.4}] [expr {$y1 - 0.15}]
+    }
+    # drains down to the coupling caps' bottom plates: TN to XC1, TP to XC2
+    foreach {x0 k} [list [expr {$xc - 5.0}] 1 [expr {$xc + 2.0}] 2] {
+        lassign $pt($k) y0 y1
+        p m3 $x0 [expr {$yc + $hc - 0.5}] [expr {$x0 + 3.0}] $y1
+        p via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.15}] [expr {$x0 + 2.8}] [expr {$y1 - 0.15}]
+    }
+
+    # GATE LINES, RESISTORS AND CAP TOP PLATES
+    p m2 [expr {[lindex $bc1 0] + 2.0}] [lindex $gpl 0] [expr {$xp0 + 3 * $wp + 0.8}] [lindex $gpl 1]
+    p m2 [expr {$xp0 + $wp - 0.3}] [lindex $gnl 0] [expr {[lindex $bc2 2] - 2.0}] [lindex $gnl 1]
+    foreach {x line} [list [expr {[lindex $bc1 0] + 3.0}] $gpl [expr {[lindex $bc2 2] - 3.0}] $gnl] {
+        lassign $line y0 y1
+        vs 2 4 [expr {$x - 0.5}] [expr {$y0 + 0.1}] [expr {$x + 0.5}] [expr {$y1 - 0.1}]
+        p m4 [expr {$x - 0.6}] [expr {$yc + $hc - 2.0}] [expr {$x + 0.6}] $y1
+    }
+    set rl [expr {[size $PNR_XR1 l] / 2.0}]
+    foreach {rb line} [list $brl $gpl $brr $gnl] {
+        set rx [expr {([lindex $rb 0] + [lindex $rb 2]) / 2.0}]
+        set ry [expr {([lindex $rb 1] + [lindex $rb 3]) / 2.0}]
+        p m1 [expr {$rx - 0.2}] [lindex $line 0] [expr {$rx + 0.2}] [expr {$ry - $rl - 0.5}]
+        p via1 [expr {$rx - 0.13}] [expr {[lindex $line 0] + 0.1}] [expr {$rx + 0.13}] [expr {[lindex $line 1] - 0.1}]
+        p m1 [expr {$rx - 0.2}] [expr {$ry + $rl + 0.5}] [expr {$rx + 0.2}] [expr {$yv + 0.6}]
+        p via1 [expr {$rx - 0.13}] [expr {$yv + 0.1}] [expr {$rx + 0.13}] [expr {$yv + 0.5}]
+    }
+    p m2 [lindex $brl 0] $yv [lindex $brr 2] [expr {$yv + 0.6}]
+
+    # CENTRE TAP: CT at the top end, VDD at the bottom end
+    set xx [expr {([lindex $bxx 0] + [lindex $bxx 2]) / 2.0}]
+    set xy [expr {([lindex $bxx 1] + [lindex $bxx 3]) / 2.0}]
+    set xl [expr {[size $PNR_XRCT l] / 2.0}]
+    set xw [expr {min([size $PNR_XRCT w] / 2.0 - 0.3, 1.0)}]
+    vs 1 3 [expr {$xx - $xw}] [expr {$xy + $xl + 0.5}] [expr {$xx + $xw}] [expr {$xy + $xl + 1.5}]
+    p m3 [expr {$xx - $xw - 0.1}] [expr {$xy + $xl + 0.4}] [expr {$xx + $xw + 0.1}] $H
+    vs 1 4 [expr {$xx - $xw}] [expr {$xy - $xl - 1.5}] [expr {$xx + $xw}] [expr {$xy - $xl - 0.5}]
+
+    # VDD PLATE
+    p m4 0 $yp $W $H
+    p m5 0 $yp $W $H
+    foreach x [list [expr {$xp0 - 3}] $xc [expr {$xp1 + 3}]] {
+        if {abs($x - $xx) < $xw + 1.5} continue
+        p via4 [expr {$x - 0.8}] [expr {$yv - 2.4}] [expr {$x + 0.8}] [expr {$yv - 0.8}]
+    }
+    # tank stubs from the cap bottom plates to the bottom edge
+    set PNR [dict create W $W H $H tn [list [expr {$xc - 5.0}] [expr {$xc - 2.0}]] tp [list [expr {$xc + 2.0}] [expr {$xc + 5.0}]] \
+        vbp [list $yv [expr {$yv + 0.6}]] vbpx [list [lindex $brl 0] [lindex $brr 2]] \
+        ct [list [expr {$xx - $xw - 0.1}] [expr {$xx + $xw + 0.1}]] vdd [list $yp $H]]
+    p m3 [lindex [dict get $PNR tn] 0] 0 [lindex [dict get $PNR tn] 1] [expr {$yc + 0.5}]
+    p m3 [lindex [dict get $PNR tp] 0] 0 [lindex [dict get $PNR tp] 1] [expr {$yc + 0.5}]
+}
