@@ -67,31 +67,33 @@ proc flip {name x y} { select cell $name; sideways; put $name $x $y }
 proc wid {b} { expr {[lindex $b 2] - [lindex $b 0]} }
 proc hgt {b} { expr {[lindex $b 3] - [lindex $b 1]} }
 
-# MOS finger pitch of the generator, measured once for each kind, width and length
-proc pitch {kind fw l} {
-    global PITCH
+# The strips of a generated MOS lie evenly between a margin inside each side of its box.
+# The margin is measured once for each kind, width and length, from two and three fingers.
+proc margin {kind fw l} {
+    global MARGIN
     set key $kind/$fw/$l
-    if {![info exists PITCH($key)]} {
-        set a [gen $kind pitch_a [list w $fw l $l nf 2]]
-        set b [gen $kind pitch_b [list w $fw l $l nf 3]]
-        set PITCH($key) [sn [expr {[wid $b] - [wid $a]}]]
-        foreach n {pitch_a pitch_b} { select cell $n; delete }
+    if {![info exists MARGIN($key)]} {
+        set a [gen $kind margin_a [list w $fw l $l nf 2]]
+        set b [gen $kind margin_b [list w $fw l $l nf 3]]
+        set MARGIN($key) [sn [expr {[wid $a] / 2.0 - ([wid $b] - [wid $a])}]]
+        foreach n {margin_a margin_b} { select cell $n; delete }
     }
-    return $PITCH($key)
+    return $MARGIN($key)
 }
 
-# One MOS piece: nf fingers of width fw. Returns a dict of its box, centre, strip
-# centres (strip 0 on the left), gate centres and the rows of its gate pads.
+# One MOS piece: nf fingers of width fw, box lower left at x y. Returns a dict of its box,
+# centre, strip centres (strip 0 on the left), gate centres and the rows of its gate pads.
 proc mos {kind name fw l nf x y {extra {}}} {
-    set pt [pitch $kind $fw $l]
+    set m [margin $kind $fw $l]
     gen $kind $name [concat [list w $fw l $l nf $nf] $extra]
     set b [put $name $x $y]
+    set pt [expr {([wid $b] - 2 * $m) / $nf}]
     set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
     set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
     set strips {}
-    for {set s 0} {$s <= $nf} {incr s} { lappend strips [sn [expr {$cx + ($s - $nf / 2.0) * $pt}]] }
+    for {set s 0} {$s <= $nf} {incr s} { lappend strips [sn [expr {[lindex $b 0] + $m + $s * $pt}]] }
     set gates {}
-    for {set i 0} {$i < $nf} {incr i} { lappend gates [sn [expr {$cx + ($i + 0.5 - $nf / 2.0) * $pt}]] }
+    for {set i 0} {$i < $nf} {incr i} { lappend gates [sn [expr {[lindex $b 0] + $m + ($i + 0.5) * $pt}]] }
     dict create box $b cx $cx cy $cy strips $strips gates $gates pitch $pt fw $fw \
         top [list [expr {[lindex $b 3] - 0.89}] [expr {[lindex $b 3] - 0.66}]] \
         bot [list [expr {[lindex $b 1] + 0.66}] [expr {[lindex $b 1] + 0.89}]]
@@ -465,4 +467,257 @@ proc draw_pnr {} {
         ct [list [expr {$xx - $xw - 0.1}] [expr {$xx + $xw + 0.1}]] vdd [list $yp $H]]
     p m3 [lindex [dict get $PNR tn] 0] 0 [lindex [dict get $PNR tn] 1] [expr {$yc + 0.5}]
     p m3 [lindex [dict get $PNR tp] 0] 0 [lindex [dict get $PNR tp] 1] [expr {$yc + 0.5}]
+}
+
+# CAP ARRAY
+# Fixed caps at the bottom (XCF1 left, XCF2 mirrored). Above them a 4 x 4 grid of unit MIMs
+# in a ring of dummy units; the P side (left two columns) mirrors the N side. Outer columns
+# are bit 2; inner columns hold bit 1 twice, bit 0 and a dummy. Each unit's bottom plate
+# reaches the m4 line of its net in the gap beside it, and the lines run up to a channel
+# under the switch row. Top plates go up to m5 straps that run down to the bottom edge.
+# Dummies: both plates on VSS, the ring's bottom plates joined on m3.
+# Pins: TP and TN m5 at the bottom edge; SW0..SW2, VDD and VSS as m2 tracks at the top.
+proc draw_arr {} {
+    global ARR_XCF1 ARR_XC0P ARR_XS0 ARR_XS1 ARR_XS2 ARR_XD0A ARR_XU0A ARR
+    load catsy_core_arr
+    set mim sky130_fd_pr__cap_mim_m3_1
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set bu [gen $mim sizeu [list w [size $ARR_XC0P w] l [size $ARR_XC0P l]]]
+    set bf [gen $mim xcf1 [list w [size $ARR_XCF1 w] l [size $ARR_XCF1 l]]]
+    gen $mim xcf2 [list w [size $ARR_XCF1 w] l [size $ARR_XCF1 l]]
+    select cell sizeu; delete
+    set wu [wid $bu]; set hu [hgt $bu]
+    set wf [wid $bf]; set hf [hgt $bf]
+
+    # GRID PLAN: columns 0 and 5 and rows 0 and 5 are the ring
+    set gaps [list 1.2 1.2 3.9 1.2 1.2]
+    set x 0.6
+    for {set j 0} {$j < 6} {incr j} {
+        set cx0($j) $x
+        set x [expr {$x + $wu + ($j < 5 ? [lindex $gaps $j] : 0)}]
+    }
+    set W [sn [expr {max($x + 0.6, 2 * $wf + 2.2)}]]
+    set yg [sn [expr {0.5 + $hf + 2.0}]]
+    for {set i 0} {$i < 6} {incr i} { set ry0($i) [sn [expr {$yg + $i * ($hu + 1.8)}]] }
+    set ytop [expr {$ry0(5) + $hu}]
+    set ax [expr {$cx0(2) + $wu}]
+    set ln(A2) [expr {$cx0(1) + $wu + 0.3}]
+    set ln(A1) [expr {$ax + 0.3}]
+    set ln(A0) [expr {$ax + 1.2}]
+    set ln(B0) [expr {$ax + 2.1}]
+    set ln(B1) [expr {$ax + 3.0}]
+    set ln(B2) [expr {$cx0(3) + $wu + 0.3}]
+    set slot(1,1) A2; set slot(1,2) A2; set slot(1,3) A2; set slot(1,4) A2
+    set slot(2,1) A1; set slot(2,2) A0; set slot(2,3) A1; set slot(2,4) D
+    set slot(3,1) B1; set slot(3,2) B0; set slot(3,3) B1; set slot(3,4) D
+    set slot(4,1) B2; set slot(4,2) B2; set slot(4,3) B2; set slot(4,4) B2
+
+    # UNITS
+    set n 0
+    for {set j 0} {$j < 6} {incr j} {
+        for {set i 0} {$i < 6} {incr i} {
+            set name xu[incr n]
+            gen $mim $name [list w [size $ARR_XC0P w] l [size $ARR_XC0P l]]
+            set x0 $cx0($j); set x1 [expr {$x0 + $wu}]; set y0 $ry0($i); set y1 [expr {$y0 + $hu}]
+            if {$j >= 3} {
+                flip $name $x0 $y0
+                set sx0 [expr {$x0 + 0.02}]; set sx1 [expr {$x0 + 0.5}]
+                set tx0 [expr {$x0 + 1.855}]; set tx1 [expr {$x1 - 0.395}]
+            } else {
+                put $name $x0 $y0
+                set sx0 [expr {$x1 - 0.5}]; set sx1 [expr {$x1 - 0.02}]
+                set tx0 [expr {$x0 + 0.395}]; set tx1 [expr {$x1 - 1.855}]
+            }
+            set ym0 [expr {$y0 + 1.5}]; set ym1 [expr {$y1 - 1.5}]
+            set unit($j,$i) [list $x0 $y0 $x1 $y1 $tx0 $tx1]
+            set ring [expr {$i == 0 || $i == 5 || $j == 0 || $j == 5}]
+            set net [expr {$ring ? "D" : $slot($j,$i)}]
+            if {$net eq "D"} {
+                # top plate to the bottom plate's m4 strip
+                if {$j >= 3} { p m4 $sx0 $ym0 [expr {$tx0 + 1.0}] $ym1 } else { p m4 [expr {$tx1 - 1.0}] $ym0 $sx1 $ym1 }
+                continue
+            }
+            # top plates joined down each column on m4, with via4 in the row gaps
+            if {$i < 4 && $slot($j,[expr {$i + 1}]) ne "D"} {
+                set z1 [expr {$ry0([expr {$i + 1}])}]
+                p m4 [expr {$tx0 + 0.3}] [expr {$y1 - 0.5}] [expr {$tx1 - 0.3}] [expr {$z1 + 0.5}]
+                p via4 [expr {$tx0 + 0.5}] [expr {$y1 + 0.3}] [expr {$tx1 - 0.5}] [expr {$z1 - 0.3}]
+            }
+            set lx $ln($net)
+            if {$net eq "A0"} {
+                # bottom plate on m3 under the nearer line, up to its own line
+                p m3 [expr {$x1 - 0.1}] $ym0 [expr {$lx + 0.6}] $ym1
+                p via3 [expr {$lx + 0.1}] [expr {$ym0 + 0.3}] [expr {$lx + 0.5}] [expr {$ym1 - 0.3}]
+            } elseif {$net eq "B0"} {
+                p m3 $lx $ym0 [expr {$x0 + 0.1}] $ym1
+                p via3 [expr {$lx + 0.1}] [expr {$ym0 + 0.3}] [expr {$lx + 0.5}] [expr {$ym1 - 0.3}]
+            } else {
+                p m4 [expr {min($sx0, $lx)}] $ym0 [expr {max($sx1, $lx + 0.6)}] $ym1
+            }
+        }
+    }
+    # ring bottom plates joined on m3, and the dummy slots to the ring
+    for {set j 0} {$j < 5} {incr j} {
+        foreach i {0 5} {
+            lassign $unit($j,$i) x0 y0 x1 y1
+            p m3 [expr {$x1 - 0.1}] [expr {$y0 + 1.0}] [expr {$cx0([expr {$j + 1}]) + 0.1}] [expr {$y1 - 1.0}]
+        }
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        foreach j {0 5} {
+            lassign $unit($j,$i) x0 y0 x1 y1
+            p m3 [expr {$x0 + 1.0}] [expr {$y1 - 0.1}] [expr {$x1 - 1.0}] [expr {$ry0([expr {$i + 1}]) + 0.1}]
+        }
+    }
+    foreach j {2 3} {
+        lassign $unit($j,4) x0 y0 x1 y1
+        p m3 [expr {$x0 + 1.5}] [expr {$y1 - 0.1}] [expr {$x1 - 1.5}] [expr {$ry0(5) + 0.1}]
+    }
+
+    # FIXED CAPS, bottom plates joined to the ring
+    set xf [sn [expr {($W - 2 * $wf - 1.0) / 2.0}]]
+    set bf1 [put xcf1 $xf 0.5]
+    set bf2 [flip xcf2 [expr {$xf + $wf + 1.0}] 0.5]
+    foreach b [list $bf1 $bf2] {
+        for {set j 0} {$j < 6} {incr j} {
+            set x0 [expr {max([lindex $b 0], $cx0($j)) + 1.0}]
+            set x1 [expr {min([lindex $b 2], $cx0($j) + $wu) - 1.0}]
+            if {$x1 - $x0 < 1.0} continue
+            p m3 $x0 [expr {[lindex $b 3] - 0.1}] $x1 [expr {$ry0(0) + 0.1}]
+        }
+    }
+    # TOP PLATES ON M5: a strap over each side's active columns, down over its fixed cap
+    set tpx [list [expr {$cx0(1) + 0.6}] [expr {$cx0(2) + $wu - 2.0}]]
+    set tnx [list [expr {$cx0(3) + 2.0}] [expr {$cx0(4) + $wu - 0.6}]]
+    p m5 [lindex $tpx 0] 0 [lindex $tpx 1] [expr {$ry0(4) + $hu}]
+    p m5 [lindex $tnx 0] 0 [lindex $tnx 1] [expr {$ry0(4) + $hu}]
+    # fixed caps' top plates up into the gap under the ring, with via4 there
+    foreach b [list $bf1 $bf2] xs [list $tpx $tnx] {
+        set x0 [expr {[lindex $xs 0] + 0.5}]
+        set x1 [expr {[lindex $xs 1] - 0.5}]
+        p m4 $x0 [expr {[lindex $b 3] - 0.5}] $x1 [expr {$ry0(0) - 0.4}]
+        p via4 [expr {$x0 + 0.2}] [expr {[lindex $b 3] + 0.2}] [expr {$x1 - 0.2}] [expr {$ry0(0) - 0.55}]
+    }
+
+    # LOWER CHANNEL: one m2 track per net, each line dropped onto its track
+    set yc0 [sn [expr {$ytop + 1.4}]]
+    set k 0
+    foreach net {A2 A1 A0 B0 B1 B2} {
+        set tr($net) [list [expr {$yc0 + $k * 0.9}] [expr {$yc0 + $k * 0.9 + 0.6}]]
+        incr k
+        lassign $tr($net) y0 y1
+        set lx $ln($net)
+        p m4 $lx [expr {$ry0(1) + 1.0}] [expr {$lx + 0.6}] [expr {$y1 + 0.05}]
+        p m3 $lx $y0 [expr {$lx + 0.6}] $y1
+        p via3 [expr {$lx + 0.1}] [expr {$y0 + 0.05}] [expr {$lx + 0.5}] [expr {$y1 - 0.05}]
+        p via2 [expr {$lx + 0.15}] [expr {$y0 + 0.1}] [expr {$lx + 0.45}] [expr {$y1 - 0.1}]
+        set tx($net) [list $lx [expr {$lx + 0.6}]]
+    }
+    set yd [sn [expr {$yc0 + 6 * 0.9 + 0.6}]]
+    set yu [sn [expr {$yd + 7.6}]]
+    set k 0
+    foreach net {SW0 SW1 SW2 VDD VSS} {
+        set up($net) [list [expr {$yu + $k * 0.9}] [expr {$yu + $k * 0.9 + 0.6}]]
+        incr k
+    }
+
+    # SWITCH ROW: pull pairs of the A nets, the switches, pull pairs of the B nets
+    set x 3.6
+    foreach item {A2 A1 A0 S2 S1 S0 B0 B1 B2} {
+        set bit [string index $item 1]
+        if {[string index $item 0] eq "S"} {
+            set pars [set ARR_XS$bit]
+            set nf [size $pars nf]
+            set x [expr {$x + 0.8}]
+            set d [mos $nfet xs$bit [expr {double([size $pars w]) / $nf}] [size $pars l] $nf $x $yd]
+            gatebars $d
+            set xl [expr {[lindex [dict get $d box] 0] + 0.18}]
+            lappend gate($bit) [list $xl [lindex [dict get $d top] 0]]
+            set b [dict get $d box]
+            tap $d [evens $d] {*}[track $d 0 2]
+            tap $d [odds $d] {*}[track $d 1 2]
+            # A on the left end, B on the right end, each down to its channel track on m3
+            foreach k {0 1} net [list A$bit B$bit] xm [list [expr {[lindex $b 0] - 0.6}] [expr {[lindex $b 2] + 0.6}]] {
+                lassign [track $d $k 2] y0 y1
+                p m2 [expr {min($xm - 0.3, [lindex $b 0] + 0.6)}] $y0 [expr {max($xm + 0.3, [lindex $b 2] - 0.6)}] $y1
+                lassign $tr($net) z0 z1
+                p m3 [expr {$xm - 0.3}] $z0 [expr {$xm + 0.3}] $y1
+                p via2 [expr {$xm - 0.2}] [expr {$y0 + 0.1}] [expr {$xm + 0.2}] [expr {$y1 - 0.1}]
+                p via2 [expr {$xm - 0.2}] [expr {$z0 + 0.1}] [expr {$xm + 0.2}] [expr {$z1 - 0.1}]
+                lappend tx($net) [expr {$xm - 0.3}] [expr {$xm + 0.3}]
+            }
+            set x [expr {[lindex $b 2] + 2.4}]
+        } else {
+            set dn [mos $nfet xd$bit[string tolower $item] [size $ARR_XD0A w] [size $ARR_XD0A l] 1 $x $yd]
+            set bn [dict get $dn box]
+            set upd [mos $pfet xu$bit[string tolower $item] [size $ARR_XU0A w] [size $ARR_XU0A l] 1 $x [expr {[lindex $bn 3] + 0.6}]]
+            # gate: the nfet's top pad to the pfet's bottom pad, then up from the pfet's top pad
+            set gx [lindex [dict get $dn gates] 0]
+            p m1 [expr {$gx - 0.145}] [lindex [dict get $dn top] 0] [expr {$gx + 0.145}] [lindex [dict get $upd bot] 1]
+            lappend gate($bit) [list [expr {$gx - 0.16}] [lindex [dict get $upd top] 0]]
+            p m1 [expr {$gx - 0.145}] [expr {[lindex [dict get $dn bot] 0] - 0.06}] [expr {$gx + 0.145}] [lindex [dict get $dn bot] 1]
+            # drains on the right strips, joined outside the boxes and dropped to the net's track
+            set xr [expr {[lindex $bn 2] + 0.1}]
+            foreach d [list $dn $upd] {
+                set sx [lindex [dict get $d strips] 1]
+                set sy [dict get $d cy]
+                p m1 [expr {$sx - 0.115}] [expr {$sy - 0.15}] [expr {$xr + 0.3}] [expr {$sy + 0.15}]
+            }
+            lassign $tr($item) z0 z1
+            p m1 $xr $z0 [expr {$xr + 0.3}] [expr {[dict get $upd cy] + 0.15}]
+            p via1 [expr {$xr + 0.02}] [expr {$z0 + 0.1}] [expr {$xr + 0.28}] [expr {$z1 - 0.1}]
+            lappend tx($item) $xr [expr {$xr + 0.3}]
+            # sources on the left strips, tied to the rings: VSS up on m3, VDD up on m1
+            set xs [expr {[lindex $bn 0] - 0.5}]
+            foreach d [list $dn $upd] net {VSS VDD} {
+                set sx [lindex [dict get $d strips] 0]
+                set sy [dict get $d cy]
+                set rx [expr {[lindex [dict get $d box] 0] + 0.265}]
+                p m1 [expr {$xs - 0.13}] [expr {$sy - 0.15}] [expr {$sx + 0.115}] [expr {$sy + 0.15}]
+                p mcon [expr {$rx - 0.085}] [expr {$sy - 0.085}] [expr {$rx + 0.085}] [expr {$sy + 0.085}]
+                lassign $up($net) y0 y1
+                if {$net eq "VSS"} {
+                    vs 1 3 [expr {$xs - 0.1}] [expr {$sy - 0.14}] [expr {$xs + 0.2}] [expr {$sy + 0.14}] 0.03
+                    p m3 [expr {$xs - 0.25}] [expr {$sy - 0.3}] [expr {$xs + 0.35}] $y1
+                    p via2 [expr {$xs - 0.15}] [expr {$y0 + 0.1}] [expr {$xs + 0.25}] [expr {$y1 - 0.1}]
+                } else {
+                    p m1 [expr {$xs - 0.13}] [expr {$sy - 0.15}] [expr {$xs + 0.17}] $y1
+                    p via1 [expr {$xs - 0.11}] [expr {$y0 + 0.1}] [expr {$xs + 0.15}] [expr {$y1 - 0.1}]
+                }
+            }
+            set x [expr {[lindex $bn 2] + 1.6}]
+        }
+    }
+    set xend $x
+    foreach net {A2 A1 A0 B0 B1 B2} {
+        set xs [lsort -real $tx($net)]
+        lassign $tr($net) y0 y1
+        p m2 [expr {[lindex $xs 0] - 0.1}] $y0 [expr {[lindex $xs end] + 0.1}] $y1
+    }
+
+    # UPPER CHANNEL: SW0 SW1 SW2, VDD, VSS
+    foreach bit {0 1 2} {
+        lassign $up(SW$bit) y0 y1
+        foreach g $gate($bit) {
+            lassign $g gx gy
+            p m1 $gx $gy [expr {$gx + 0.32}] $y1
+            p via1 [expr {$gx + 0.03}] [expr {$y0 + 0.1}] [expr {$gx + 0.29}] [expr {$y1 - 0.1}]
+        }
+    }
+    set W [sn [expr {max($W, $xend)}]]
+    foreach net {SW0 SW1 SW2 VDD VSS} {
+        lassign $up($net) y0 y1
+        p m2 0 $y0 $W $y1
+    }
+    # the dummy ring to VSS on m4 at both sides
+    lassign $up(VSS) z0 z1
+    foreach j {0 5} {
+        lassign $unit($j,5) x0 y0 x1 y1 tx0 tx1
+        set xm [expr {$j == 0 ? $tx0 + 1.0 : $tx1 - 1.0}]
+        p m4 [expr {$xm - 0.5}] [expr {$y0 + 1.0}] [expr {$xm + 0.5}] $z1
+        vs 2 4 [expr {$xm - 0.4}] [expr {$z0 + 0.1}] [expr {$xm + 0.4}] [expr {$z1 - 0.1}] 0.05
+    }
+    set H [sn [expr {$yu + 4 * 0.9 + 0.6 + 0.4}]]
+    set ARR [dict create W $W H $H tp $tpx tn $tnx up [array get up]]
 }
