@@ -22,20 +22,4 @@ XAI TIP TIN SW0 SW1 SW2 VDD VSS catsy_caparray
 XPQ TQP TQN CTQ VBP VDD catsy_pnr
 XAQ TQP TQN SW0 SW1 SW2 VDD VSS catsy_caparray
 
-* WIRE LOAD ESTIMATES
-* tank nets: about 120 um of met4 across two cells, the pair and the array
-Cw_tip TIP VSS 18f
-Cw_tin TIN VSS 18f
-Cw_tqp TQP VSS 18f
-Cw_tqn TQN VSS 18f
-* LO nets: about 150 um of met2 to two quads
-Cw_lip LIP VSS 22f
-Cw_lin LIN VSS 22f
-Cw_lqp LQP VSS 22f
-Cw_lqn LQN VSS 22f
-* f/4 nets: about 120 um of met2 to two coupling caps
-Cw_i4p I4P VSS 18f
-Cw_i4n I4N VSS 18f
-Cw_q4p Q4P VSS 18f
-Cw_q4n Q4N VSS 18f
 .ends catsy_core

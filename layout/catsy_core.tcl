@@ -721,3 +721,213 @@ proc draw_arr {} {
     set H [sn [expr {$yu + 4 * 0.9 + 0.6 + 0.4}]]
     set ARR [dict create W $W H $H tp $tpx tn $tnx up [array get up]]
 }
+
+# PLACEMENT HELPERS
+# Places a cell with its lower left at x y, mirrored left to right when m is 1, and returns
+# what tx and tr need to take the cell's own x to the top cell's.
+proc place {cell inst x y w m} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $inst
+    if {$m} { flip $inst $x $y } else { put $inst $x $y }
+    list $x $w $m
+}
+proc tx {pl x} {
+    lassign $pl x0 w m
+    expr {$m ? $x0 + $w - $x : $x0 + $x}
+}
+proc tr {pl span} {
+    set a [tx $pl [lindex $span 0]]
+    set b [tx $pl [lindex $span 1]]
+    list [expr {min($a, $b)}] [expr {max($a, $b)}]
+}
+proc lab {name layer x0 y0 x1 y1} {
+    global PORTS
+    lappend PORTS [list $name $layer $x0 $y0 $x1 $y1]
+}
+
+# TOP LEVEL
+# The Q half lies right of x = 0 and the I half is its mirror image. Bottom to top: the f/4
+# lines, the Gilbert cells (near the axis XGA and XGD on the LI lines, far out XGB and XGC
+# on the LQ lines), the LO lines, the two tank lines (TP under TN, m4 and m5 together), then
+# the PNR load near the axis and the cap array outside it, with the array's switch lines and
+# supplies and the VBP line taken to the axis. The LO resistors stand in the axis column.
+# XGB's outputs and f/4 inputs are both crossed, which is the same circuit as the schematic's
+# crossed outputs, so all four cells drive their tank the same way round.
+proc draw_top {} {
+    global GC PNR ARR CORE_XRIP PORTS TOP
+    set PORTS {}
+    draw_gc
+    draw_pnr
+    draw_arr
+    load catsy_core
+    set Wg [dict get $GC W]; set Hg [dict get $GC H]
+    set Wp [dict get $PNR W]; set Hp [dict get $PNR H]
+    set Wa [dict get $ARR W]; set Ha [dict get $ARR H]
+    set a 7.0
+    set yF 6.0
+    set yL0 [sn [expr {$yF + $Hg + 0.5}]]
+    set yT0 [sn [expr {$yL0 + 4.6}]]
+    set wT 8.0
+    set tline(P) [list $yT0 [expr {$yT0 + $wT}]]
+    set tline(N) [list [expr {$yT0 + $wT + 2.0}] [expr {$yT0 + 2 * $wT + 2.0}]]
+    set yB [sn [expr {$yT0 + 2 * $wT + 6.0}]]
+    set yTop [sn [expr {$yB + $Ha + 1.0}]]
+    set xE [expr {$a + 2 * $Wg}]
+    foreach k {0 1 2 3} net {I4P I4N Q4P Q4N} {
+        set fy($net) [list [expr {$yF - 1.8 - $k * 1.2}] [expr {$yF - 1.0 - $k * 1.2}]]
+    }
+    foreach k {0 1 2 3} net {LIP LIN LQP LQN} {
+        set ly($net) [list [expr {$yL0 + $k * 1.0}] [expr {$yL0 + $k * 1.0 + 0.6}]]
+    }
+
+    # GILBERT CELLS
+    # instance, mirrored, x, LOP and LON lines, INP and INN lines
+    set cells [list \
+        xga 1 [expr {-$a - $Wg}] LIP LIN I4P I4N \
+        xgb 1 [expr {-$a - 2 * $Wg}] LQP LQN Q4N Q4P \
+        xgd 0 $a LIP LIN Q4P Q4N \
+        xgc 0 [expr {$a + $Wg}] LQP LQN I4P I4N]
+    foreach {inst m x lop lon inp inn} $cells {
+        set pl [place catsy_core_gc $inst $x $yF $Wg $m]
+        foreach r [dict get $GC risers] {
+            lassign $r net x0 x1
+            lassign [tr $pl [list $x0 $x1]] x0 x1
+            set line [expr {$net eq "LOP" ? $lop : $lon}]
+            p m1 $x0 [expr {$yF + $Hg - 0.1}] $x1 [lindex $ly(LQN) 1]
+            p via1 [expr {$x0 + 0.03}] [expr {[lindex $ly($line) 0] + 0.1}] [expr {$x1 - 0.03}] [expr {[lindex $ly($line) 1] - 0.1}]
+        }
+        foreach pin {inp inn} net [list $inp $inn] {
+            lassign [tr $pl [dict get $GC $pin]] x0 x1
+            lassign $fy($net) y0 y1
+            p m4 $x0 $y0 $x1 [expr {$yF + 0.1}]
+            vs 2 4 [expr {$x0 + 0.5}] [expr {$y0 + 0.15}] [expr {$x1 - 0.5}] [expr {$y1 - 0.15}] 0.1
+        }
+        foreach pin {outp outn} t {P N} {
+            lassign [tr $pl [dict get $GC $pin]] x0 x1
+            lassign $tline($t) y0 y1
+            p m3 $x0 [expr {$yF + $Hg - 0.1}] $x1 $y1
+            p via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.3}] [expr {$x1 - 0.1}] [expr {$y1 - 0.3}]
+        }
+    }
+    # lines across the core, and the cells' bias and VSS lines across the axis column
+    foreach net {I4P I4N Q4P Q4N} { p m2 [expr {-$xE}] [lindex $fy($net) 0] $xE [lindex $fy($net) 1] }
+    foreach net {LIP LIN LQP LQN} { p m2 [expr {-$xE}] [lindex $ly($net) 0] $xE [lindex $ly($net) 1] }
+    lassign [dict get $GC nb] y0 y1
+    p m1 [expr {-$a - 0.5}] [expr {$yF + $y0}] [expr {$a + 0.5}] [expr {$yF + $y1}]
+    lab NB_GC m1 -0.5 [expr {$yF + $y0}] 0.5 [expr {$yF + $y1}]
+    lassign [dict get $GC vgm] y0 y1
+    p m2 [expr {-$a - 0.5}] [expr {$yF + $y0}] [expr {$a + 0.5}] [expr {$yF + $y1}]
+    lab VGM m2 -0.5 [expr {$yF + $y0}] 0.5 [expr {$yF + $y1}]
+    lassign [dict get $GC vss] y0 y1
+    p m4 [expr {-$a - 0.5}] [expr {$yF + $y0}] [expr {$a + 0.5}] [expr {$yF + $y1}]
+    foreach net {I4P I4N Q4P Q4N} { lab $net m2 -0.5 [lindex $fy($net) 0] 0.5 [lindex $fy($net) 1] }
+
+    # LO LOW-PASS RESISTORS IN THE AXIS COLUMN
+    set rl [expr {[size $CORE_XRIP l] / 2.0}]
+    set k 0
+    foreach inst {xrip xrqp xrqn xrin} net {LIP LQP LQN LIN} port {LO2_IP LO2_QP LO2_QN LO2_IN} {
+        gen sky130_fd_pr__res_generic_po $inst $CORE_XRIP
+        set b [put $inst [expr {-6.5 + $k * 3.3}] [expr {$yF + 33.5}]]
+        incr k
+        set rx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+        set ry [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+        set hw [expr {min([size $CORE_XRIP w] / 2.0 - 0.2, 0.3)}]
+        p m1 [expr {$rx - $hw}] [expr {$ry + $rl + 0.5}] [expr {$rx + $hw}] [lindex $ly($net) 1]
+        p via1 [expr {$rx - 0.13}] [expr {[lindex $ly($net) 0] + 0.1}] [expr {$rx + 0.13}] [expr {[lindex $ly($net) 1] - 0.1}]
+        vs 1 3 [expr {$rx - $hw + 0.05}] [expr {$ry - $rl - 1.6}] [expr {$rx + $hw - 0.05}] [expr {$ry - $rl - 0.6}] 0.05
+        p m3 [expr {$rx - 0.4}] 0 [expr {$rx + 0.4}] [expr {$ry - $rl - 0.55}]
+        set lo($port) [list [expr {$rx - 0.4}] [expr {$rx + 0.4}]]
+    }
+
+    # LOADS
+    array set up [dict get $ARR up]
+    foreach side {I Q} m {1 0} s {-1 1} {
+        set pp [place catsy_core_pnr xp[string tolower $side] [expr {$side eq "Q" ? $a + 2.0 : -$a - 2.0 - $Wp}] $yB $Wp $m]
+        set pa [place catsy_core_arr xa[string tolower $side] [expr {$side eq "Q" ? $xE - $Wa : -$xE}] $yB $Wa $m]
+        # PNR: TN reaches the upper line, TP passes under it to the lower one
+        foreach pin {tn tp} t {N P} {
+            lassign [tr $pp [dict get $PNR $pin]] x0 x1
+            lassign $tline($t) y0 y1
+            p m3 $x0 [expr {$y0 + 0.3}] $x1 [expr {$yB + 0.5}]
+            p via3 [expr {$x0 + 0.1}] [expr {$y0 + 0.5}] [expr {$x1 - 0.1}] [expr {$y1 - 0.5}]
+        }
+        # array: TN strap onto the upper line's m5, TP strap down to m3 and under it
+        lassign [tr $pa [dict get $ARR tn]] x0 x1
+        p m5 $x0 [expr {[lindex $tline(N) 1] - 0.5}] $x1 [expr {$yB + 0.5}]
+        lassign [tr $pa [dict get $ARR tp]] x0 x1
+        set ys [expr {[lindex $tline(N) 1] + 1.6}]
+        p m5 $x0 $ys $x1 [expr {$yB + 0.5}]
+        vs 3 5 [expr {$x0 + 0.5}] [expr {$ys + 0.2}] [expr {$x1 - 0.5}] [expr {$ys + 1.4}] 0.1
+        lassign $tline(P) y0 y1
+        p m3 [expr {$x0 + 0.4}] [expr {$y0 + 0.3}] [expr {$x1 - 0.4}] [expr {$ys + 1.5}]
+        p via3 [expr {$x0 + 0.5}] [expr {$y0 + 0.5}] [expr {$x1 - 0.5}] [expr {$y1 - 0.5}]
+        # tank lines on m4 and m5, ports at the outer end
+        foreach t {P N} {
+            lassign $tline($t) y0 y1
+            set xa [expr {$s * $a}]; set xb [expr {$s * $xE}]
+            p m4 $xa $y0 $xb $y1
+            p m5 $xa $y0 $xb $y1
+            p via4 [expr {min($xa, $xb) + 0.5}] [expr {$y0 + 0.5}] [expr {max($xa, $xb) - 0.5}] [expr {$y1 - 0.5}]
+            lab T${side}$t m5 [expr {min($xb, $xb - 2.0 * $s)}] $y0 [expr {max($xb, $xb - 2.0 * $s)}] $y1
+        }
+        # centre tap up to the top edge
+        lassign [tr $pp [dict get $PNR ct]] x0 x1
+        p m3 $x0 [expr {$yB + $Hp - 0.5}] $x1 $yTop
+        lab CT$side m3 $x0 [expr {$yTop - 1.0}] $x1 $yTop
+        # VBP line and the array's top tracks to the axis
+        lassign [dict get $PNR vbp] y0 y1
+        lassign [tr $pp [dict get $PNR vbpx]] x0 x1
+        p m2 [expr {min(0, $x0)}] [expr {$yB + $y0}] [expr {max(0, $x1)}] [expr {$yB + $y1}]
+        foreach net {SW0 SW1 SW2 VDD VSS} {
+            lassign $up($net) y0 y1
+            lassign [tr $pa [list 0 $Wa]] x0 x1
+            p m2 [expr {min(0, $x0)}] [expr {$yB + $y0}] [expr {max(0, $x1)}] [expr {$yB + $y1}]
+        }
+    }
+    foreach port {LO2_IP LO2_IN LO2_QP LO2_QN} { lab $port m3 [lindex $lo($port) 0] 0 [lindex $lo($port) 1] 1.0 }
+
+    # SUPPLIES: VDD on m5 from the PNR plates across the axis and up to the arrays' VDD track,
+    # VSS on m4 from the Gilbert cells' strap up the axis to the arrays' VSS track
+    lassign [dict get $PNR vdd] y0 y1
+    p m5 [expr {-$a - 2.5}] [expr {$yB + $y0}] [expr {$a + 2.5}] [expr {$yB + $y1}]
+    lassign $up(VDD) v0 v1
+    p m5 -4.5 [expr {$yB + $y0}] 4.5 [expr {$yB + $v1 + 0.2}]
+    vs 2 3 2.6 [expr {$yB + $v0 + 0.1}] 4.0 [expr {$yB + $v1 - 0.1}] 0.1
+    p m3 2.5 [expr {$yB + $v0 - 1.8}] 4.1 [expr {$yB + $v1}]
+    vs 3 5 2.6 [expr {$yB + $v0 - 1.7}] 4.0 [expr {$yB + $v0 - 0.3}] 0.1
+    lassign $up(VSS) s0 s1
+    lassign [dict get $GC vss] y0 y1
+    p m4 -1.5 [expr {$yF + $y0}] 1.5 [expr {$yB + $s1}]
+    vs 2 4 -1.0 [expr {$yB + $s0 + 0.1}] 1.0 [expr {$yB + $s1 - 0.1}] 0.1
+    lassign [dict get $PNR vbp] y0 y1
+    lab VBP m2 -0.5 [expr {$yB + $y0}] 0.5 [expr {$yB + $y1}]
+    foreach net {SW0 SW1 SW2} { lab $net m2 -0.5 [expr {$yB + [lindex $up($net) 0]}] 0.5 [expr {$yB + [lindex $up($net) 1]}] }
+    lab VDD m5 -4.0 [expr {$yB + [lindex [dict get $PNR vdd] 0]}] 4.0 [expr {$yB + [lindex [dict get $PNR vdd] 1]}]
+    lab VSS m4 -1.5 [expr {$yF + [lindex [dict get $GC vss] 0]}] 1.5 [expr {$yF + [lindex [dict get $GC vss] 1]}]
+
+    # PORTS IN THE SCHEMATIC'S ORDER
+    foreach name {TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS} {
+        lassign [lsearch -index 0 -inline $PORTS $name] name layer x0 y0 x1 y1
+        p $layer $x0 $y0 $x1 $y1
+        label $name c $layer
+        port make
+    }
+    set TOP [dict create a $a yF $yF yL0 $yL0 yT0 $yT0 wT $wT yB $yB yTop $yTop xE $xE]
+}
+
+# MAIN
+file mkdir build/layout
+cd build/layout
+foreach f [glob -nocomplain *.mag *.ext *.gds] { file delete $f }
+draw_top
+select top cell
+drc check
+drc catchup
+puts "CATSY DRC [drc listall count total]"
+foreach {why boxes} [drc listall why] { puts "CATSY WHY [llength $boxes] $why :: [lrange [lmap b $boxes {lmap v $b {expr {$v * 0.005}}}] 0 2]" }
+puts "CATSY $TOP"
+writeall force
+gds write catsy_core.gds
+puts "CATSY wrote build/layout/catsy_core.gds"
+quit -noprompt
