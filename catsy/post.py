@@ -17,6 +17,7 @@ from catsy.spectrum import RecordError
 OUTPUTS = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)")
 OUT_PAIRS = (("v(out_ip)", "v(out_in)"), ("v(out_qp)", "v(out_qn)"))
 TANK_PAIRS = (("v(xtop.tip)", "v(xtop.tin)"), ("v(xtop.tqp)", "v(xtop.tqn)"))
+CORE_TANKS = (("v(tip)", "v(tin)"), ("v(tqp)", "v(tqn)"))
 FINAL_NS = 20.0
 WAKE_WINDOW_NS = 20.0
 
@@ -72,6 +73,17 @@ def gen(record):
     yield "wake_isrr_db", spectrum.isrr_db(record, OUT_PAIRS, fvco, wake_start, wake_start + periods / quarter)
 
 
+def core(record):
+    """The drawn core alone: its two tanks in quadrature over the last whole f/4 periods."""
+    fvco = constant(record, "fvco")
+    quarter = fvco / 4
+    stop = record.time[-1]
+    start = stop - spectrum.periods_in(FINAL_NS * 1e-9, quarter) / quarter
+    yield "quad_db", spectrum.quadrature_db(record, *CORE_TANKS, fvco, start, stop)
+    yield "tank_mv", min(abs(spectrum.phasor(record, spectrum.differential(record, *pair), 3 * quarter, start, stop))
+                         for pair in CORE_TANKS) * 1e3
+
+
 def kick(record):
     for name, (start, stop) in (("small_mv", (40e-9, 50e-9)), ("large_mv", (80e-9, 90e-9))):
         if start < record.time[0] or stop > record.time[-1]:
@@ -110,7 +122,7 @@ def gilbert(record):
     yield "tail_min_mv", min(record.signal(name)[inside].min() for name in ("v(xg.sp)", "v(xg.sn)")) * 1e3
 
 
-BENCHES = {"gen": gen, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert}
+BENCHES = {"gen": gen, "core": core, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert}
 
 
 def main(argv):

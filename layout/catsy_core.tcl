@@ -199,15 +199,15 @@ proc draw_gc {} {
     lassign [track $q0 1 4] on0 on1
     lassign [track $q0 2 4] dp0 dp1
     lassign [track $q0 3 4] dn0 dn1
-    p m2 [expr {$xq0 - 1.6}] $op0 [expr {$xq1 - 0.3}] $op1
-    p m2 [expr {$xq0 + 0.3}] $on0 [expr {$xq1 + 1.6}] $on1
+    p m2 [expr {$xq0 - 7.4}] $op0 [expr {$xq1 - 0.3}] $op1
+    p m2 [expr {$xq0 + 0.3}] $on0 [expr {$xq1 + 7.4}] $on1
     p m2 [expr {$xq0 + 0.3}] $dp0 [expr {$xq1 - 0.3}] $dp1
     p m2 [expr {$xq0 + 0.3}] $dn0 [expr {$xq1 - 0.3}] $dn1
     # output risers, OUTP on the left and OUTN on the right
-    p m3 [expr {$xq0 - 1.6}] $op0 [expr {$xq0 - 0.4}] $H
-    p via2 [expr {$xq0 - 1.4}] [expr {$op0 + 0.1}] [expr {$xq0 - 0.6}] [expr {$op1 - 0.1}]
-    p m3 [expr {$xq1 + 0.4}] $on0 [expr {$xq1 + 1.6}] $H
-    p via2 [expr {$xq1 + 0.6}] [expr {$on0 + 0.1}] [expr {$xq1 + 1.4}] [expr {$on1 - 0.1}]
+    p m3 [expr {$xq0 - 7.4}] $op0 [expr {$xq0 - 0.4}] $H
+    p via2 [expr {$xq0 - 7.2}] [expr {$op0 + 0.1}] [expr {$xq0 - 0.6}] [expr {$op1 - 0.1}]
+    p m3 [expr {$xq1 + 0.4}] $on0 [expr {$xq1 + 7.4}] $H
+    p via2 [expr {$xq1 + 0.6}] [expr {$on0 + 0.1}] [expr {$xq1 + 7.2}] [expr {$on1 - 0.1}]
 
     # GM PAIR
     set xg0 [sn [expr {$xc - 2 * $wg}]]
@@ -337,7 +337,8 @@ proc draw_gc {} {
     p m4 [lindex $snn 0] 0 [lindex $snn 1] [expr {$yin + 1.5}]
 
     set GC [dict create W $W H $H risers $risers \
-        outp [list [expr {$xq0 - 1.6}] [expr {$xq0 - 0.4}]] outn [list [expr {$xq1 + 0.4}] [expr {$xq1 + 1.6}]] \
+        outp [list [expr {$xq0 - 7.4}] [expr {$xq0 - 0.4}]] outn [list [expr {$xq1 + 0.4}] [expr {$xq1 + 7.4}]] \
+        outy [list [expr {($op0 + $op1) / 2.0}] [expr {($on0 + $on1) / 2.0}]] \
         inp $sp inn $snn vgm {0.4 1.2} nb [list [expr {$yt1 - 0.89}] [expr {$yt1 + 0.89}]] \
         vss [list [expr {$yt2 + 0.3}] [expr {$yt1 + $ht - 0.3}]]]
 }
@@ -369,9 +370,9 @@ proc draw_pnr {} {
 
     # PLAN
     set yc 1.0
-    set bc1 [put xc1 0.5 $yc]
-    set bc2 [flip xc2 [expr {1.5 + $wc}] $yc]
-    set xc [expr {1.0 + $wc}]
+    set xc [sn [expr {max(1.0 + $wc, 2 * $wp + 1.9 + $wr)}]]
+    set bc1 [put xc1 [expr {$xc - 0.5 - $wc}] $yc]
+    set bc2 [flip xc2 [expr {$xc + 0.5}] $yc]
     set ych [sn [expr {$yc + $hc + 1.2}]]
     set gnl [list [expr {$ych + 0.2}] [expr {$ych + 0.8}]]
     set gpl [list [expr {$ych + 1.4}] [expr {$ych + 2.0}]]
@@ -380,7 +381,7 @@ proc draw_pnr {} {
     set brl [put xr1 [expr {$xp0 - 1.4 - $wr}] $yp]
     set brr [put xr2 [expr {$xp0 + 4 * $wp + 1.4}] $yp]
     set bxx [put xrct [expr {[lindex $brr 2] + 1.0}] $yp]
-    set W [sn [expr {max(2.0 + 2 * $wc, [lindex $bxx 2] + 0.5)}]]
+    set W [sn [expr {max($xc + 1.0 + $wc, [lindex $bxx 2] + 0.5)}]]
     set yv [sn [expr {$yp + max($hr, $hx, $hp) + 0.8}]]
     set H [sn [expr {$yv + 1.4}]]
 
@@ -414,16 +415,17 @@ proc draw_pnr {} {
     p nwell [lindex $brl 2] $yp $xp0 [expr {$yp + $hp}]
     p nwell $xp1 $yp [lindex $brr 0] [expr {$yp + $hp}]
     # VDD: sources up to the plate
-    foreach dx {-10 -7 0 7 10} {
+    foreach dx {-10 -8.6 0 8.6 10} {
         set x [expr {$xc + $dx}]
         if {$x < $xp0 + 1.2 || $x > $xp1 - 1.2} continue
-        vs 2 4 [expr {$x - 0.4}] [expr {$y0 + 0.15}] [expr {$x + 0.4}] [expr {$y1 - 0.15}]
+        vs 2 4 [expr {$x - 0.4}] [expr {$y0 + 0.35}] [expr {$x + 0.4}] [expr {$y1 - 0.15}]
     }
     # drains down to the coupling caps' bottom plates: TN to XC1, TP to XC2
-    foreach {x0 k} [list [expr {$xc - 5.0}] 1 [expr {$xc + 2.0}] 2] {
+    set wv [expr {min(8.0, $wc - 2.0)}]
+    foreach {x0 k} [list [expr {$xc - 1.0 - $wv}] 1 [expr {$xc + 1.0}] 2] {
         lassign $pt($k) y0 y1
-        p m3 $x0 [expr {$yc + $hc - 0.5}] [expr {$x0 + 3.0}] $y1
-        p via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.15}] [expr {$x0 + 2.8}] [expr {$y1 - 0.15}]
+        p m3 $x0 [expr {$yc + $hc - 0.5}] [expr {$x0 + $wv}] $y1
+        p via2 [expr {$x0 + 0.2}] [expr {$y0 + 0.15}] [expr {$x0 + $wv - 0.2}] [expr {$y1 - 0.15}]
     }
 
     # GATE LINES, RESISTORS AND CAP TOP PLATES
@@ -462,7 +464,8 @@ proc draw_pnr {} {
         p via4 [expr {$x - 0.8}] [expr {$yv - 2.4}] [expr {$x + 0.8}] [expr {$yv - 0.8}]
     }
     # tank stubs from the cap bottom plates to the bottom edge
-    set PNR [dict create W $W H $H tn [list [expr {$xc - 5.0}] [expr {$xc - 2.0}]] tp [list [expr {$xc + 2.0}] [expr {$xc + 5.0}]] \
+    set PNR [dict create W $W H $H tn [list [expr {$xc - 1.0 - $wv}] [expr {$xc - 1.0}]] tp [list [expr {$xc + 1.0}] [expr {$xc + 1.0 + $wv}]] \
+        vddx [list [expr {$xc - 8.6}] [expr {$xc + 8.6}]] \
         vbp [list $yv [expr {$yv + 0.6}]] vbpx [list [lindex $brl 0] [lindex $brr 2]] \
         ct [list [expr {$xx - $xw - 0.1}] [expr {$xx + $xw + 0.1}]] vdd [list $yp $H]]
     p m3 [lindex [dict get $PNR tn] 0] 0 [lindex [dict get $PNR tn] 1] [expr {$yc + 0.5}]
@@ -741,6 +744,32 @@ proc tr {pl span} {
     set b [tx $pl [lindex $span 1]]
     list [expr {min($a, $b)}] [expr {max($a, $b)}]
 }
+# SHEET RESISTANCE of a metal in ohm per square, from the extract section of the kit's tech file
+proc sheet {metal} {
+    global SHEET env
+    if {![info exists SHEET]} {
+        set f [open $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+        foreach line [split [read $f] "\n"] {
+            if {[regexp {^\s*resist\s+\(allm(\d)\)/metal\d\s+(\d+)} $line -> k r] && ![info exists SHEET(m$k)]} {
+                set SHEET(m$k) [expr {$r / 1000.0}]
+            }
+        }
+        close $f
+    }
+    return $SHEET($metal)
+}
+# resistance of a route: segments of {metals length width}, metals in parallel
+proc route {name segs} {
+    global ROUTES
+    set r 0.0
+    foreach seg $segs {
+        lassign $seg metals len w
+        set g 0.0
+        foreach m $metals { set g [expr {$g + 1.0 / [sheet $m]}] }
+        set r [expr {$r + abs($len) / $w / $g}]
+    }
+    lappend ROUTES [list $name $r $segs]
+}
 proc lab {name layer x0 y0 x1 y1} {
     global PORTS
     lappend PORTS [list $name $layer $x0 $y0 $x1 $y1]
@@ -768,12 +797,12 @@ proc draw_top {} {
     set yF 6.0
     set yL0 [sn [expr {$yF + $Hg + 0.5}]]
     set yT0 [sn [expr {$yL0 + 4.6}]]
-    set wT 8.0
+    set wT 12.0
     set tline(P) [list $yT0 [expr {$yT0 + $wT}]]
     set tline(N) [list [expr {$yT0 + $wT + 2.0}] [expr {$yT0 + 2 * $wT + 2.0}]]
     set yB [sn [expr {$yT0 + 2 * $wT + 6.0}]]
     set yTop [sn [expr {$yB + $Ha + 1.0}]]
-    set xE [expr {$a + 2 * $Wg}]
+    set xE [sn [expr {max($a + 2 * $Wg, $a + 2.0 + $Wp + 2.0 + $Wa)}]]
     foreach k {0 1 2 3} net {I4P I4N Q4P Q4N} {
         set fy($net) [list [expr {$yF - 1.8 - $k * 1.2}] [expr {$yF - 1.0 - $k * 1.2}]]
     }
@@ -913,6 +942,39 @@ proc draw_top {} {
         label $name c $layer
         port make
     }
+    # ROUTE RESISTANCES OF THE Q HALF (the I half is its mirror image)
+    # Tank: along the line from the port's middle to the riser's middle, then up or down the
+    # riser to the middle of the line; the Gilbert risers also from their output track.
+    global ROUTES
+    set ROUTES {}
+    set xp [expr {$xE - 1.0}]
+    set pp [list [expr {$a + 2.0}] $Wp 0]
+    set pa [list [expr {$xE - $Wa}] $Wa 0]
+    foreach t {P N} {
+        lassign $tline($t) y0 y1
+        set ym [expr {($y0 + $y1) / 2.0}]
+        lassign [tr $pa [dict get $ARR t[string tolower $t]]] x0 x1
+        set line [list {m4 m5} [expr {$xp - ($x0 + $x1) / 2.0}] $wT]
+        if {$t eq "N"} {
+            route "T$t array" [list $line [list m5 [expr {$yB - $y1}] [expr {$x1 - $x0}]]]
+        } else {
+            set ys [expr {[lindex $tline(N) 1] + 1.6}]
+            route "T$t array" [list $line [list m3 [expr {$ys + 1.4 - $ym}] [expr {$x1 - $x0 - 0.8}]] [list m5 [expr {$yB - $ys}] [expr {$x1 - $x0}]]]
+        }
+        lassign [tr $pp [dict get $PNR t[string tolower $t]]] x0 x1
+        route "T$t PNR" [list [list {m4 m5} [expr {$xp - ($x0 + $x1) / 2.0}] $wT] [list m3 [expr {$yB - $ym}] [expr {$x1 - $x0}]]]
+        foreach inst {xgd xgc} x [list $a [expr {$a + $Wg}]] {
+            lassign [tr [list $x $Wg 0] [dict get $GC out[string tolower $t]]] x0 x1
+            set yo [lindex [dict get $GC outy] [expr {$t eq "P" ? 0 : 1}]]
+            route "T$t $inst" [list [list {m4 m5} [expr {$xp - ($x0 + $x1) / 2.0}] $wT] [list m3 [expr {$ym - $yF - $yo}] [expr {$x1 - $x0}]]]
+        }
+    }
+    # VDD: from the port's middle across the axis to the PNR plate, then across the plate to
+    # the farthest source stack of the pair
+    lassign [dict get $PNR vdd] v0 v1
+    lassign [tr $pp [dict get $PNR vddx]] x0 x1
+    route "VDD PNR" [list [list m5 [expr {$a + 2.0}] [expr {$v1 - $v0}]] [list {m4 m5} [expr {$x1 - $a - 2.0}] [expr {$v1 - $v0}]]]
+
     set TOP [dict create a $a yF $yF yL0 $yL0 yT0 $yT0 wT $wT yB $yB yTop $yTop xE $xE]
 }
 
@@ -927,6 +989,11 @@ drc catchup
 puts "CATSY DRC [drc listall count total]"
 foreach {why boxes} [drc listall why] { puts "CATSY WHY [llength $boxes] $why :: [lrange [lmap b $boxes {lmap v $b {expr {$v * 0.005}}}] 0 2]" }
 puts "CATSY $TOP"
+foreach m {m3 m4 m5} { puts "CATSY SHEET $m [sheet $m] ohm/sq" }
+foreach r $ROUTES {
+    set segs [lmap seg [lindex $r 2] { format "%s %.1f x %.1f um" [join [lindex $seg 0] +] [expr {abs([lindex $seg 1])}] [lindex $seg 2] }]
+    puts [format "CATSY ROUTE %-9s %.3f ohm: %s" [lindex $r 0] [lindex $r 1] [join $segs ", "]]
+}
 writeall force
 gds write catsy_core.gds
 puts "CATSY wrote build/layout/catsy_core.gds"
