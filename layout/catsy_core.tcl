@@ -243,7 +243,7 @@ proc draw_gc {} {
 
     # TAILS, 2x2: M5a M6a over M6b M5b
     set xt0 [sn [expr {$xc - $wt}]]
-    set tl [l2 $GC_XM5]
+    set tl [size $GC_XM5 l]
     set t(5a) [mos $nfet xm5a $tfw $tl $tnf $xt0 $yt1]
     set t(6a) [mos $nfet xm6a $tfw $tl $tnf [expr {$xt0 + $wt}] $yt1]
     set t(6b) [mos $nfet xm6b $tfw $tl $tnf $xt0 $yt2]
@@ -342,7 +342,6 @@ proc draw_gc {} {
         inp $sp inn $snn vgm {0.4 1.2} nb [list [expr {$yt1 - 0.89}] [expr {$yt1 + 0.89}]] \
         vss [list [expr {$yt2 + 0.3}] [expr {$yt1 + $ht - 0.3}]]]
 }
-proc l2 {pars} { dict get $pars l }
 
 # PNR LOAD
 # Coupling caps side by side at the bottom (XC1 under the left half, XC2 mirrored), the
