@@ -54,7 +54,7 @@ gen-long: ctrl
 	done
 
 # TESTS
-test: setup ctrl unit signoff pending
+test: setup ctrl layout unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

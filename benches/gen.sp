@@ -1,11 +1,10 @@
 Catsy whole generator from EN to a settled LO
 .include ../cells/catsy_top.spice
-.include ../cells/catsy_core.spice
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param ten=2n tstop=82n
+.param ten=2n tstop=120n
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}

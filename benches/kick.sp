@@ -1,6 +1,5 @@
 Catsy loads kicked with the input held static
 .include ../cells/catsy_top.spice
-.include ../cells/catsy_core.spice
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8 code=4

@@ -1,6 +1,5 @@
 Catsy power-down current after running
 .include ../cells/catsy_top.spice
-.include ../cells/catsy_core.spice
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8

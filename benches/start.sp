@@ -1,6 +1,5 @@
 Catsy start-up from a supply ramp with EN tied high
 .include ../cells/catsy_top.spice
-.include ../cells/catsy_core.spice
 
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8

@@ -65,13 +65,13 @@ XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XMUGM VGM PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake pull-up
 
 * LOAD REPLICA
-* One side of a load at 1/8: its share of the centre-tap feed, 8 x (2 x 400 + 5.75) ohm of the
+* One side of a load at 1/8: its share of the centre-tap feed, 8 x (2 x 300 + 5.75) ohm of the
 * same poly, beside a 1/8 pair device, both sunk by I_R = 250 uA, 1/8 of the mixer's 2 mA a side.
 * VBP_X then sits at the tank's rest level, and VBP a diode, a switch and a resistor below it.
 * A fixed overdrive above V_SD, not one that grows with the pair's mobility, keeps the pair's
 * strength from growing at cold, where the inductor needs the least help.
-XRR VDD VBP_X sky130_fd_pr__res_generic_po W=2 L=267.5 ; 6.45 kOhm
-XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.15 nf=2 ad=1.015 as=2.03 pd=8.16 ps=16.32 ; 1/8 of a pair device
+XRR VDD VBP_X sky130_fd_pr__res_generic_po W=2 L=201.1 ; 4.85 kOhm
+XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of a pair device
 * The sleep switch drops 70 to 150 mV, most at ss_cold, which takes strength from the pair where
 * the inductor's own loss is least. Low in the stack as an NMOS its drop was largest at ff_hot.
 XMSD VBP_S ENB VBP_X VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; opens the stack in sleep

@@ -1,8 +1,8 @@
 .subckt catsy_caparray TP TN SW0 SW1 SW2 VDD VSS
 * FIXED PART
-* 1.0 pF a side sets code 3 at 2.42 GHz at tt with the quads, pair and buffers
-XCF1 TP VSS sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 mult=1
-XCF2 TN VSS sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3 mult=1
+* 0.65 pF a side sets code 4 near 2.44 GHz at tt with the quads, pair, buffers and drawn wiring
+XCF1 TP VSS sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7 mult=1
+XCF2 TN VSS sky130_fd_pr__cap_mim_m3_1 W=17.7 L=17.7 mult=1
 
 * BIT 0
 * Each bit is a MIM on each side with a switch between them, so the switch carries only the

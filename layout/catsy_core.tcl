@@ -15,13 +15,13 @@ set GC_XRD      {w 2 l 2}
 set GC_XM5      {w 200 l 0.5 nf 40}
 set GC_XM7      {w 20 l 0.15 nf 4}
 # PNR load (catsy_pnr): XM1 XM2, XC1 XC2, XR1 XR2, XRCT
-set PNR_XM1     {w 64 l 0.15 nf 16}
+set PNR_XM1     {w 40 l 0.15 nf 10}
 set PNR_XC1     {w 17 l 17}
-set PNR_XR1     {w 0.69 l 8}
-set PNR_XRCT    {w 5 l 10}
+set PNR_XR1     {w 0.69 l 16}
+set PNR_XRCT    {w 3 l 18.67}
 # Cap array (catsy_caparray): XCF1 XCF2, unit XC0P (every bit cap and the dummies),
 # switches XS0 XS1 XS2, pull-downs XD*, pull-ups XU*
-set ARR_XCF1    {w 22.3 l 22.3}
+set ARR_XCF1    {w 17.7 l 17.7}
 set ARR_XC0P    {w 5.6 l 5.6}
 set ARR_XS0     {w 10 l 0.15 nf 2}
 set ARR_XS1     {w 20 l 0.15 nf 4}
@@ -420,7 +420,7 @@ proc draw_pnr {} {
         vs 2 4 [expr {$x - 0.4}] [expr {$y0 + 0.35}] [expr {$x + 0.4}] [expr {$y1 - 0.15}]
     }
     # drains down to the coupling caps' bottom plates: TN to XC1, TP to XC2
-    set wv [expr {min(8.0, $wc - 2.0)}]
+    set wv [expr {min(8.0, $wc - 2.0, 2 * $wp - 1.8)}]
     foreach {x0 k} [list [expr {$xc - 1.0 - $wv}] 1 [expr {$xc + 1.0}] 2] {
         lassign $pt($k) y0 y1
         p m3 $x0 [expr {$yc + $hc - 0.5}] [expr {$x0 + $wv}] $y1

@@ -1,5 +1,4 @@
 PNR load under a forced differential swing at 3f/4, in the core with its real neighbours
-.include ../../cells/catsy_core.spice
 
 * SETTINGS
 .param vdd=1.8 fvco=3.25333e9 swing=0.6 proc=0

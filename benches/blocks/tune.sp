@@ -1,6 +1,5 @@
 Tank centre frequency against code, whole generator biased with the input static
 .include ../../cells/catsy_top.spice
-.include ../../cells/catsy_core.spice
 
 * SETTINGS
 .param vdd=1.8 proc=0 code=0 fvco=3.25333e9
