@@ -8,10 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start
 
-.PHONY: all setup ctrl layout layout-png gen gen-long test unit signoff pending clean bench-ind crossings \
+.PHONY: all setup ctrl layout extract layout-png gen gen-long test unit signoff pending clean bench-ind crossings \
 	crossing-runs $(addprefix bench-,$(SIGNOFF_BENCHES))
 
-all: ctrl layout
+all: ctrl layout extract
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
@@ -35,6 +35,15 @@ build/layout/catsy_core.gds: layout/catsy_core.tcl
 	grep '^CATSY' build/layout.log
 	test -s $@
 
+# The core's extraction with each device's fingers merged, which every bench simulates
+extract: build/merged/catsy_core.spice
+
+build/merged/catsy_core.spice: build/layout/catsy_core.gds layout/catsy_core_extract.toml cells/catsy_core.spice cells/catsy_gilbert.spice \
+		cells/catsy_pnr.spice cells/catsy_caparray.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract layout/catsy_core_extract.toml catsy_core
+	mkdir -p build/merged
+	$(PYTHON) scripts/merge_fingers.py build/extracted/catsy_core.spice $@
+
 # The picture in doc/ is committed; it is made from the built GDS.
 layout-png: build/layout/catsy_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/catsy_core.gds doc/catsy_core.png
@@ -54,12 +63,12 @@ gen-long: ctrl
 	done
 
 # TESTS
-test: setup ctrl layout unit signoff pending
+test: setup ctrl layout extract unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl layout
+signoff: ctrl layout extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:

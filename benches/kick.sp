@@ -9,9 +9,9 @@ Catsy loads kicked with the input held static
 .param corner_mim={mim}
 
 * TANK CAPACITANCE PER CODE
-* From the tune bench at tt: 1.258 pF at code 0 and 61 fF a step. A kick of charge q on
-* each side moves the load by 2q/C differential.
-.param ctank={1.258p + 61f*code}
+* From the tune bench at tt on the extracted core: 1.17 pF at code 0 and 58 fF a step.
+* A kick of charge q on each side moves the load by 2q/C differential.
+.param ctank={1.17p + 58f*code}
 .param width=50p
 .param ismall={0.05/2*ctank/width}
 .param ilarge={1.2/2*ctank/width}

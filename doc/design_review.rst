@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Reviewers worked concrete cases
-through it by hand and reported only faults that they could show. This table keeps each
-finding, its fix or the reason for none, and the bench or run that now covers it. Figures are
-from the schematic, at the run named in the last column; the README lists the runs.
+The plan was reviewed twice before and during the first cut, and the first cut itself once.
+Reviewers worked concrete cases through it by hand and reported only faults that they could
+show. These tables keep each finding, its fix or the reason for none, and the bench or run that
+now covers it. Figures are from the generator with its core drawn and extracted unless a row
+says otherwise; the README lists the runs.
 
 First review
 ------------
@@ -22,8 +23,9 @@ First review
      - With the centre tap and the PMOS sources both at VDD, the pair sees no DC and can only
        absorb power; wired straight across it would be a -gm pair and oscillate.
      - blocks the technique
-     - The centre tap carries no DC. The pair carries its mixer's 2 mA a side from VDD, its
-       gates cross-coupled through 0.6 pF of MIM and biased into triode by a 1/32 replica.
+     - The pair carries most of its mixer's 2 mA a side from VDD at rest, its gates
+       cross-coupled through 0.6 pF of MIM and biased into triode by a replica. Since the first
+       cut's review the centre tap carries the rest through 300 ohm of poly (C1).
      - ``make bench-load`` and the load bench at each corner: net conductance at rest positive,
        loaded Q at swing above the inductor's own. Rows kick_small, kick_large, tone, isrr.
    * - R2
@@ -46,15 +48,19 @@ First review
    * - R5
      - A PNR that cancels most of the loss at tt goes negative at -40 C and large swing.
      - blocks kick_large and wake at ss_cold
-     - Replica-biased pair that cancels 43 % of the inductor's loss at tt (load bench), held in
-       deep triode at rest and in sleep, so that it wakes from the lossy side.
-     - kick_large at every corner and code; load_passive; crossing run at ff, -40 C, 1.98 V,
-       code 0 (not run yet).
+     - The centre-tap feed bounds the swing (C1), and the replica holds the pair's overdrive a
+       fixed voltage above its V_SD, so its strength does not grow with mobility at cold. The
+       load's net conductance stays positive at every swing up to 1.4 V at every corner.
+     - kick_large at every corner and code; load_passive; the kick at code 0 at all eight
+       crossings (``make crossings``, doc/crossings.md).
    * - R6
      - The MIM corners and wiring move f0 by more than a 20 % array covers.
      - costs margin at ff_hot
-     - The array covers 2.59 to 2.24 GHz at tt; the code table comes from the tune bench.
-     - tune bench: f0 against code at each corner; gen at the band edges.
+     - The array covers 2.69 to 2.31 GHz at tt on the extracted core. The code table comes from
+       the tune bench on the extracted core and is keyed by the MIM corner, which sets the
+       tank's centre; the transistor corner moves it by about 12 MHz (doc/crossings.md).
+     - tune bench at each corner and crossing; gen at the band edges (isrr at 2.40 and 2.48 GHz
+       at every corner).
    * - R7
      - Every f/4 coupling cap had to recharge at wake from one weak stage.
      - blocks wake at ss_cold
@@ -89,8 +95,9 @@ First review
    * - R12
      - Faults aimed at band rows would rerun nine gen runs each.
      - costs the 30 min aim
-     - Circuit faults aim at pd, kick or model.
-     - CI wall time in the README.
+     - The circuit fault aims at pd (one run at ff_hot) and the layout fault at core_main, the
+       core's short bench.
+     - CI wall time of a clean clone in the README.
    * - R13
      - A model without the buffer predicts 45 dB where the transistors give about 35 dB.
      - blocks model_agree
@@ -137,3 +144,79 @@ A second reading of the plan gave three more cases. We ran the shortest bench fo
      - IBIAS is off in sleep and on with EN in every bench. The bias pulls every line up during
        a 3 ns wake pulse from EN, and the VBP line is held low in sleep.
      - pd (1.0 uA at ff_hot); wake at every corner.
+
+Review of the first cut
+-----------------------
+
+The first cut's waveforms were read at band centre at each corner and gen was rerun for 250 ns.
+One reviewer who had no part in the design worked the load's arithmetic from the netlists and
+those figures. Tank swing is the 3f/4 amplitude, peak differential.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The pair carried the whole mixer DC, so nothing but the quads limited the swing at
+       ss_cold: 1.15 V at 250 ns with the quads below zero V_DS.
+     - blocks the technique
+     - 300 ohm of poly from each centre tap to VDD takes the DC that the pair gives up as the
+       swing grows, and a 1/8 copy of it sits in the VBP replica. The load's net conductance
+       rises again above about 0.6 V and stays positive up to 1.4 V at every corner.
+     - load bench at each corner; own rows quad_headroom and tank_drift; ``make gen-long``.
+   * - C2
+     - At tt the tank was still growing at 82 ns (406 mV, 471 mV at 250 ns).
+     - hides a figure
+     - gen prints the drift of each tank's 3f/4 amplitude across its final window, and the
+       record is now 120 ns, because with the feed the level and the bias lines still move
+       for about 80 ns after EN.
+     - own row tank_drift (at most 0.2 dB) at every corner and band point; ``make gen-long``.
+   * - C3
+     - At ff_hot the load's Q at swing was 5.4, below the inductor's 6.5.
+     - thins isrr
+     - A fixed overdrive above V_SD in place of a diode's keeps the pair's strength where the
+       inductor is weakest; the replica's sleep switch takes strength away at ss_cold.
+     - load bench at ff_hot (Q at 0.6 V against the inductor's); isrr at every corner.
+   * - C4
+     - The buffers folded the tank's 5f/4 onto f/4 and cost 12 dB of rejection at tt.
+     - blocks isrr_40
+     - Not fixed: a higher Q at swing lowered the tank's 5f/4, but the fold still sets the
+       output's rejection. isrr_40 stays missed and printed.
+     - gen (spur5_tank_dbc, spur5_out_dbc, isrr_tank_db against isrr_db).
+   * - C5
+     - wake_isrr was 30.2 dB because the 20 ns after the wake saw a growing tank.
+     - thins wake_isrr
+     - Follows C1 and C2.
+     - wake_isrr at every corner and band point.
+   * - C6
+     - With a rest loss near the inductor's own, epsilon 0.5 and a Q above the inductor's
+       could not both be met.
+     - blocks the load's targets
+     - The load bench now prints G_0/G_L and n beside Q and epsilon. With the feed, the
+       negative part stops growing near the operating swing, which is the case that the
+       review allows.
+     - load bench (g_rest_over_g_l, n_op, q_op, eps_op) at each corner.
+   * - C7
+     - The load bench left out the quads, which load the troughs at ss_cold.
+     - misleads the load bench
+     - The load bench forces the swing across the I load inside the core, with the quads
+       switching, the f/4 held, the inductors and the four buffer inputs.
+     - load bench. epsilon from a drive step in gen was not run.
+   * - C8
+     - A layout slip moves the quadrature of the tanks, not one tank's rejection.
+     - blocks the layout fault
+     - The core's locked row is its quadrature; the layout fault runs the Q tank lines past
+       their ports.
+     - core_main; fault q_tank_line_overrun in signoff/catsy_core.toml.
+   * - C9
+     - C-only extraction hides tank route resistance and the VDD drop in front of the pairs.
+     - costs margin, hidden
+     - Tank lines of 12 um on m4 and m5. The script computes every tank route at 0.03 to 0.28
+       ohm a side and the VDD strap to the pairs at 0.04 ohm (0.17 mV at 4 mA); the VBP
+       replica sits in the bias block, not on the pairs' strap.
+     - ``make layout`` prints the resistances; doc/layout.md.
