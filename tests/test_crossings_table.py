@@ -119,11 +119,12 @@ def test_no_onset_is_not_a_failure(tmp_path):
 
 
 def test_tune_judges_the_table_code(tmp_path):
-    run(tmp_path, "tune", CORNER, tune_log([2.46e9 - 0.04e9 * code for code in range(8)]))
+    code = table.code_table()(-1)
+    run(tmp_path, "tune", CORNER, tune_log([2.44e9 + 0.04e9 * (code - k) for k in range(8)]))
     assert verdict(tmp_path, "tune") == ("meets", [])
-    run(tmp_path, "tune", CORNER, tune_log([2.51e9 - 0.04e9 * code for code in range(8)]))
+    run(tmp_path, "tune", CORNER, tune_log([2.51e9 + 0.04e9 * (code - k) for k in range(8)]))
     state, problems = verdict(tmp_path, "tune")
-    assert state == "misses" and problems == ["code 0 centres the tank at 2.510 GHz, outside the band"]
+    assert state == "misses" and problems == [f"code {code} centres the tank at 2.510 GHz, outside the band"]
 
 
 # WHOLE DOCUMENT
