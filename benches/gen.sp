@@ -17,7 +17,8 @@ VENS ens 0 pulse(0 {vdd} {ten-50p} 50p 50p 1 2)
 VTEN ten_v 0 {ten}
 RTEN ten_v 0 1meg
 
-.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga.dp) v(xtop.xcore.xga.dn) i(vsup) v(fvco_v) v(ten_v)
+* The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) i(vsup) v(fvco_v) v(ten_v)
 .tran 2p {tstop} 0 4p
 
 .control
@@ -29,6 +30,6 @@ option numdgt=8
 let idd = -i(vsup)
 let fvco = v(fvco_v)
 let ten = v(ten_v)
-wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga.dp) v(xtop.xcore.xga.dn) idd fvco ten
+wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) idd fvco ten
 .endc
 .end

@@ -75,7 +75,7 @@ def gen(record):
     # a device conducts backwards whenever its gate is up
     inside = (record.time >= start) & (record.time <= stop)
     drains = [record.signal(name)[inside] for name in ("v(xtop.tip)", "v(xtop.tin)")]
-    sources = [record.signal(name)[inside] for name in ("v(xtop.xcore.xga.dp)", "v(xtop.xcore.xga.dn)")]
+    sources = [record.signal(name)[inside] for name in ("v(xtop.xcore.xga_dp)", "v(xtop.xcore.xga_dn)")]
     yield "quad_vds_min_mv", min(float(np.min(drain - source)) for drain in drains for source in sources) * 1e3
     yield "tank_dc_mv", time_mean(record, (record.signal("v(xtop.tip)") + record.signal("v(xtop.tin)")) / 2,
                                   start, stop) * 1e3

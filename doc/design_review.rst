@@ -216,7 +216,7 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
    * - C9
      - C-only extraction hides tank route resistance and the VDD drop in front of the pairs.
      - costs margin, hidden
-     - Tank lines of 12 um on m4 and m5. The script computes every tank route at 0.03 to 0.28
-       ohm a side and the VDD strap to the pairs at 0.04 ohm (0.17 mV at 4 mA); the VBP
+     - Tank lines of 12 um on m4 and m5. The script computes every tank route at 0.03 to 0.29
+       ohm a side and the VDD strap to the pairs at 0.03 ohm (0.12 mV at 4 mA); the VBP
        replica sits in the bias block, not on the pairs' strap.
      - ``make layout`` prints the resistances; doc/layout.md.

@@ -4,10 +4,17 @@
 it with explicit rectangles. `make layout` writes `build/layout/catsy_core.gds` (and the .mag
 files) and prints the DRC count and the route resistances below; `make layout-png` redraws
 `doc/catsy_core.png`. Every device size sits in one block at the top of the script, named after
-its schematic instance, and everything else is placed from the generated cells' extents. With
-the load sizes changed (PNR pair W=80 nf=20, coupling caps 19 um, gate resistors L=10, XRCT
-6 x 12, fixed caps 25 um) the layout stayed clean in both DRC decks and matched the edited
-schematic.
+its schematic instance, and everything else is placed from the generated cells' extents. The
+drain straps of the PNR pair are sized from the pair's width, because a 40 um pair left them
+beyond the end of their m2 track; the script builds with zero Magic DRC errors at pair widths
+of 40 and 56 um.
+
+`make extract` runs Magic's extraction through `layout/catsy_core_extract.toml` and merges the
+fingers of each device into one instance (`scripts/merge_fingers.py`), because Magic writes
+every finger as a transistor of its own: 540 instances where the schematic has 66. The merged
+netlist has the schematic's devices and sizes, every capacitor of the extraction, and runs
+about four times faster. Both configurations simulate it (`extracted` in their catsy_core
+entry), and signoff checks it against the schematic and Magic's capacitance.
 
 ## What is drawn
 
@@ -68,28 +75,32 @@ the Q half.
 |---|---|---|---|
 | TP to array | m4+m5 37.0 x 12.0, m3 23.0 x 12.7, m5 2.4 x 13.5 | 0.145 | 0.3 |
 | TN to array | m4+m5 15.6 x 12.0, m5 4.0 x 13.5 | 0.032 | 0.3 |
-| TP to PNR | m4+m5 73.9 x 12.0, m3 24.0 x 8.0 | 0.251 | 0.3 |
-| TN to PNR | m4+m5 83.9 x 12.0, m3 10.0 x 8.0 | 0.184 | 0.3 |
+| TP to PNR | m4+m5 74.7 x 12.0, m3 24.0 x 6.3 | 0.290 | 0.3 |
+| TN to PNR | m4+m5 83.1 x 12.0, m3 10.0 x 6.3 | 0.198 | 0.3 |
 | TP to XGD (nearer) | m4+m5 89.7 x 12.0, m3 13.1 x 7.0 | 0.222 | 0.3 |
 | TN to XGD | m4+m5 60.9 x 12.0, m3 28.3 x 7.0 | 0.281 | 0.3 |
 | TP to XGC (outer) | m4+m5 38.9 x 12.0, m3 13.1 x 7.0 | 0.146 | 0.3 |
 | TN to XGC | m4+m5 10.0 x 12.0, m3 28.3 x 7.0 | 0.205 | 0.3 |
-| VDD port to the PNR pair's farthest source stack | m5 9.0 x 18.2, m4+m5 28.5 x 18.2 | 0.042 | 0.25 (1 mV at 4 mA) |
+| VDD port to the PNR pair's farthest source stack | m5 9.0 x 26.8, m4+m5 28.5 x 26.8 | 0.029 | 0.25 (1 mV at 4 mA) |
 
-The VDD strap drops 0.17 mV at the 4 mA of one tank.
+The VDD strap drops 0.12 mV at the 4 mA of one tank. The VBP replica is not on the pairs' strap,
+because it lies in the bias block, which is not drawn.
 
 ## Extracted tank capacitance
 
 The extracted tank nets carry far more than the 18 fF a side that the schematic's wire loads
-estimated. On TIP: 98 fF to VSS, 43 fF to TIN (mostly where one line's risers pass under the
-other line), 28 fF to the PNR's GN node, 33 fF to the array's bit nodes, 16 fF to VDD and
-about 30 fF more to other nets. Counting the coupling to TIN twice, the tank sees roughly
-270 fF more per side than in the schematic, which pulls its centre down by about 8 %.
+estimated. On TIP: about 90 fF to VSS, 72 fF to TIN (mostly where one line's risers pass under
+the other line), 16 fF to VDD, and smaller parts to the PNR gates, the array's bit nodes and
+the LO lines. Counting the coupling to TIN twice, the first drawing put the tank about 350 fF a
+side above the schematic and its centre 10 % low (2.18 GHz at code 3 at tt).
 
 Part of it is Magic's: every MIM gets a parasitic between its two nets of about 0.097 fF per
-um2 of its area, on top of the device (11.8 fF on each 11 um input cap, 27.9 fF on each 17 um
-coupling cap, about 48 fF on each fixed cap, which lands on TP to VSS). That is m4 over m3 under
-the cap's own top plate, counted in parallel with the device.
+um2 of its area, on top of the device. That is m4 over m3 under the cap's own top plate,
+counted in parallel with the device.
+
+We took the fixed caps of the arrays from 22.3 to 17.7 um a side and moved the code table to 2,
+4 and 6 (high, typical and low MIM). The tune bench on the extracted core then puts the tank at
+2.443 GHz at tt (code 4), 2.457 GHz at ss_cold (code 2) and 2.457 GHz at ff_hot (code 6).
 
 ## Checks
 
