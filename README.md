@@ -4,9 +4,12 @@ Catsy is a quadrature single-sideband LO generator in SKY130 for the 2.40 to 2.4
 duty-cycled sensor radio. It takes a quadrature input at f/2 (f = 3.20 to 3.32 GHz from the
 VCO), divides it to f/4 in a CML divider, adds f/2 and f/4 in two SSB mixers of Gilbert cells,
 and selects 3f/4 in LC tanks whose loss is partly cancelled by a passive negative resistance
-(PNR). Self-biased inverter buffers drive the four outputs. The image falls at f/4, the
-divider's own frequency, so the tank's selectivity and the buffers' folding of 5f/4 set the
-image rejection.
+(PNR). Each load's PMOS pair carries most of its mixer's DC, and 300 ohm of poly from the
+inductor's centre tap takes the rest, so the tank level and the swing stay bounded.
+Self-biased inverter buffers drive the four outputs. The image falls at f/4, the divider's own
+frequency, so the tank's selectivity and the buffers' folding of 5f/4 set the image rejection.
+The mixer core (four Gilbert cells, two PNR pairs, two cap arrays) is drawn in Magic, and every
+figure below comes from the generator with that core extracted.
 
 ```
  LO2_IP/IN (f/2) ──┬──────────────────────────────┬─ 580 ohm ─ switching quads
@@ -14,6 +17,7 @@ image rejection.
                    └─ catsy_div (CML /2) ─ I4, Q4 (f/4) ─ 0.25 pF ─ Gm pairs
         SSB-I: GC(LO2_I, I4) - GC(LO2_Q, Q4) ─ PNR load I ─ 2 x catsy_buf ─ OUT_IP, OUT_IN
         SSB-Q: GC(LO2_Q, I4) + GC(LO2_I, Q4) ─ PNR load Q ─ 2 x catsy_buf ─ OUT_QP, OUT_QN
+        each load: 3 + 3 nH (centre tap ─ 300 ohm ─ VDD), PMOS pair, 3-bit MIM array
  IBIAS, EN ─ catsy_bias        EN, CODE[2:0] ─ catsy_ctrl ─ enables, cap-switch drives
 ```
 
@@ -56,22 +60,30 @@ ends SIGNOFF OPEN.
 
 ### Block benches
 
-These ran on the schematic through `make bench-NAME CORNER=...` on 2026-12-20 and are not
-part of CI.
+These are not part of CI. The load and tune rows ran on 2026-12-21 through `signoff sim` at
+each corner, as `make bench-load` and `make bench-tune` run them, with the core extracted. The
+other rows are the first cut's runs of 2026-12-20 on the schematic, and the bias block's load
+replica has changed since.
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ind: inductor Q at 2.44 GHz (27, -40, 85 C) | 8.00 | 10.83 | 6.52 |
-| load: net conductance at rest, per side | 5.84 mS | 4.30 mS | 6.57 mS |
-| load: least net conductance up to 1.4 V | 1.54 mS | 0.046 mS | 2.84 mS |
-| load: swing where the pair turns negative | 581 mV | 348 mV | 914 mV |
-| load: loaded Q at 0.6 V (inductor alone 8.0, 10.8, 6.5) | 8.4 | 33 | 5.4 |
-| load: epsilon, d ln Q / d ln A at 0.6 V | 0.90 | 3.1 | 0.53 |
+| load: net conductance per side at rest | 1.93 mS | 2.32 mS | 2.64 mS |
+| load: inductor's own loss per side | 2.67 mS | 1.99 mS | 3.24 mS |
+| load: net conductance at 0.6 V, and its least up to 1.4 V | 2.29, 1.93 mS | 1.84, 1.83 mS | 3.28, 2.64 mS |
+| load: loaded Q at 0.6 V (inductor alone 8.1, 10.9, 6.7) | 9.5 | 11.8 | 6.6 |
+| load: epsilon, d ln Q / d ln A at 0.6 V | -0.28 | -0.06 | -0.27 |
+| load: single branch | yes | yes | yes |
+| tune: tank centre at the table's code | 2.443 GHz (4) | 2.457 GHz (2) | 2.457 GHz (6) |
 | buf: f/4 folded from a 5f/4 tone at -32 dBc | -37.9 dBc | -33.2 dBc | -39.0 dBc |
 | gilbert: tail-node minimum, Gm HD3 | | 264 mV, -33.1 dBc | |
 | bias: slowest line to 1 % after EN | 27.4 ns | 27.4 ns | 25.6 ns |
 | div: f/4 at the Gm gates, HD3, I/Q error | 279 mV, -24.3 dBc, 0.02 deg | | |
-| tune: tank centre at the table's code | 2.422 GHz | 2.460 GHz | 2.421 GHz |
+
+The load is lossier than the inductor alone at rest only at ss_cold, where it shows the PNR's
+dip. At tt and ff_hot the pair is negative from rest and its negative part shrinks as the swing
+grows, so it is a Q-enhanced load that limits its own swing (see the note on the centre-tap
+feed and the pending list).
 
 ## Using it
 
@@ -83,14 +95,18 @@ Two commands do everything on a fresh machine with the tools below:
 `make test` is what CI runs. Block benches run one at a time through signoff, for example
 `make bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone.
 `make crossings` runs every block bench at the eight crossings of the supply, temperature and
-process ranges, outside CI, and writes the crossing table (13 to 18 minutes on three cores).
+process ranges, outside CI, and writes the crossing table (doc/crossings.md). `make gen-long`
+runs gen for 250 ns at every corner and band point. `make layout` draws the core into
+`build/layout/`, `make extract` extracts it and merges each device's fingers into the netlist
+that the benches simulate, and `make layout-png` redraws `doc/catsy_core.png`.
 
 ### Tools
 
 - `signoff`, the project's sign-off command. Its last line is its verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands in
   `signoff/pending`.
-- ngspice 45, Yosys (with `read_slang`), the sky130A PDK under `$PDK_ROOT`.
+- ngspice 45, Yosys (with `read_slang`), Magic, netgen and KLayout, the sky130A PDK under
+  `$PDK_ROOT`.
 - Python 3 with numpy, and pytest for the unit tests (`make setup` installs both from PyPI).
 
 ## Ports of catsy_top
@@ -106,24 +122,48 @@ process ranges, outside CI, and writes the crossing table (13 to 18 minutes on t
 
 ### Code table
 
-| corner | code | tank centre (tune bench) |
+The tank's centre follows the MIM corner, and the transistor corner moves it by about 12 MHz
+(doc/crossings.md), so the code is chosen by the part's MIM corner. At the signoff corners the
+MIM corner goes with the process. The centres are from the tune bench on the extracted core.
+
+| MIM corner | signoff corner | code | tank centre |
+|---|---|---|---|
+| high | ss, 1.62 V, -40 C | 2 | 2.457 GHz |
+| typical | tt, 1.8 V, 27 C | 4 | 2.443 GHz |
+| low | ff, 1.98 V, 85 C | 6 | 2.457 GHz |
+
+## Layout and planted faults
+
+`layout/catsy_core.tcl` draws the mixer core (217.5 by 182.4 um) with the kit's device
+generators and explicit wires: quads and Gm pairs split ABBA, tails in a 2 by 2 common
+centroid, each PNR pair ABBA with mirrored coupling caps, each cap array a 4 by 4 unit grid in
+a ring of dummies, and the I half the mirror image of the Q half. It is clean in Magic's rules
+and the kit's KLayout deck, and it matches its schematic in netgen. The computed tank routes
+are 0.03 to 0.29 ohm a side against a budget of 0.3 ohm; doc/layout.md gives each route and
+the extracted tank capacitance.
+
+![catsy_core](doc/catsy_core.png)
+
+Two faults are planted, each a patch under `tests/faults/` that signoff applies to a copy:
+
+| fault | slip | caught by |
 |---|---|---|
-| ss, 1.62 V, -40 C | 0 | 2.460 GHz |
-| tt, 1.8 V, 27 C | 3 | 2.422 GHz |
-| ff, 1.98 V, 85 C | 6 | 2.421 GHz |
+| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd (489 uA at ff_hot in a run of the patched copy) |
+| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main (18.6 dB at tt in a run of the patched copy) |
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block; `catsy_core` and `catsy_top` are the parents |
+| `layout/` | the Magic script of the mixer core and its extraction-only configuration |
 | `rtl/` | the control logic, synthesised to sky130_fd_sc_hd by `scripts/` |
 | `benches/` | ngspice decks of the signoff rows; `benches/blocks/` holds the block benches |
 | `catsy/` | the rejection extractor and the benches' post scripts |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
-| `doc/` | the design review table, the crossing table and the notes on each design failure |
-| `tests/` | unit tests of the extractor and the crossing table; `tests/cases/` holds synthetic records |
+| `doc/` | the design review table, the layout note, the crossing table, the notes on each design failure and the core's picture |
+| `tests/` | unit tests of the extractor, the crossing table and the finger merge; `tests/cases/` holds synthetic records; `tests/faults/` the planted faults |
 
 ## Run time
 

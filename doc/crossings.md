@@ -2,33 +2,27 @@
 
 This file is written by `make crossings` (scripts/crossings_table.py) and is not edited by hand.
 
-The runs started on 2026-12-20 at commit bb83020, on the schematic netlists. The 72 runs took 18 minutes, three at a time on one core each.
+The runs started on 2026-12-21 at commit 10223a2, on the schematic netlists. The 72 runs took 30 minutes, three at a time on one core each.
 
-Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and proc selects the cap code from the code table, as at the locked corners.
+Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) selects the cap code from the code table, as it does at the locked corners.
 
-| corner | process | VDD (V) | temperature (C) | res and cap | proc | table code |
+| corner | process | VDD (V) | temperature (C) | res and cap | mim | table code |
 |---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | ss | 1.62 | -40 | low | -1 | 0 |
-| ss_cold_1v98_low_rc | ss | 1.98 | -40 | low | -1 | 0 |
-| ss_hot_1v62_low_rc | ss | 1.62 | 85 | low | -1 | 0 |
-| ss_hot_1v98_low_rc | ss | 1.98 | 85 | low | -1 | 0 |
-| ff_cold_1v62_high_rc | ff | 1.62 | -40 | high | 1 | 6 |
-| ff_cold_1v98_high_rc | ff | 1.98 | -40 | high | 1 | 6 |
-| ff_hot_1v62_high_rc | ff | 1.62 | 85 | high | 1 | 6 |
-| ff_hot_1v98_high_rc | ff | 1.98 | 85 | high | 1 | 6 |
+| ss_cold_1v62_low_rc | ss | 1.62 | -40 | low | 1 | 6 |
+| ss_cold_1v98_low_rc | ss | 1.98 | -40 | low | 1 | 6 |
+| ss_hot_1v62_low_rc | ss | 1.62 | 85 | low | 1 | 6 |
+| ss_hot_1v98_low_rc | ss | 1.98 | 85 | low | 1 | 6 |
+| ff_cold_1v62_high_rc | ff | 1.62 | -40 | high | -1 | 2 |
+| ff_cold_1v98_high_rc | ff | 1.98 | -40 | high | -1 | 2 |
+| ff_hot_1v62_high_rc | ff | 1.62 | 85 | high | -1 | 2 |
+| ff_hot_1v98_high_rc | ff | 1.98 | 85 | high | -1 | 2 |
 
 ## Results
 
 These cases miss their criterion or failed to run:
 
-- tune at ss_cold_1v62_low_rc: misses, code 0 centres the tank at 2.697 GHz, outside the band
-- tune at ss_cold_1v98_low_rc: misses, code 0 centres the tank at 2.701 GHz, outside the band
-- tune at ss_hot_1v62_low_rc: misses, code 0 centres the tank at 2.714 GHz, outside the band
-- tune at ss_hot_1v98_low_rc: misses, code 0 centres the tank at 2.718 GHz, outside the band
-- tune at ff_cold_1v62_high_rc: misses, code 6 centres the tank at 2.158 GHz, outside the band
-- tune at ff_cold_1v98_high_rc: misses, code 6 centres the tank at 2.159 GHz, outside the band
-- tune at ff_hot_1v62_high_rc: misses, code 6 centres the tank at 2.168 GHz, outside the band
-- tune at ff_hot_1v98_high_rc: misses, code 6 centres the tank at 2.168 GHz, outside the band
+- kick at ss_cold_1v98_low_rc: misses, large_mv 72.82 over 10
+- kick at ff_cold_1v98_high_rc: misses, large_mv 155.1 over 10
 
 ## Criteria
 
@@ -58,14 +52,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | settle_nb_div_ns | settle_nb_gc_ns | settle_vgm_ns | settle_vbp_ns | settle_gm_gate_ns | settle_pnr_gate_ns | idd_ua | idd_sleep_ua | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 12.86 | 13.6 | 23.8 | 23.78 | 24.94 | 26.56 | 594.5 | 3.032e-05 | meets |
-| ss_cold_1v98_low_rc | 7.995 | 9.735 | 22.84 | 19.92 | 23.98 | 22.68 | 636.9 | 1.172e-04 | meets |
-| ss_hot_1v62_low_rc | 16.02 | 17.38 | 28.44 | 22.46 | 29.64 | 25.26 | 622.1 | 0.001086 | meets |
-| ss_hot_1v98_low_rc | 10.11 | 12.49 | 22.75 | 22.97 | 23.95 | 25.83 | 652.1 | 0.001926 | meets |
-| ff_cold_1v62_high_rc | 12.66 | 12.62 | 24.74 | 19.08 | 26.76 | 24.34 | 603.6 | 6.770e-05 | meets |
-| ff_cold_1v98_high_rc | 8.071 | 9.971 | 32.19 | 27.15 | 34.21 | 32.31 | 637.3 | 2.615e-04 | meets |
-| ff_hot_1v62_high_rc | 13.5 | 12 | 30.84 | 27.44 | 32.96 | 32.74 | 626.3 | 0.07157 | meets |
-| ff_hot_1v98_high_rc | 11.15 | 13.79 | 32.85 | 31.27 | 34.99 | 36.55 | 653.4 | 0.1476 | meets |
+| ss_cold_1v62_low_rc | 12.81 | 13.55 | 23.79 | 29.75 | 24.91 | 32.35 | 595.3 | 3.019e-05 | meets |
+| ss_cold_1v98_low_rc | 8.059 | 9.799 | 22.94 | 22.42 | 24.08 | 25.1 | 638.1 | 1.182e-04 | meets |
+| ss_hot_1v62_low_rc | 15.95 | 17.27 | 28.35 | 23.55 | 29.55 | 26.23 | 624.9 | 0.002971 | meets |
+| ss_hot_1v98_low_rc | 10.19 | 12.55 | 22.91 | 25.41 | 24.11 | 28.21 | 653.6 | 0.005271 | meets |
+| ff_cold_1v62_high_rc | 12.65 | 12.59 | 24.65 | 23.77 | 26.67 | 28.63 | 603.6 | 1.198e-04 | meets |
+| ff_cold_1v98_high_rc | 8.137 | 10.04 | 32.3 | 29.86 | 34.34 | 34.84 | 637.8 | 4.491e-04 | meets |
+| ff_hot_1v62_high_rc | 13.44 | 11.88 | 30.68 | 32.24 | 32.82 | 37.3 | 627.4 | 0.2435 | meets |
+| ff_hot_1v98_high_rc | 11.25 | 13.87 | 33.03 | 33.95 | 35.17 | 39.09 | 654.4 | 0.4882 | meets |
 
 ## div
 
@@ -97,14 +91,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | g_net_rest_ms | g_net_min_ms | onset_mv | q_op | eps_op | drive_op_ma | single_branch | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 8.811 | 5.228 | none | 3.63 | 0.3608 | 3.906 | 1 | meets |
-| ss_cold_1v98_low_rc | 9.552 | 5.479 | none | 3.311 | 0.3988 | 4.223 | 1 | meets |
-| ss_hot_1v62_low_rc | 10.04 | 6.59 | none | 2.715 | 0.3165 | 4.977 | 1 | meets |
-| ss_hot_1v98_low_rc | 10.4 | 6.738 | none | 2.608 | 0.3242 | 5.167 | 1 | meets |
-| ff_cold_1v62_high_rc | 7.187 | 4.675 | none | 4.425 | 0.2103 | 5.404 | 1 | meets |
-| ff_cold_1v98_high_rc | 7.576 | 4.785 | none | 4.237 | 0.2459 | 5.49 | 1 | meets |
-| ff_hot_1v62_high_rc | 9.231 | 6.495 | none | 2.95 | 0.2485 | 6.507 | 1 | meets |
-| ff_hot_1v98_high_rc | 9.433 | 6.527 | none | 2.891 | 0.261 | 6.579 | 1 | meets |
+| ss_cold_1v62_low_rc | 2.689 | 2.05 | none | 10.6 | -0.02142 | 1.244 | 1 | meets |
+| ss_cold_1v98_low_rc | 0.92 | 0.9106 | none | 17.54 | -0.5268 | 0.7847 | 1 | meets |
+| ss_hot_1v62_low_rc | 3.616 | 3.313 | none | 6.533 | -0.05104 | 1.997 | 1 | meets |
+| ss_hot_1v98_low_rc | 2.436 | 2.423 | none | 8.118 | -0.2083 | 1.609 | 1 | meets |
+| ff_cold_1v62_high_rc | 1.432 | 1.432 | none | 10.82 | -0.4257 | 1.237 | 1 | meets |
+| ff_cold_1v98_high_rc | 0.254 | 0.254 | none | 15.68 | -0.9147 | 0.8946 | 1 | meets |
+| ff_hot_1v62_high_rc | 3.189 | 3.189 | none | 6.056 | -0.2023 | 2.158 | 1 | meets |
+| ff_hot_1v98_high_rc | 2.453 | 2.453 | none | 6.847 | -0.3034 | 1.913 | 1 | meets |
 
 ## buf
 
@@ -149,14 +143,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | f0_code0_ghz | f0_code1_ghz | f0_code2_ghz | f0_code3_ghz | f0_code4_ghz | f0_code5_ghz | f0_code6_ghz | f0_code7_ghz | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 2.697 | 2.641 | 2.587 | 2.537 | 2.488 | 2.443 | 2.4 | 2.36 | misses: code 0 centres the tank at 2.697 GHz, outside the band |
-| ss_cold_1v98_low_rc | 2.701 | 2.645 | 2.59 | 2.54 | 2.491 | 2.446 | 2.403 | 2.363 | misses: code 0 centres the tank at 2.701 GHz, outside the band |
-| ss_hot_1v62_low_rc | 2.714 | 2.657 | 2.602 | 2.552 | 2.502 | 2.458 | 2.414 | 2.374 | misses: code 0 centres the tank at 2.714 GHz, outside the band |
-| ss_hot_1v98_low_rc | 2.718 | 2.66 | 2.605 | 2.555 | 2.505 | 2.46 | 2.417 | 2.376 | misses: code 0 centres the tank at 2.718 GHz, outside the band |
-| ff_cold_1v62_high_rc | 2.464 | 2.405 | 2.348 | 2.297 | 2.247 | 2.202 | 2.158 | 2.118 | misses: code 6 centres the tank at 2.158 GHz, outside the band |
-| ff_cold_1v98_high_rc | 2.466 | 2.407 | 2.35 | 2.298 | 2.248 | 2.203 | 2.159 | 2.119 | misses: code 6 centres the tank at 2.159 GHz, outside the band |
-| ff_hot_1v62_high_rc | 2.476 | 2.416 | 2.359 | 2.307 | 2.257 | 2.211 | 2.168 | 2.127 | misses: code 6 centres the tank at 2.168 GHz, outside the band |
-| ff_hot_1v98_high_rc | 2.477 | 2.417 | 2.36 | 2.308 | 2.258 | 2.212 | 2.168 | 2.128 | misses: code 6 centres the tank at 2.168 GHz, outside the band |
+| ss_cold_1v62_low_rc | 2.777 | 2.72 | 2.657 | 2.615 | 2.547 | 2.504 | 2.456 | 2.424 | meets |
+| ss_cold_1v98_low_rc | 2.784 | 2.727 | 2.663 | 2.62 | 2.552 | 2.508 | 2.459 | 2.426 | meets |
+| ss_hot_1v62_low_rc | 2.779 | 2.723 | 2.659 | 2.617 | 2.549 | 2.506 | 2.458 | 2.425 | meets |
+| ss_hot_1v98_low_rc | 2.781 | 2.724 | 2.66 | 2.617 | 2.549 | 2.505 | 2.457 | 2.424 | meets |
+| ff_cold_1v62_high_rc | 2.597 | 2.532 | 2.462 | 2.414 | 2.344 | 2.297 | 2.246 | 2.209 | meets |
+| ff_cold_1v98_high_rc | 2.597 | 2.532 | 2.462 | 2.413 | 2.343 | 2.295 | 2.244 | 2.207 | meets |
+| ff_hot_1v62_high_rc | 2.594 | 2.529 | 2.46 | 2.411 | 2.342 | 2.295 | 2.243 | 2.207 | meets |
+| ff_hot_1v98_high_rc | 2.592 | 2.527 | 2.457 | 2.409 | 2.339 | 2.292 | 2.24 | 2.204 | meets |
 
 ## kick
 
@@ -164,11 +158,11 @@ Run at code=0.0.
 
 | corner | small_mv | large_mv | verdict |
 |---|---|---|---|
-| ss_cold_1v62_low_rc | 0.004173 | 7.288e-05 | meets |
-| ss_cold_1v98_low_rc | 4.538e-04 | 5.027e-05 | meets |
-| ss_hot_1v62_low_rc | 0.006607 | 5.049e-05 | meets |
-| ss_hot_1v98_low_rc | 2.701e-04 | 5.944e-05 | meets |
-| ff_cold_1v62_high_rc | 0.004758 | 2.677e-04 | meets |
-| ff_cold_1v98_high_rc | 0.002338 | 6.881e-05 | meets |
-| ff_hot_1v62_high_rc | 0.009587 | 5.391e-04 | meets |
-| ff_hot_1v98_high_rc | 0.001703 | 2.010e-04 | meets |
+| ss_cold_1v62_low_rc | 0.007208 | 9.178e-04 | meets |
+| ss_cold_1v98_low_rc | 2.946e-04 | 72.82 | misses: large_mv 72.82 over 10 |
+| ss_hot_1v62_low_rc | 0.008953 | 4.818e-04 | meets |
+| ss_hot_1v98_low_rc | 0.001135 | 0.001666 | meets |
+| ff_cold_1v62_high_rc | 0.005515 | 0.03238 | meets |
+| ff_cold_1v98_high_rc | 0.001524 | 155.1 | misses: large_mv 155.1 over 10 |
+| ff_hot_1v62_high_rc | 0.01108 | 0.001571 | meets |
+| ff_hot_1v98_high_rc | 0.004865 | 0.001365 | meets |
