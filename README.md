@@ -68,11 +68,11 @@ replica has changed since.
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ind: inductor Q at 2.44 GHz (27, -40, 85 C) | 8.00 | 10.83 | 6.52 |
-| load: net conductance per side at rest | 1.93 mS | 2.32 mS | 2.64 mS |
+| load: net conductance per side at rest | 1.23 mS | 0.87 mS | 2.33 mS |
 | load: inductor's own loss per side | 2.67 mS | 1.99 mS | 3.24 mS |
-| load: net conductance at 0.6 V, and its least up to 1.4 V | 2.29, 1.93 mS | 1.84, 1.83 mS | 3.28, 2.64 mS |
-| load: loaded Q at 0.6 V (inductor alone 8.1, 10.9, 6.7) | 9.5 | 11.8 | 6.6 |
-| load: epsilon, d ln Q / d ln A at 0.6 V | -0.28 | -0.06 | -0.27 |
+| load: net conductance at 0.6 V, and at 1.4 V | 1.96, 4.28 mS | 1.20, 3.15 mS | 3.10, 5.78 mS |
+| load: loaded Q at 0.6 V (inductor alone 8.1, 10.9, 6.7) | 11.1 | 18.1 | 7.0 |
+| load: epsilon, d ln Q / d ln A at 0.6 V | -0.46 | -0.55 | -0.32 |
 | load: single branch | yes | yes | yes |
 | tune: tank centre at the table's code | 2.443 GHz (4) | 2.457 GHz (2) | 2.457 GHz (6) |
 | buf: f/4 folded from a 5f/4 tone at -32 dBc | -37.9 dBc | -33.2 dBc | -39.0 dBc |
@@ -80,10 +80,11 @@ replica has changed since.
 | bias: slowest line to 1 % after EN | 27.4 ns | 27.4 ns | 25.6 ns |
 | div: f/4 at the Gm gates, HD3, I/Q error | 279 mV, -24.3 dBc, 0.02 deg | | |
 
-The load is lossier than the inductor alone at rest only at ss_cold, where it shows the PNR's
-dip. At tt and ff_hot the pair is negative from rest and its negative part shrinks as the swing
-grows, so it is a Q-enhanced load that limits its own swing (see the note on the centre-tap
-feed and the pending list).
+At every corner the pair is negative from rest and its negative part shrinks as the swing
+grows, so the load is a Q-enhanced load that limits its own swing and stays passive up to
+1.4 V, not one that turns negative only at large swing (see the notes on the centre-tap feed
+and on wake_isrr, and the pending list). Its net conductance never falls below its value at
+rest, so it has a single branch.
 
 ## Using it
 

@@ -6,14 +6,17 @@ grew. Nothing but the quads stopped that at ss_cold, where the tank reached 1.15
 the quads below zero V_DS. We now feed part of the DC through the inductor's centre tap from a
 kit poly resistor, with a 1/8 copy of the feed in the VBP replica. The load bench runs inside the
 core (quads switching, f/4 held, buffer inputs on) and gives the net conductance per side at a
-forced swing of 0.02, 0.6 and 1.2 V peak differential.
+forced swing of 0.02, 0.6 and 1.2 V peak differential. The first rows ran on the core's schematic
+and the last two on its extraction.
 
 | attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 96 ohm feed, 8 um pair, overdrive set by a diode | 3.34, 3.44, 3.70 mS | | |
 | 150 ohm feed, 40 um pair, fixed overdrive | 2.18, 2.70, 3.72 | 2.71, 2.36, 3.04 | 2.97, 3.71, 4.87 |
 | 300 ohm feed, 40 um pair | 1.63, 1.98, 2.90 | 2.15, 1.64, 2.20 | 2.36, 2.99, 4.21 |
-| 400 ohm feed, 56 um pair (kept) | 1.41, 1.62, 2.60 | 2.58, 1.47, 2.00 | 2.13, 2.71, 3.95 |
+| 400 ohm feed, 56 um pair | 1.41, 1.62, 2.60 | 2.58, 1.47, 2.00 | 2.13, 2.71, 3.95 |
+| 300 ohm feed, 40 um pair, extracted | 1.93, 2.29, 3.23 | 2.32, 1.84, 2.38 | 2.64, 3.28, 4.52 |
+| the same with a 24 um replica switch (kept) | 1.23, 1.96, 3.11 | 0.87, 1.20, 2.16 | 2.33, 3.10, 4.46 |
 | inductor alone | 2.67 | 1.99 | 3.24 |
 
 - With 96 ohm the feed held the level so stiffly that the pair's conductance hardly moved with
@@ -26,10 +29,12 @@ forced swing of 0.02, 0.6 and 1.2 V peak differential.
   conductance stays positive at every swing and corner, and the Q at 0.6 V is 13.4, 14.8 and 8.0
   at tt, ss_cold and ff_hot against the inductor's 8.1, 10.9 and 6.7.
 
-The kept load shows the PNR's shape only at ss_cold, where its net conductance falls from 2.58 mS
-at rest (above the inductor's 1.99 mS) to 1.47 mS at 0.6 V and rises again by 1.2 V. At tt and
-ff_hot the pair is already negative at rest (1.41 and 2.13 mS against 2.67 and 3.24 mS) and its
-negative part shrinks as the swing grows. That is a Q-enhanced load that limits its own swing,
-not a load that turns negative only at large swing, so the specification's technique is met at
-one corner of three and stands in the pending list. The replica's sleep switch drops most at
-ss_cold, which is what keeps the pair passive at rest there (see its comment in the bias cell).
+With the 300 ohm feed and a 40 um pair, which settles the tank within the 120 ns record (the
+400 ohm feed still drifted 0.36 dB at tt at 82 ns), the load showed the PNR's shape only at
+ss_cold: its net conductance fell from 2.32 mS at rest, above the inductor's 1.99 mS, to 1.83 mS
+at 0.5 V and rose again by 1.2 V. That load missed wake_isrr at ss_cold (see the note on
+wake_isrr), and the wider replica switch that mends it makes the pair negative from rest at ss_cold
+too. The kept load is therefore negative from rest at every corner (net 1.23, 0.87 and 2.33 mS
+at tt, ss_cold and ff_hot) and its negative part shrinks as the swing grows. That is a
+Q-enhanced load that limits its own swing, not a load that turns negative only at large swing,
+so the specification's technique stands in the pending list.
