@@ -2,7 +2,7 @@
 
 This file is written by `make crossings` (scripts/crossings_table.py) and is not edited by hand.
 
-The runs started on 2026-12-21 at commit 10223a2, on the schematic netlists. The 72 runs took 30 minutes, three at a time on one core each.
+The runs started on 2026-12-21 at commit 2c71bf7, on the schematic netlists. The 72 runs took 32 minutes, three at a time on one core each.
 
 Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) selects the cap code from the code table, as it does at the locked corners.
 
@@ -21,8 +21,11 @@ Each block's shortest bench runs once at every crossing of the specification's r
 
 These cases miss their criterion or failed to run:
 
-- kick at ss_cold_1v98_low_rc: misses, large_mv 72.82 over 10
-- kick at ff_cold_1v98_high_rc: misses, large_mv 155.1 over 10
+- load at ff_cold_1v98_high_rc: misses, g_net_min_ms -0.05551 under 0
+- kick at ss_cold_1v62_low_rc: misses, large_mv 11.6 over 10
+- kick at ss_cold_1v98_low_rc: misses, large_mv 430 over 10
+- kick at ff_cold_1v62_high_rc: misses, large_mv 35.2 over 10
+- kick at ff_cold_1v98_high_rc: misses, large_mv 324.6 over 10
 
 ## Criteria
 
@@ -52,14 +55,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | settle_nb_div_ns | settle_nb_gc_ns | settle_vgm_ns | settle_vbp_ns | settle_gm_gate_ns | settle_pnr_gate_ns | idd_ua | idd_sleep_ua | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 12.81 | 13.55 | 23.79 | 29.75 | 24.91 | 32.35 | 595.3 | 3.019e-05 | meets |
-| ss_cold_1v98_low_rc | 8.059 | 9.799 | 22.94 | 22.42 | 24.08 | 25.1 | 638.1 | 1.182e-04 | meets |
-| ss_hot_1v62_low_rc | 15.95 | 17.27 | 28.35 | 23.55 | 29.55 | 26.23 | 624.9 | 0.002971 | meets |
-| ss_hot_1v98_low_rc | 10.19 | 12.55 | 22.91 | 25.41 | 24.11 | 28.21 | 653.6 | 0.005271 | meets |
-| ff_cold_1v62_high_rc | 12.65 | 12.59 | 24.65 | 23.77 | 26.67 | 28.63 | 603.6 | 1.198e-04 | meets |
-| ff_cold_1v98_high_rc | 8.137 | 10.04 | 32.3 | 29.86 | 34.34 | 34.84 | 637.8 | 4.491e-04 | meets |
-| ff_hot_1v62_high_rc | 13.44 | 11.88 | 30.68 | 32.24 | 32.82 | 37.3 | 627.4 | 0.2435 | meets |
-| ff_hot_1v98_high_rc | 11.25 | 13.87 | 33.03 | 33.95 | 35.17 | 39.09 | 654.4 | 0.4882 | meets |
+| ss_cold_1v62_low_rc | 12.77 | 13.47 | 23.59 | 25.43 | 24.73 | 28.07 | 600.9 | 3.026e-05 | meets |
+| ss_cold_1v98_low_rc | 8.018 | 9.758 | 22.88 | 20.86 | 24.04 | 23.58 | 638.6 | 1.193e-04 | meets |
+| ss_hot_1v62_low_rc | 15.91 | 17.25 | 28.29 | 19.13 | 29.49 | 21.79 | 626.4 | 0.004799 | meets |
+| ss_hot_1v98_low_rc | 10.13 | 12.51 | 22.85 | 23.75 | 24.05 | 26.59 | 654 | 0.008464 | meets |
+| ff_cold_1v62_high_rc | 12.65 | 12.61 | 24.65 | 22.71 | 26.67 | 27.71 | 604.7 | 1.636e-04 | meets |
+| ff_cold_1v98_high_rc | 8.116 | 9.996 | 32.26 | 28.52 | 34.3 | 33.58 | 638.1 | 6.071e-04 | meets |
+| ff_hot_1v62_high_rc | 13.48 | 11.98 | 30.74 | 30.08 | 32.86 | 35.24 | 628 | 0.3873 | meets |
+| ff_hot_1v98_high_rc | 11.19 | 13.83 | 32.95 | 32.45 | 35.09 | 37.67 | 654.7 | 0.7692 | meets |
 
 ## div
 
@@ -91,14 +94,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | g_net_rest_ms | g_net_min_ms | onset_mv | q_op | eps_op | drive_op_ma | single_branch | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 2.689 | 2.05 | none | 10.6 | -0.02142 | 1.244 | 1 | meets |
-| ss_cold_1v98_low_rc | 0.92 | 0.9106 | none | 17.54 | -0.5268 | 0.7847 | 1 | meets |
-| ss_hot_1v62_low_rc | 3.616 | 3.313 | none | 6.533 | -0.05104 | 1.997 | 1 | meets |
-| ss_hot_1v98_low_rc | 2.436 | 2.423 | none | 8.118 | -0.2083 | 1.609 | 1 | meets |
-| ff_cold_1v62_high_rc | 1.432 | 1.432 | none | 10.82 | -0.4257 | 1.237 | 1 | meets |
-| ff_cold_1v98_high_rc | 0.254 | 0.254 | none | 15.68 | -0.9147 | 0.8946 | 1 | meets |
-| ff_hot_1v62_high_rc | 3.189 | 3.189 | none | 6.056 | -0.2023 | 2.158 | 1 | meets |
-| ff_hot_1v98_high_rc | 2.453 | 2.453 | none | 6.847 | -0.3034 | 1.913 | 1 | meets |
+| ss_cold_1v62_low_rc | 1.226 | 1.165 | none | 15.24 | -0.4391 | 0.8857 | 1 | meets |
+| ss_cold_1v98_low_rc | 0.1539 | 0.1539 | none | 23.46 | -1.013 | 0.619 | 1 | meets |
+| ss_hot_1v62_low_rc | 2.607 | 2.584 | none | 7.68 | -0.2025 | 1.7 | 1 | meets |
+| ss_hot_1v98_low_rc | 1.843 | 1.843 | none | 9.058 | -0.3233 | 1.444 | 1 | meets |
+| ff_cold_1v62_high_rc | 0.5069 | 0.5069 | none | 13.92 | -0.761 | 0.9855 | 1 | meets |
+| ff_cold_1v98_high_rc | -0.05551 | -0.05551 | none | 18.68 | -1.218 | 0.7786 | 1 | misses: g_net_min_ms -0.05551 under 0 |
+| ff_hot_1v62_high_rc | 2.584 | 2.584 | none | 6.657 | -0.2862 | 1.966 | 1 | meets |
+| ff_hot_1v98_high_rc | 2.158 | 2.158 | none | 7.284 | -0.3587 | 1.801 | 1 | meets |
 
 ## buf
 
@@ -143,14 +146,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | f0_code0_ghz | f0_code1_ghz | f0_code2_ghz | f0_code3_ghz | f0_code4_ghz | f0_code5_ghz | f0_code6_ghz | f0_code7_ghz | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 2.777 | 2.72 | 2.657 | 2.615 | 2.547 | 2.504 | 2.456 | 2.424 | meets |
-| ss_cold_1v98_low_rc | 2.784 | 2.727 | 2.663 | 2.62 | 2.552 | 2.508 | 2.459 | 2.426 | meets |
-| ss_hot_1v62_low_rc | 2.779 | 2.723 | 2.659 | 2.617 | 2.549 | 2.506 | 2.458 | 2.425 | meets |
-| ss_hot_1v98_low_rc | 2.781 | 2.724 | 2.66 | 2.617 | 2.549 | 2.505 | 2.457 | 2.424 | meets |
-| ff_cold_1v62_high_rc | 2.597 | 2.532 | 2.462 | 2.414 | 2.344 | 2.297 | 2.246 | 2.209 | meets |
-| ff_cold_1v98_high_rc | 2.597 | 2.532 | 2.462 | 2.413 | 2.343 | 2.295 | 2.244 | 2.207 | meets |
-| ff_hot_1v62_high_rc | 2.594 | 2.529 | 2.46 | 2.411 | 2.342 | 2.295 | 2.243 | 2.207 | meets |
-| ff_hot_1v98_high_rc | 2.592 | 2.527 | 2.457 | 2.409 | 2.339 | 2.292 | 2.24 | 2.204 | meets |
+| ss_cold_1v62_low_rc | 2.781 | 2.724 | 2.66 | 2.618 | 2.55 | 2.507 | 2.458 | 2.425 | meets |
+| ss_cold_1v98_low_rc | 2.784 | 2.727 | 2.663 | 2.62 | 2.551 | 2.508 | 2.459 | 2.426 | meets |
+| ss_hot_1v62_low_rc | 2.779 | 2.722 | 2.658 | 2.616 | 2.548 | 2.505 | 2.456 | 2.423 | meets |
+| ss_hot_1v98_low_rc | 2.779 | 2.722 | 2.658 | 2.615 | 2.547 | 2.503 | 2.454 | 2.421 | meets |
+| ff_cold_1v62_high_rc | 2.597 | 2.532 | 2.462 | 2.414 | 2.344 | 2.296 | 2.245 | 2.209 | meets |
+| ff_cold_1v98_high_rc | 2.596 | 2.531 | 2.461 | 2.413 | 2.342 | 2.295 | 2.243 | 2.207 | meets |
+| ff_hot_1v62_high_rc | 2.592 | 2.527 | 2.458 | 2.409 | 2.34 | 2.293 | 2.241 | 2.205 | meets |
+| ff_hot_1v98_high_rc | 2.59 | 2.526 | 2.456 | 2.407 | 2.337 | 2.29 | 2.239 | 2.202 | meets |
 
 ## kick
 
@@ -158,11 +161,11 @@ Run at code=0.0.
 
 | corner | small_mv | large_mv | verdict |
 |---|---|---|---|
-| ss_cold_1v62_low_rc | 0.007208 | 9.178e-04 | meets |
-| ss_cold_1v98_low_rc | 2.946e-04 | 72.82 | misses: large_mv 72.82 over 10 |
-| ss_hot_1v62_low_rc | 0.008953 | 4.818e-04 | meets |
-| ss_hot_1v98_low_rc | 0.001135 | 0.001666 | meets |
-| ff_cold_1v62_high_rc | 0.005515 | 0.03238 | meets |
-| ff_cold_1v98_high_rc | 0.001524 | 155.1 | misses: large_mv 155.1 over 10 |
-| ff_hot_1v62_high_rc | 0.01108 | 0.001571 | meets |
-| ff_hot_1v98_high_rc | 0.004865 | 0.001365 | meets |
+| ss_cold_1v62_low_rc | 0.005182 | 11.6 | misses: large_mv 11.6 over 10 |
+| ss_cold_1v98_low_rc | 0.06636 | 430 | misses: large_mv 430 over 10 |
+| ss_hot_1v62_low_rc | 0.007671 | 9.265e-04 | meets |
+| ss_hot_1v98_low_rc | 0.001025 | 0.2095 | meets |
+| ff_cold_1v62_high_rc | 0.005557 | 35.2 | misses: large_mv 35.2 over 10 |
+| ff_cold_1v98_high_rc | 0.001528 | 324.6 | misses: large_mv 324.6 over 10 |
+| ff_hot_1v62_high_rc | 0.01114 | 0.001687 | meets |
+| ff_hot_1v98_high_rc | 0.004731 | 0.003577 | meets |
