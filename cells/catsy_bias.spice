@@ -74,8 +74,9 @@ XRR VDD VBP_X sky130_fd_pr__res_generic_po W=2 L=201.1 ; 4.85 kOhm
 XMR VBP_X VBP VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of a pair device
 * The sleep switch's drop is part of the overdrive and is largest at ss_cold, where it takes
 * strength from the pair. At 12 um it left the ss_cold tank growing too slowly for wake_isrr at
-* 2.48 GHz. Low in the stack as an NMOS its drop was largest at ff_hot.
-XMSD VBP_S ENB VBP_X VDD sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; opens the stack in sleep
+* 2.48 GHz, and at 24 um the large kick at ss_cold no longer died out. Low in the stack as an
+* NMOS its drop was largest at ff_hot.
+XMSD VBP_S ENB VBP_X VDD sky130_fd_pr__pfet_01v8 W=18 L=0.15 nf=3 ad=2.61 as=2.61 pd=19.74 ps=19.74 ; opens the stack in sleep
 * wide, near weak inversion, so its overdrive moves little over corners; body on its own source
 XMD VBP_D VBP_D VBP_S VBP_S sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=12.76 pd=92.64 ps=101.92
 XRC VBP_D VBP sky130_fd_pr__res_generic_po W=2 L=4.15 ; 100 ohm, the fixed part of the overdrive
