@@ -68,11 +68,11 @@ replica has changed since.
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ind: inductor Q at 2.44 GHz (27, -40, 85 C) | 8.00 | 10.83 | 6.52 |
-| load: net conductance per side at rest | 1.23 mS | 0.87 mS | 2.33 mS |
+| load: net conductance per side at rest | 1.45 mS | 1.37 mS | 2.42 mS |
 | load: inductor's own loss per side | 2.67 mS | 1.99 mS | 3.24 mS |
-| load: net conductance at 0.6 V, and at 1.4 V | 1.96, 4.28 mS | 1.20, 3.15 mS | 3.10, 5.78 mS |
-| load: loaded Q at 0.6 V (inductor alone 8.1, 10.9, 6.7) | 11.1 | 18.1 | 7.0 |
-| load: epsilon, d ln Q / d ln A at 0.6 V | -0.46 | -0.55 | -0.32 |
+| load: net conductance at 0.6 V, and at 1.4 V | 2.06, 4.28 mS | 1.42, 3.17 mS | 3.16, 5.78 mS |
+| load: loaded Q at 0.6 V (inductor alone 8.1, 10.9, 6.7) | 10.5 | 15.4 | 6.9 |
+| load: epsilon, d ln Q / d ln A at 0.6 V | -0.40 | -0.34 | -0.30 |
 | load: single branch | yes | yes | yes |
 | tune: tank centre at the table's code | 2.443 GHz (4) | 2.457 GHz (2) | 2.457 GHz (6) |
 | buf: f/4 folded from a 5f/4 tone at -32 dBc | -37.9 dBc | -33.2 dBc | -39.0 dBc |
@@ -84,7 +84,7 @@ At every corner the pair is negative from rest and its negative part shrinks as 
 grows, so the load is a Q-enhanced load that limits its own swing and stays passive up to
 1.4 V, not one that turns negative only at large swing (see the notes on the centre-tap feed
 and on wake_isrr, and the pending list). Its net conductance never falls below its value at
-rest, so it has a single branch.
+rest by more than 0.11 mS (at ss_cold, 0.2 V), so it has a single branch.
 
 ## Using it
 

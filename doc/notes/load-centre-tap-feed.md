@@ -16,7 +16,7 @@ and the last two on its extraction.
 | 300 ohm feed, 40 um pair | 1.63, 1.98, 2.90 | 2.15, 1.64, 2.20 | 2.36, 2.99, 4.21 |
 | 400 ohm feed, 56 um pair | 1.41, 1.62, 2.60 | 2.58, 1.47, 2.00 | 2.13, 2.71, 3.95 |
 | 300 ohm feed, 40 um pair, extracted | 1.93, 2.29, 3.23 | 2.32, 1.84, 2.38 | 2.64, 3.28, 4.52 |
-| the same with a 24 um replica switch (kept) | 1.23, 1.96, 3.11 | 0.87, 1.20, 2.16 | 2.33, 3.10, 4.46 |
+| the same with an 18 um replica switch (kept) | 1.45, 2.06, 3.15 | 1.37, 1.42, 2.23 | 2.42, 3.16, 4.48 |
 | inductor alone | 2.67 | 1.99 | 3.24 |
 
 - With 96 ohm the feed held the level so stiffly that the pair's conductance hardly moved with
@@ -34,7 +34,8 @@ With the 300 ohm feed and a 40 um pair, which settles the tank within the 120 ns
 ss_cold: its net conductance fell from 2.32 mS at rest, above the inductor's 1.99 mS, to 1.83 mS
 at 0.5 V and rose again by 1.2 V. That load missed wake_isrr at ss_cold (see the note on
 wake_isrr), and the wider replica switch that mends it makes the pair negative from rest at ss_cold
-too. The kept load is therefore negative from rest at every corner (net 1.23, 0.87 and 2.33 mS
-at tt, ss_cold and ff_hot) and its negative part shrinks as the swing grows. That is a
+too. The kept load is therefore negative from rest at every corner (net 1.45, 1.37 and 2.42 mS
+at tt, ss_cold and ff_hot) and its negative part shrinks as the swing grows, apart from a dip of
+0.11 mS at ss_cold near 0.2 V. That is a
 Q-enhanced load that limits its own swing, not a load that turns negative only at large swing,
 so the specification's technique stands in the pending list.

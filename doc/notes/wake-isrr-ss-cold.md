@@ -7,6 +7,15 @@ level, and so their duty cycle, drifted with a tank that grew from 150 to 300 mV
 time. At ss_cold the load was lossy at rest and needed tens of ns of swing to turn negative.
 
 The replica's PMOS sleep switch sets part of the pair's overdrive, most at ss_cold. Widening it
-from 12 to 24 um gives the pair more strength at every corner and most at ss_cold. The ss_cold
-tank then reached 615 mV and wake_isrr 31.7 dB at 2.48 GHz. A 50 ohm cut of the fixed drop
-gave 28.7 dB, and an 18 um switch 30.5 dB.
+gives the pair more strength at every corner and most at ss_cold:
+
+| switch | wake_isrr, ss_cold, 2.48 GHz | ss_cold tank | large kick, ss_cold, code 0 |
+|---|---|---|---|
+| 12 um | 28.2 dB | 415 mV | 0.002 mV |
+| 18 um (kept) | 30.5 dB | 550 mV | 0.37 mV |
+| 24 um | 31.7 dB | 615 mV | 11.2 mV |
+
+A 50 ohm cut of the fixed drop gave 28.7 dB. The 24 um switch met wake_isrr with more margin
+but left 11.2 mV of the large kick after 20 ns, against 10 mV, so we kept 18 um. The margin on
+wake_isrr at ss_cold is thin, and it and kick_large pull the load's strength at cold in opposite
+directions.
