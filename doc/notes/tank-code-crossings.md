@@ -27,14 +27,11 @@ codes still miss isrr and tank_swing there, but so does tt on the same design (2
 because the load with its centre-tap feed has a loaded Q of 3.2 at tt. That part is not a
 crossing case and is left to the load's redesign.
 
-## Proposed fix
+## Fix
 
-- Key the code table by the MIM corner, not by the transistor process: code 0 with high MIM, 3
-  with typical and 5 with low. This puts every locked corner and every crossing in the band
-  (ff_hot moves from code 6 at 2.422 GHz to code 5 at 2.466 GHz).
-- A user can't know a part's MIM corner, so the datasheet should give the code as a per-part trim
-  at test, taken from the tank's centre or from the tone's peak against code, or from a MIM
-  monitor on the wafer.
-
-Until then the case stands in the pending list, and the tune bench keeps the table's code as its
-criterion at the crossings.
+The code table is now keyed by the MIM corner (`mim`, which defaults to the process index at the
+locked corners and is set apart at the crossings): code 2 for high MIM, 4 for typical and 6 for
+low, from the tune bench on the extracted core. The crossing sweep at commit 2c71bf7 then puts the tank within
+the band at the table's code at all eight crossings (2.454 to 2.459 GHz with low MIM and 2.456 to
+2.462 GHz with high MIM). A part's MIM corner is not known in use, so the code must come from a
+trim at test or a MIM monitor on the wafer.
