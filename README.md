@@ -3,9 +3,11 @@
 Catsy is a quadrature single-sideband LO generator in SKY130 for the 2.40 to 2.48 GHz band of a
 duty-cycled sensor radio. It takes a quadrature input at f/2 (f = 3.20 to 3.32 GHz from the
 VCO), divides it to f/4 in a CML divider, adds f/2 and f/4 in two SSB mixers of Gilbert cells,
-and selects 3f/4 in LC tanks whose loss is partly cancelled by a passive negative resistance
-(PNR). Each load's PMOS pair carries most of its mixer's DC, and 300 ohm of poly from the
-inductor's centre tap takes the rest, so the tank level and the swing stay bounded.
+and selects 3f/4 in LC tanks whose loss is partly cancelled by a cross-coupled PMOS pair, the
+load that the project calls the PNR (passive negative resistance). Each pair carries most of its
+mixer's DC, and 300 ohm of poly from the inductor's centre tap takes the rest, so the tank level
+and the swing stay bounded. As built, the pair is negative from rest and its negative part
+shrinks as the swing grows, which the pending list records against the specification's load.
 Self-biased inverter buffers drive the four outputs. The image falls at f/4, the divider's own
 frequency, so the tank's selectivity and the buffers' folding of 5f/4 set the image rejection.
 The mixer core (four Gilbert cells, two PNR pairs, two cap arrays) is drawn in Magic, and every
@@ -23,40 +25,47 @@ figure below comes from the generator with that core extracted.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from the whole signoff
-run `signoff run signoff/catsy.toml` of 2026-12-20, the run that `make test` makes. Each is the
-worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C), the three band points
-and, for kicks, the eight codes.
+Every figure below comes from the clean-clone `.ci/run` of commit c2bebd6 on 2026-12-21, which
+runs `signoff run` on both configurations. The mixer core in every generator bench is its
+extraction, drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other
+blocks are their schematics, which is why signoff labels the generator's figures "on the
+schematic". Each figure is the worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ff
+1.98 V 85 C), the three band points and, for kicks, the eight codes. The generator ends SIGNOFF
+OPEN, with everything that fails in `signoff/pending`, and the core ends SIGNOFF PASS.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 89.1 dB | tt, 2.40 GHz |
-| main | at least 30 dB | 69.6 dB | ss_cold, 2.40 GHz |
-| isrr, image rejection at the outputs | at least 30 dB | 33.4 dB | ff_hot, 2.48 GHz |
-| isrr_mismatch, 20 seeds | at least 26 dB | 34.5 dB (34.5 to 38.0) | tt, 2.44 GHz |
-| isrr_40, stretch | at least 40 dB | 34.9 dB, missed | tt, 2.48 GHz |
-| tone, 3f/4 on each pin | at least 250 mV | 752 mV | ss_cold, 2.48 GHz |
-| wake, EN to within 1 dB | at most 40 ns | 17.2 ns | ss_cold, 2.48 GHz |
-| wake_isrr, 20 ns after wake | at least 30 dB | 30.2 dB | tt, 2.48 GHz |
+| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 44.4 dB | tt, 2.48 GHz |
+| main | at least 30 dB | 31.7 dB | ss_cold, 2.48 GHz |
+| isrr, image rejection at the outputs | at least 30 dB | 36.6 dB | ss_cold, 2.48 GHz |
+| isrr_mismatch, 20 seeds | at least 26 dB | 43.7 dB (43.7 to 45.9) | tt, 2.44 GHz |
+| isrr_40, stretch | at least 40 dB | 41.1 dB, met | tt, 2.48 GHz |
+| tone, 3f/4 on each pin | at least 250 mV | 739 mV | ss_cold, 2.48 GHz |
+| wake, EN to within 1 dB | at most 40 ns | 20.3 ns | ss_cold, 2.48 GHz |
+| wake_isrr, 20 ns after wake | at least 30 dB | 30.5 dB | ss_cold, 2.48 GHz |
 | idd, 1.8 V and 27 C | at most 24 mA | 17.1 mA | ff process, 2.48 GHz |
-| pd, after running | at most 10 uA | 1.02 uA | ff_hot |
-| kick_small, 50 mV kick | at most 10 mV | 0.004 mV | ss_cold, code 1 |
-| kick_large, 1.2 V kick | at most 10 mV | 0.001 mV | ss_cold, code 7 |
+| pd, after running | at most 10 uA | 1.87 uA | ff_hot |
+| kick_small, 50 mV kick | at most 10 mV | 0.006 mV | ss_cold, code 1 |
+| kick_large, 1.2 V kick | at most 10 mV | 0.89 mV | tt, code 0 |
 | loop_pm, buffer self-bias | at least 45 deg | 81.0 deg | ss_cold |
-| startup, supply ramp | at least 250 mV | 764 mV | ss_cold |
+| startup, supply ramp | at least 250 mV | 761 mV | ss_cold |
+| core_main, quadrature of the extracted core's tanks | at least 30 dB | 38.9 dB | ss_cold, 2.48 GHz |
 | model_agree, pn_added, logic and flow rows | | not built | |
 
-Rows of our own, from the second review of the plan:
+Rows of our own:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| load_passive, one load alone | at least 0 mS | 0.046 mS | ss_cold |
-| load_single_branch, one load alone | 1 | 0, missed | ss_cold |
-| quad_headroom | at least 0 mV | 138 mV | ss_cold, 2.44 GHz |
-| tank_swing, band centre | at least 500 mV | 263 mV, missed (406 mV at tt) | ff_hot |
+| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.27 mS | ss_cold |
+| load_single_branch | 1 | 1 | every corner |
+| quad_headroom | at least 0 mV | 313 mV | tt, 2.44 GHz |
+| tank_swing, band centre | at least 500 mV | 380 mV, missed (576 mV at tt) | ff_hot |
+| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.155 dB | ss_cold, 2.44 GHz |
 
-Everything that is missed or not built stands in `signoff/pending`, which CI prints. The run
-ends SIGNOFF OPEN.
+The thin margins are at ss_cold: main (1.7 dB), wake_isrr (0.5 dB), and kick_large at the cold
+crossings, which the pending list records. `make gen-long` (250 ns) was not run on the final
+design, so CI's 120 ns figures stand alone; the drift row is what shows that they come from a
+settled tank.
 
 ### Block benches
 
@@ -149,8 +158,10 @@ Two faults are planted, each a patch under `tests/faults/` that signoff applies 
 
 | fault | slip | caught by |
 |---|---|---|
-| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd (489 uA at ff_hot in a run of the patched copy) |
-| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main (18.6 dB at tt in a run of the patched copy) |
+| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 495.6 uA at ff_hot |
+| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 17.5 to 19.2 dB |
+
+Both catches are from the clean-clone run above.
 
 ## Repository
 
@@ -168,7 +179,9 @@ Two faults are planted, each a patch under `tests/faults/` that signoff applies 
 
 ## Run time
 
-One gen run at tt (82 ns of the whole generator) took 210 s of CPU time, measured with
-`/usr/bin/time` on ngspice alone, within the plan's 4 CPU-minutes. The whole signoff run took
-1383 s (23 minutes) on 8 cores, which is most of the CI run. `.ci/run` on a clean clone took 1472 s (24.5 minutes) wall time
-on 8 cores, ending SIGNOFF OPEN with every locked row that has a bench met.
+The clean-clone `.ci/run` of commit c2bebd6 took 35 minutes of wall time on 8 cores (226 CPU
+minutes), above the 30 minutes that CI aims at. Most of it is gen: 32 runs of 120 ns on the
+extracted core. One such run at ss_cold took 267 s of CPU time, measured with `/usr/bin/time`
+on ngspice alone. Before the fingers of the extracted devices were merged, a run had used over
+20 CPU minutes when we stopped it. The 120 ns record, in place of 82 ns, adds about half to
+gen's time, and it is what lets the tank settle within the drift row.
