@@ -104,28 +104,23 @@ We took the fixed caps of the arrays from 22.3 to 17.7 um a side and moved the c
 
 ## Checks
 
-`signoff run signoff/catsy_core.toml` ends in SIGNOFF PASS: no DRC error in Magic's rules or
-the kit's KLayout deck, LVS matches (the shorted dummies dropped), capacitance extracted, and the
+In the clean-clone run of commit c2bebd6, `signoff run signoff/catsy_core.toml` ends in SIGNOFF
+PASS: no DRC error in Magic's rules or the kit's KLayout deck, LVS matches (132 devices and 22
+ports, the shorted dummies dropped), capacitance extracted, the layout fault caught, and the
 locked row core_main met on the extracted core with the `core` bench (`benches/core.sp`: the
 divider, bias, inductors and buffer inputs of catsy_top around the core, 40 ns, the last 20 ns
 analysed):
 
-| corner | quad_db at fvco 3.200 / 3.253 / 3.307 GHz | tank swing, mV (3f/4, differential peak) |
-|---|---|---|
-| tt | 45.5 / 45.6 / 45.5 | 104 / 99 / 94 |
-| ss_cold | 40.4 / 40.2 / 40.3 | 97 / 91 / 86 |
-| ff_hot | 46.1 / 46.1 / 46.0 | 94 / 90 / 86 |
-
-The I and Q tanks stay in quadrature because they are detuned alike; the swing is a quarter of
-the schematic's because of the detuning above.
+| corner | quad_db at fvco 3.200 / 3.253 / 3.307 GHz |
+|---|---|
+| tt | 45.3 / 45.1 / 44.5 |
+| ss_cold | 39.3 / 39.1 / 38.9 |
+| ff_hot | 46.2 / 45.6 / 44.8 |
 
 ## Not done
 
-- The tank detuning above: the fixed caps (ARR_XCF1, and the schematic's XCF1 and XCF2) or the
-  code table need retuning against the extracted core; that belongs to the load's tuning.
-- `signoff/catsy.toml` still simulates the schematic core, which has now lost its wire loads;
-  catsy_core there needs its `layout` key.
 - No metal fill or density check, no antenna check, no LEF.
+- The VBP replica lies in the bias block, which is not drawn, so it is not on the pairs' strap.
 - The tank ports sit at the outer ends of the tank lines on m5; the LO2, f/4, VGM, NB_GC and
   VBP ports are labels inside the core where their lines cross the axis or at the bottom edge.
   The top level will have to reach them there.
