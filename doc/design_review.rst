@@ -168,7 +168,8 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
      - blocks the technique
      - 300 ohm of poly from each centre tap to VDD takes the DC that the pair gives up as the
        swing grows, and a 1/8 copy of it sits in the VBP replica. The load's net conductance
-       rises again above about 0.6 V and stays positive up to 1.4 V at every corner.
+       rises with the swing and stays positive up to 1.4 V at every corner, and the quads keep
+       at least 313 mV.
      - load bench at each corner; own rows quad_headroom and tank_drift; ``make gen-long``.
    * - C2
      - At tt the tank was still growing at 82 ns (406 mV, 471 mV at 250 ns).
@@ -198,9 +199,10 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
      - With a rest loss near the inductor's own, epsilon 0.5 and a Q above the inductor's
        could not both be met.
      - blocks the load's targets
-     - The load bench now prints G_0/G_L and n beside Q and epsilon. With the feed, the
-       negative part stops growing near the operating swing, which is the case that the
-       review allows.
+     - The load bench now prints G_0/G_L and n beside Q and epsilon. With the feed the
+       negative part is largest at rest and shrinks as the swing grows, so epsilon at 0.6 V is
+       -0.40, -0.34 and -0.30 and Q is 10.5, 15.4 and 6.9 at tt, ss_cold and ff_hot, above the
+       inductor's own. The price is a load that is negative from rest (pending list).
      - load bench (g_rest_over_g_l, n_op, q_op, eps_op) at each corner.
    * - C7
      - The load bench left out the quads, which load the troughs at ss_cold.
