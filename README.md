@@ -63,9 +63,13 @@ Rows of our own:
 | tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.155 dB | ss_cold, 2.44 GHz |
 
 The thin margins are at ss_cold: main (1.7 dB), wake_isrr (0.5 dB), and kick_large at the cold
-crossings, which the pending list records. `make gen-long` (250 ns) was not run on the final
-design, so CI's 120 ns figures stand alone; the drift row is what shows that they come from a
-settled tank.
+crossings, which the pending list records.
+
+`make gen-long` ran the same deck for 250 ns at every corner and band point on commit 2a4e0d5
+(the design of c2bebd6). Against the 120 ns run above, isrr, quadrature, tone, wake and
+wake_isrr agree within 0.25 dB (or 0.01 ns) everywhere. The tank swing agrees within 0.12 dB at
+tt and ff_hot, but at ss_cold at band centre it is 610 mV at 250 ns against 573 mV at 120 ns,
+0.53 dB apart, because the ss_cold tank still creeps (the drift row's 0.155 dB).
 
 ### Block benches
 
