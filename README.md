@@ -65,9 +65,10 @@ Rows of our own:
 The thin margins are at ss_cold: main (1.7 dB), wake_isrr (0.5 dB), and kick_large at the cold
 crossings, which the pending list records.
 
-`make gen-long` ran the same deck for 250 ns at every corner and band point on commit 2a4e0d5
-(the design of c2bebd6). Against the 120 ns run above, isrr, quadrature, tone, wake and
-wake_isrr agree within 0.25 dB (or 0.01 ns) everywhere. The tank swing agrees within 0.12 dB at
+`make gen-long` ran the same deck for 250 ns at every corner and band point on 2026-12-21, on
+the design of c2bebd6 (later commits change documents and one comment only). Against the
+120 ns run above, isrr, quadrature, tone, wake and wake_isrr agree within 0.25 dB (or 0.01 ns)
+everywhere. The tank swing agrees within 0.12 dB at
 tt and ff_hot, but at ss_cold at band centre it is 610 mV at 250 ns against 573 mV at 120 ns,
 0.53 dB apart, because the ss_cold tank still creeps (the drift row's 0.155 dB).
 
