@@ -6,9 +6,9 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
-SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start
+SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start switching
 
-.PHONY: all setup ctrl layout extract layout-png gen gen-long test unit signoff pending clean bench-ind crossings \
+.PHONY: all setup ctrl layout extract layout-png gen gen-long model model-codes model-mismatch test unit signoff pending clean bench-ind crossings \
 	crossing-runs $(addprefix bench-,$(SIGNOFF_BENCHES))
 
 all: ctrl layout extract
@@ -61,6 +61,37 @@ gen-long: ctrl
 	    --out build/long/$$corner > build/long/$$corner.log || { tail -5 build/long/$$corner.log; exit 1; }; \
 	  grep '^gen ' build/long/$$corner.log; \
 	done
+
+# MODEL
+# The model bench at tt, as CI runs it: block runs, the fit, one gen run, and the comparison.
+model: ctrl
+	$(SIGNOFF) sim signoff/catsy.toml model --corner tt --samples 0 -j 1 --out build/model/compare
+
+# Every code across the band at each corner, from block runs at that corner. Figures land in
+# build/model/codes-CORNER/ and the tables in build/model/codes.txt. Run with make -j3.
+MODEL_CORNERS := tt ss_cold ff_hot
+model-codes: $(foreach corner,$(MODEL_CORNERS),build/model/codes-$(corner).done)
+	$(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
+
+build/model/codes-%.done: build/ctrl/catsy_ctrl.spice
+	mkdir -p build/model
+	$(SIGNOFF) sim signoff/catsy.toml model_codes --corner $* --samples 0 -j 1 --out build/model/codes-$* \
+		> build/model/codes-$*.log 2>&1 || { tail -5 build/model/codes-$*.log; exit 1; }
+	touch $@
+
+# Long mismatch statistics: sigmas from block runs with mismatch samples at tt, then the model's
+# draws with a fixed seed. Figures land in build/model/mismatch.txt.
+MISMATCH_SAMPLES := 20
+MISMATCH_BENCHES := div gilbert tune
+model-mismatch: build/model/codes-tt.done $(foreach bench,$(MISMATCH_BENCHES),build/model/mismatch-$(bench).done)
+	$(PYTHON) -m catsy.mismatch build/model/codes-tt/spec/model_codes/tt/parameters.json \
+		$(foreach bench,$(MISMATCH_BENCHES),build/model/mismatch-$(bench)) | tee build/model/mismatch.txt
+
+build/model/mismatch-%.done: build/ctrl/catsy_ctrl.spice
+	mkdir -p build/model
+	$(SIGNOFF) sim signoff/catsy.toml $* --corner tt --samples $(MISMATCH_SAMPLES) -j 3 --out build/model/mismatch-$* \
+		> build/model/mismatch-$*.log 2>&1 || { tail -5 build/model/mismatch-$*.log; exit 1; }
+	touch $@
 
 # TESTS
 test: setup ctrl layout extract unit signoff pending

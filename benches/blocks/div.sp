@@ -103,6 +103,10 @@ let tend = tstop
 let tbeg = tend - 8*tout
 let vi = v(gi4p) - v(gi4n)
 let vq = v(gq4p) - v(gq4n)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata div.txt vi vq
 let win = (time ge tbeg) * (time lt tend)
 let nwin = mean(win)
 

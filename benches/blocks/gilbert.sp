@@ -33,7 +33,7 @@ VOP tank_v outp 0
 VON tank_v outn 0
 VTANK tank_v 0 {tank}
 
-.save v(xg.sp) v(xg.sn) i(vop) i(von) v(fvco_v)
+.save v(xg.sp) v(xg.sn) v(xg.gp) v(xg.gn) i(vop) i(von) v(fvco_v)
 .tran 2p 30n 0 5p
 VFV fvco_v 0 {fvco}
 RFV fvco_v 0 1meg
@@ -46,6 +46,7 @@ set wr_vecnames
 option numdgt=8
 let iout = i(vop) - i(von)
 let fvco = v(fvco_v)
-wrdata gilbert.txt iout v(xg.sp) v(xg.sn) fvco
+let vgate = v(xg.gp) - v(xg.gn)
+wrdata gilbert.txt iout v(xg.sp) v(xg.sn) vgate fvco
 .endc
 .end

@@ -1,0 +1,156 @@
+"""The model bench: block runs, the fit, the model's figures and one transistor run of gen.
+
+signoff runs it as a command at one corner, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Each deck runs in a folder of its own as the header, the netlist, the deck
+with its includes made absolute, and the corner's parameters last, since the last .param wins.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from catsy import fit, model, post, spectrum
+from catsy.model import ModelError
+from catsy.spectrum import RecordError
+
+ROOT = Path(__file__).resolve().parent.parent
+BAND_CENTRE = 3.25333e9
+BAND_POINTS = [2.40e9 + 0.01e9 * k for k in range(9)]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def code_for(mim):
+    """The datasheet's code table, as benches/parts/code.sp gives it."""
+    return 2 if mim < -0.5 else (6 if mim > 0.5 else 4)
+
+
+def compose(deck, header, netlist, parameters):
+    lines = deck.read_text().split("\n")
+    body = []
+    for text in lines[1:]:
+        match = re.match(r"(?i)^\.include\s+\"?([^\"\s]+)\"?\s*$", text)
+        if match and not Path(match[1]).is_absolute():
+            text = f'.include "{(deck.parent / match[1]).resolve()}"'
+        body.append(text)
+    end = max(k for k, text in enumerate(body) if text.strip().lower() == ".end")
+    settings = [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body[:end] + settings + body[end:])
+
+
+def run(name, deck, parameters, environment):
+    folder = Path(environment["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    text = compose(ROOT / deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], parameters)
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?mi)^\s*error", log):
+        raise BenchError(f"the {name} run failed; see {folder / 'run.log'}")
+    print(f"# {name}: ngspice done", file=sys.stderr, flush=True)
+    return folder, log
+
+
+def fit_parameters(environment, fvco, code):
+    vdd = float(environment["SIGNOFF_VDD"])
+    proc = environment.get("SIGNOFF_PROC", "0")
+    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
+    common = {"vdd": vdd, "proc": proc}
+    quarter = fvco / 4
+
+    folder, _ = run("div", "benches/blocks/div.sp", {**common, "f2": fvco / 2}, environment)
+    divider_i, divider_q = fit.divider(spectrum.read_record(folder / "div.txt"), quarter)
+
+    folder, _ = run("gilbert", "benches/blocks/gilbert.sp", {**common, "fvco": fvco}, environment)
+    g1, g3 = fit.transconductor(spectrum.read_record(folder / "gilbert.txt"), quarter)
+
+    folder, _ = run("switching", "benches/blocks/switching.sp", {**common, "fvco": fvco}, environment)
+    lo_i, lo_q = fit.switching(spectrum.read_record(folder / "switching.txt"), quarter, g1)
+
+    _, log = run("tune", "benches/blocks/tune.sp", {**common, "fvco": fvco}, environment)
+    codes = fit.codes(log)
+
+    folder, _ = run("load", "benches/blocks/load.sp", {**common, "fvco": fvco}, environment)
+    law, qualities = fit.load_law(folder, temperature)
+
+    _, log = run("buf", "benches/blocks/buf.sp", {"vdd": vdd, "f": fvco}, environment)
+    knee, fold_gain = fit.buffer_knee(log)
+
+    parameters = {
+        "fvco": fvco, "code": code, "tank_f0": codes[code]["f0"], "tank_q": fit.quality_at(qualities, 0.6),
+        "gm_g1": g1, "gm_g3": g3, "buffer_knee": knee, "buffer_fold_db": fold_gain,
+        "divider_i": divider_i, "divider_q": divider_q, "lo_i": lo_i, "lo_q": lo_q,
+        "load_law": law, "load_quality": qualities, "codes": codes,
+    }
+    return fit.settle_swing(parameters, qualities)
+
+
+def transistors(environment, fvco):
+    folder, _ = run("gen", "benches/gen.sp", {"vdd": environment["SIGNOFF_VDD"],
+                                              "proc": environment.get("SIGNOFF_PROC", "0"), "fvco": fvco}, environment)
+    return dict(post.gen(spectrum.read_record(folder / "gen.txt")))
+
+
+def compare(environment, folder, fvco, parameters):
+    predicted = model.predict(model.read_parameters(folder / "parameters.json"))
+    measured = transistors(environment, fvco)
+    for name, value in predicted.items():
+        print(f"model_{name} = {value:.4g}")
+    for name in ("isrr_db", "isrr_tank_db", "tank_mv", "spur5_tank_dbc", "spur5_out_dbc", "quad_db"):
+        print(f"gen_{name} = {measured[name]:.4g}")
+    print(f"tank_q = {parameters['tank_q']:.4g}")
+    print(f"isrr_err_db = {abs(predicted['isrr_db'] - measured['isrr_db']):.4g}")
+
+
+def sweep(folder, parameters):
+    """Every code across the band: rejection, swing and whether the code covers each frequency.
+
+    A code covers an output frequency where the model's output rejection is at least 30 dB and
+    the tank's f0 lies within 2 % of it. Q at swing is the table code's for every code.
+    """
+    rows = []
+    for code in range(8):
+        f0 = parameters["codes"][code]["f0"]
+        covered = []
+        for fout in BAND_POINTS:
+            figures = model.predict(parameters, fvco=fout / 0.75, tank_f0=f0)
+            good = figures["isrr_db"] >= 30 and abs(f0 / fout - 1) <= 0.02
+            covered.append(good)
+            rows.append((code, f0, fout, figures["isrr_db"], figures["isrr_tank_db"], figures["tank_mv"], int(good)))
+        print(f"code{code}_f0_ghz = {f0 / 1e9:.4g}")
+        print(f"code{code}_isrr_min_db = {min(row[3] for row in rows if row[0] == code):.4g}")
+        print(f"code{code}_covered_points = {sum(covered)}")
+    with open(folder / "sweep.csv", "w") as handle:
+        handle.write("code,f0_hz,fout_hz,isrr_db,isrr_tank_db,tank_mv,covers\n")
+        for row in rows:
+            handle.write(",".join(f"{value:.6g}" if isinstance(value, float) else str(value) for value in row) + "\n")
+
+
+def main(argv):
+    if argv[1:] not in ([], ["codes"]):
+        print("usage: python3 -m catsy.model_bench [codes]", file=sys.stderr)
+        return 2
+    environment = dict(os.environ)
+    folder = Path(environment["SIGNOFF_DIR"])
+    fvco = float(environment.get("SIGNOFF_FVCO", BAND_CENTRE))
+    code = code_for(float(environment.get("SIGNOFF_PROC", "0")))
+    parameters = fit_parameters(environment, fvco, code)
+    model.write_parameters(folder / "parameters.json", parameters)
+    if argv[1:] == ["codes"]:
+        sweep(folder, model.read_parameters(folder / "parameters.json"))
+    else:
+        compare(environment, folder, fvco, parameters)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, ModelError, RecordError, KeyError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
