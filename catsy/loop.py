@@ -62,7 +62,11 @@ def main():
     (folder / "open.spice").write_text(cell)
     text = "\n".join([deck[0], f'.include "{header}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       '.include "open.spice"'] + deck[1:])
-    text = text.replace(".param vdd=1.8", f".param vdd={os.environ['SIGNOFF_VDD']}")
+    # the deck's own defaults would override the header's corner, so they are replaced
+    defaults = ".param vdd=1.8 proc=0"
+    if defaults not in text:
+        raise LoopError(f"benches/loop.sp must set its defaults as '{defaults}'")
+    text = text.replace(defaults, f".param vdd={os.environ['SIGNOFF_VDD']} proc={os.environ.get('SIGNOFF_PROC', '0')}")
     (folder / "loop_run.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "loop_run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "loop_run.log").write_text(run.stdout + run.stderr)

@@ -11,8 +11,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from catsy import fit, model, post, spectrum
+from catsy import fit, model, noise, post, spectrum
 from catsy.model import ModelError
+from catsy.noise import NoiseError
 from catsy.spectrum import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,6 +107,12 @@ def compare(environment, folder, fvco, parameters):
     print(f"tank_q = {parameters['tank_q']:.4g}")
     print(f"isrr_err_db = {abs(predicted['isrr_db'] - measured['isrr_db']):.4g}")
 
+    # an estimate from .noise at rest, with a stated input phase noise
+    estimate = noise.estimate(folder / "noise", environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                              float(environment["SIGNOFF_VDD"]))
+    for name, value in estimate.items():
+        print(f"{name} = {value:.4g}")
+
 
 def sweep(folder, parameters):
     """Every code across the band: rejection, swing and whether the code covers each frequency.
@@ -151,6 +158,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (BenchError, ModelError, RecordError, KeyError, ValueError) as error:
+    except (BenchError, ModelError, NoiseError, RecordError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -16,19 +16,8 @@ Catsy CML divide-by-two: f/4 quadrature at the Gm gates, current, wake
 .include ../../cells/catsy_latch.spice
 .include ../../cells/catsy_div.spice
 
-* GM INPUT
-* coupling MIM, 5 kOhm gate bias and the Gm device of one Gilbert cell input
-.subckt gm_input out g vb vs vd vss
-XCC out g sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XRB g vb vss sky130_fd_pr__res_high_po W=0.69 L=10
-XMG vd g vs vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-.ends gm_input
-
 * SUPPLIES
 Vdd vdd 0 {vdd}
-Vgb gbias 0 0.9
-Vgs gsrc 0 0.25
-Vgd gdrn 0 0.65
 
 * NB AND WAKE
 * The diode sets the NB value and the B source scales it from zero at 2 ns to full at 3 ns.
@@ -49,33 +38,30 @@ Rckn ckns ckn 50
 Rdmp dmps dmp 50
 Rdmn dmns dmn 50
 
-* mixer switching quads on each LO2 pin
-XQCKP ckp 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XQCKN ckn 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XQDMP dmp 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-XQDMN dmn 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-
 * DEVICE UNDER TEST
 XDUT vdd 0 ckp ckn dmp dmn nb enb i4p i4n q4p q4n catsy_div
 
-* OUTPUT LOADS
-* two Gm inputs and the route to the mixers on every output
-Cw_i4p i4p 0 20f
-Cw_i4n i4n 0 20f
-Cw_q4p q4p 0 20f
-Cw_q4n q4n 0 20f
-XGI4PA i4p gi4p gbias gsrc gdrn 0 gm_input
-XGI4PB i4p gi4pb gbias gsrc gdrn 0 gm_input
-XGI4NA i4n gi4n gbias gsrc gdrn 0 gm_input
-XGI4NB i4n gi4nb gbias gsrc gdrn 0 gm_input
-XGQ4PA q4p gq4p gbias gsrc gdrn 0 gm_input
-XGQ4PB q4p gq4pb gbias gsrc gdrn 0 gm_input
-XGQ4NA q4n gq4n gbias gsrc gdrn 0 gm_input
-XGQ4NB q4n gq4nb gbias gsrc gdrn 0 gm_input
+* THE MIXER CORE AS ITS LOAD
+* The drawn core loads both the LO2 pins and the f/4 lines, with its own supply and bias and its
+* tanks held at their running level, so the f/4 is read at the Gm gates that the generator has.
+Cw_i4p i4p 0 22f
+Cw_i4n i4n 0 22f
+Cw_q4p q4p 0 22f
+Cw_q4n q4n 0 22f
+Vddc vddc 0 {vdd}
+Ibc 0 ibias_c 50u
+XBIAS vddc 0 ibias_c vddc 0 nb_div_c nb_gc vgm vbp catsy_bias
+XNBD 0 nb_div_c 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XCORE tip tin tqp tqn tank tank ckp ckn dmp dmn i4p i4n q4p q4n vgm nb_gc vbp 0 0 0 vddc 0 catsy_core
+Vtank tank 0 {vdd-0.47}
+Vtip tank tip 0
+Vtin tank tin 0
+Vtqp tank tqp 0
+Vtqn tank tqn 0
 
 .control
 set num_threads=1
-save v(gi4p) v(gi4n) v(gq4p) v(gq4n) v(ckp) v(ckn) v(dmp) v(dmn) i(vdd)
+save v(xcore.xga_gp) v(xcore.xga_gn) v(xcore.xgb_gp) v(xcore.xgb_gn) v(ckp) v(ckn) v(dmp) v(dmn) i(vdd)
 
 * SLEEP
 * The operating point is the sleep state (NB at zero, ENB high, LO2 static).
@@ -95,14 +81,14 @@ let lo2_skew_ps = (tdm - tck - 1/(4*f2))*1e12
 set lo2_skew_ps = "$&lo2_skew_ps"
 
 * GM GATE RECORD
-linearize v(gi4p) v(gi4n) v(gq4p) v(gq4n) i(vdd)
+linearize v(xcore.xga_gp) v(xcore.xga_gn) v(xcore.xgb_gp) v(xcore.xgb_gn) i(vdd)
 let fout = f2/2
 let tout = 1/fout
 let wout = 2*pi*fout
 let tend = tstop
 let tbeg = tend - 8*tout
-let vi = v(gi4p) - v(gi4n)
-let vq = v(gq4p) - v(gq4n)
+let vi = v(xcore.xga_gp) - v(xcore.xga_gn)
+let vq = v(xcore.xgb_gp) - v(xcore.xgb_gn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
