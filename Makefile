@@ -25,6 +25,16 @@ build/ctrl/catsy_ctrl.spice: rtl/catsy_ctrl.sv scripts/ctrl_synth.ys scripts/ctr
 	yosys -q -l build/ctrl/synth.log -s scripts/ctrl_synth.ys
 	$(PYTHON) scripts/ctrl_netlist.py build/ctrl/catsy_ctrl.json $@
 
+# CONTROL LOGIC CHECKS
+# The self-checking bench with the power-up test, and the flow, each through signoff
+.PHONY: logic flow
+
+logic:
+	$(SIGNOFF) sim signoff/catsy.toml logic --corner tt
+
+flow:
+	$(SIGNOFF) sim signoff/catsy.toml flow --corner tt
+
 # MIXER CORE LAYOUT
 # The script prints its DRC count and route resistances as lines that start with CATSY.
 layout: build/layout/catsy_core.gds
