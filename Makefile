@@ -81,7 +81,7 @@ model: ctrl
 # build/model/codes-CORNER/ and the tables in build/model/codes.txt. Run with make -j3.
 MODEL_CORNERS := tt ss_cold ff_hot
 model-codes: $(foreach corner,$(MODEL_CORNERS),build/model/codes-$(corner).done)
-	$(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
+	PYTHONPATH=. $(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
 
 build/model/codes-%.done: build/ctrl/catsy_ctrl.spice
 	mkdir -p build/model

@@ -18,6 +18,8 @@ from catsy.spectrum import RecordError
 
 ROOT = Path(__file__).resolve().parent.parent
 BAND_CENTRE = 3.25333e9
+COVER_ISRR_DB = 30.0
+COVER_SWING_MV = 300.0
 BAND_POINTS = [2.40e9 + 0.01e9 * k for k in range(9)]
 
 
@@ -118,7 +120,8 @@ def sweep(folder, parameters):
     """Every code across the band: rejection, swing and whether the code covers each frequency.
 
     A code covers an output frequency where the model's output rejection is at least 30 dB and
-    the tank's f0 lies within 2 % of it. Q at swing is the table code's for every code.
+    the tank swings at least 300 mV, twice the 0.15 V a pin at which the buffers still reach the
+    rails. Q at swing is the table code's for every code.
     """
     rows = []
     for code in range(8):
@@ -126,7 +129,7 @@ def sweep(folder, parameters):
         covered = []
         for fout in BAND_POINTS:
             figures = model.predict(parameters, fvco=fout / 0.75, tank_f0=f0)
-            good = figures["isrr_db"] >= 30 and abs(f0 / fout - 1) <= 0.02
+            good = figures["isrr_db"] >= COVER_ISRR_DB and figures["tank_mv"] >= COVER_SWING_MV
             covered.append(good)
             rows.append((code, f0, fout, figures["isrr_db"], figures["isrr_tank_db"], figures["tank_mv"], int(good)))
         print(f"code{code}_f0_ghz = {f0 / 1e9:.4g}")

@@ -35,16 +35,17 @@ def main(argv):
         print("usage: model_tables.py FOLDER CORNER...", file=sys.stderr)
         return 2
     band = []
-    lines = ["======= ==== ======== ====== ============ ==================",
-             "corner  code f0 (GHz) Q      worst isrr   covers (GHz)",
-             "======= ==== ======== ====== ============ =================="]
+    lines = ["======= ==== ======== ====== ============ ============= ==================",
+             "corner  code f0 (GHz) Q      worst isrr   least swing   covers (GHz)",
+             "======= ==== ======== ====== ============ ============= =================="]
     for corner in argv[2:]:
         parameters, rows = corner_rows(argv[1], corner)
         for code in range(8):
             mine = [row for row in rows if int(row["code"]) == code]
             marker = "*" if code == parameters["code"] else " "
             lines.append(f"{corner:7s} {code}{marker}   {float(mine[0]['f0_hz']) / 1e9:8.3f} {parameters['tank_q']:6.2f} "
-                         f"{min(float(row['isrr_db']) for row in mine):9.1f} dB {covered_range(mine)}")
+                         f"{min(float(row['isrr_db']) for row in mine):9.1f} dB "
+                         f"{min(float(row['tank_mv']) for row in mine):10.0f} mV {covered_range(mine)}")
             if code == parameters["code"]:
                 band += [(corner, row["fout_hz"], row["isrr_db"]) for row in mine]
     lines.append(lines[0])

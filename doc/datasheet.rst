@@ -1,0 +1,129 @@
+Catsy quadrature SSB LO generator
+=================================
+
+Catsy makes the quadrature LO of a 2.40 to 2.48 GHz sensor radio from a quadrature input at half
+the VCO frequency. A CML divider turns the f/2 input into f/4, two single-sideband mixers of
+Gilbert cells add f/2 and f/4, and LC tanks select the sum at 3f/4. Each tank's loss is partly
+cancelled by a cross-coupled PMOS pair whose gates are biased into triode, the passive negative
+resistance (PNR) load of "A Quadrature Single Side-Band Mixer with Passive Negative Resistance in
+Software-Defined Frequency Synthesizer" (Liu, Hu and Zhang, 2018). Four self-biased inverter
+buffers drive the outputs. The image of the mixers falls at f/4, which is the divider's own
+frequency, so the tanks' selectivity and the buffers' folding of 5f/4 onto f/4 set the image
+rejection. There is no I/Q trim.
+
+The block is built in SKY130 (sky130A). The mixer core (four Gilbert cells, two PNR pairs and two
+cap arrays) is drawn in Magic and every figure of the generator below comes from its C-only
+extraction. The divider, bias, buffers, control and the inductor model are schematics.
+
+.. code-block:: text
+
+    LO2_I, LO2_Q (f/2) ──┬──────────────────────────── switching quads
+                         └─ catsy_div (CML /2) ── I4, Q4 (f/4) ── Gm pairs
+    SSB-I: GC(LO2_I, I4) - GC(LO2_Q, Q4) ── tank I ── 2 buffers ── OUT_IP, OUT_IN
+    SSB-Q: GC(LO2_Q, I4) + GC(LO2_I, Q4) ── tank Q ── 2 buffers ── OUT_QP, OUT_QN
+    each tank: 3 + 3 nH inductor outside the core, PNR pair, 3-bit MIM array
+    IBIAS, EN ── catsy_bias        EN, CODE[2:0] ── catsy_ctrl
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Port
+     - Direction
+     - Level
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V. The IP carries 40 pF of MIM decoupling. Every bench feeds VDD through 1 ohm.
+   * - LO2_IP, LO2_IN, LO2_QP, LO2_QN
+     - in
+     - f/2 = 1.60 to 1.653 GHz, DC-coupled. Each pin swings from VDD - 0.6 V to VDD - 0.1 V with
+       30 ps 10-90 % edges from 50 ohm. Q lags I by a quarter period.
+   * - EN
+     - in
+     - CMOS, active high, from a kit standard cell.
+   * - CODE0, CODE1, CODE2
+     - in
+     - CMOS, binary tank code, code 0 is the least tank capacitance. Static while EN is high.
+   * - IBIAS
+     - in
+     - 50 uA sunk by an NMOS diode, from a source on its own supply (not part of IDD).
+   * - OUT_IP, OUT_IN, OUT_QP, OUT_QN
+     - out
+     - CMOS square at 3f/4 into 150 fF each. I leads Q by 90 degrees. Low while EN is low.
+
+The inductors (two 3 nH halves with 5.75 ohm of loss each, Q 8.0 at 2.44 GHz and 27 C,
+tc1 = 3.9e-3/K) are lumped parts outside the drawn core. The kit has no inductor model, so
+``cells/catsy_ind.spice`` stands for them, and a user must supply inductors with at least this Q.
+
+Operation
+---------
+
+Sequencing
+~~~~~~~~~~
+
+- IBIAS must be off in sleep and on with EN. Every bench switches it with EN. With IBIAS on in
+  sleep the sleep current grows by 50 uA.
+- CODE must be set from the code table before EN rises and held while EN is high. The control
+  block is combinational, so the code reaches the cap arrays from power-up on, also when EN is
+  tied high.
+- EN rising wakes the generator. A 3 ns pulse pulls every bias line up, and the outputs are
+  within 1 dB of their final level 10.6 to 20.3 ns after EN, with at least 30.5 dB of image
+  rejection over the 20 ns that follow.
+- EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
+  bias at VSS, so the tanks cannot ring in sleep. The sleep current is at most 1.87 uA at
+  ff, 1.98 V and 85 C.
+
+Output phase after a wake
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider's state is reset in sleep, but EN is not synchronous to LO2, so the divider can start
+on either LO2 edge. From one wake to the next, I and Q can therefore both turn by 180 degrees.
+Their quadrature and sense (I leads Q) do not change. A receiver that needs an absolute LO phase
+must take it after each wake.
+
+Code table
+~~~~~~~~~~
+
+The tank's centre follows the MIM corner and hardly the transistors (about 12 MHz from the
+transistor corner at the crossings of the supply and temperature ranges), so the code is chosen
+by the part's MIM corner. At the signoff corners the MIM corner goes with the process.
+
+CODE_TABLE_HERE
+
+Performance
+-----------
+
+Each figure is the worst over the signoff corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V
+85 C), the band's edges and centre and, for kicks, every code. The source column says whether
+the figure comes from the generator with the drawn core extracted, a schematic bench, the model
+or the logic's own tools.
+
+RESULTS_HERE
+
+Plots
+-----
+
+PLOTS_HERE
+
+The model
+---------
+
+MODEL_HERE
+
+Control logic
+-------------
+
+LOGIC_HERE
+
+Layout
+------
+
+LAYOUT_HERE
+
+Caveats
+-------
+
+CAVEATS_HERE
