@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start switching
 
-.PHONY: all setup ctrl layout extract layout-png gen gen-long model model-codes model-mismatch test unit signoff pending clean bench-ind crossings \
+.PHONY: all setup ctrl layout extract layout-png gen gen-long gen-epsilon model model-codes model-mismatch test unit signoff pending clean bench-ind crossings \
 	crossing-runs $(addprefix bench-,$(SIGNOFF_BENCHES))
 
 all: ctrl layout extract
@@ -102,6 +102,17 @@ build/model/mismatch-%.done: build/ctrl/catsy_ctrl.spice
 	$(SIGNOFF) sim signoff/catsy.toml $* --corner tt --samples $(MISMATCH_SAMPLES) -j 3 --out build/model/mismatch-$* \
 		> build/model/mismatch-$*.log 2>&1 || { tail -5 build/model/mismatch-$*.log; exit 1; }
 	touch $@
+
+# The drive stepped by plus and minus 1 dB in gen at band centre: epsilon of the loaded tank,
+# to hold against the load bench's. A bench current of +6.1 or -5.4 uA on the divider's 50 uA
+# mirror line moves its tails, and with them the f/4, by 1 dB.
+gen-epsilon: ctrl
+	mkdir -p build/epsilon
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/catsy.toml gen_step --corner $$corner --samples 0 --at drive_ua=0,6.1,-5.4 -j 3 \
+	    --out build/epsilon/$$corner > build/epsilon/$$corner.log || { tail -5 build/epsilon/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) scripts/gen_epsilon.py build/epsilon tt ss_cold ff_hot | tee build/epsilon/epsilon.txt
 
 # TESTS
 test: setup ctrl layout extract unit signoff pending

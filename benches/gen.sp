@@ -14,11 +14,17 @@ RSUP vsup vdd 1
 .include parts/en.sp
 VENS ens 0 pulse(0 {vdd} {ten-50p} 50p 50p 1 2)
 .include parts/dut.sp
+
+* DRIVE STEP
+* make gen-epsilon steps the divider's tail bias by +-1 dB with a bench current into its mirror
+* line, so that the f/4 and with it the mixers' drive move by 1 dB. It is zero in every row.
+.param drive_ua=0
+IDRIVE vdd xtop.nb_div {drive_ua*1e-6}
 VTEN ten_v 0 {ten}
 RTEN ten_v 0 1meg
 
 * The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
-.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) i(vsup) v(fvco_v) v(ten_v)
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) i(vsup) v(fvco_v) v(ten_v)
 .tran 2p {tstop} 0 4p
 
 .control
@@ -30,6 +36,6 @@ option numdgt=8
 let idd = -i(vsup)
 let fvco = v(fvco_v)
 let ten = v(ten_v)
-wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) idd fvco ten
+wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) idd fvco ten
 .endc
 .end

@@ -19,12 +19,14 @@ FLOOR_DB = 26.0
 
 
 def sample_logs(folder, bench):
-    """run.log of every mismatch sample of one bench, in sample order."""
+    """The logs of every mismatch sample of one bench, in sample order."""
     logs = sorted(Path(folder).glob(f"spec/{bench}/*sample_*/run.log"),
                   key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
     if len(logs) < 5:
         raise ModelError(f"{folder}: {len(logs)} mismatch samples of {bench}, at least 5 are needed")
-    return [path.read_text() for path in logs]
+    # a bench's post script prints its own figures into post.log beside the deck's run.log
+    return [path.read_text() + (path.with_name("post.log").read_text() if path.with_name("post.log").exists() else "")
+            for path in logs]
 
 
 def sigmas(div_folder, gilbert_folder, tune_folder, code):

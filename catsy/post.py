@@ -79,6 +79,9 @@ def gen(record):
     yield "quad_vds_min_mv", min(float(np.min(drain - source)) for drain in drains for source in sources) * 1e3
     yield "tank_dc_mv", time_mean(record, (record.signal("v(xtop.tip)") + record.signal("v(xtop.tin)")) / 2,
                                   start, stop) * 1e3
+    # f/4 at the Gm gates of the first I cell, the mixers' drive
+    gate = spectrum.differential(record, "v(xtop.xcore.xga_gp)", "v(xtop.xcore.xga_gn)")
+    yield "gate_mv", abs(spectrum.phasor(record, gate, quarter, start, stop)) * 1e3
     wake = spectrum.wake_ns(record, OUT_PAIRS, fvco, enable, start, stop)
     yield "wake_ns", wake
 

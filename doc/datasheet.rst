@@ -111,7 +111,51 @@ PLOTS_HERE
 The model
 ---------
 
-MODEL_HERE
+``catsy/model.py`` computes one period of f/4 of every signal and reads its lines off a DFT. It
+follows the signal chain:
+
+- the divider's I and Q f/4 at the Gm gates, with their 3rd, 5th and 7th harmonics and their
+  gain and phase error, as the divider bench gives them with the drawn core as its load;
+- the Gm pair as g1 v + g3 v^3, from the Gilbert bench with its LO held;
+- the quads' switching at f/2 as the series b_n = 2(1 - cos n pi)/(n pi), each term scaled by the
+  LO's own harmonic at the quad gates, taken from the switching bench (the drawn core with f/4 on
+  its I inputs alone and its tanks held);
+- the two SSB sums, the I tank taking the difference of its two cells and the Q tank the sum;
+- each tank as a parallel resonance with f0 from the tune bench's AC run and the loaded Q at the
+  swing that the load bench's amplitude law gives for the mixer's 3f/4 current;
+- each buffer as a limiter of its own pin, whose knee is set so that it folds 5f/4 onto f/4 as
+  much as the buffer's two-tone bench measures.
+
+It predicts the tank swing, the rejection at the tank and at the output, the 5f/4 spurs and the
+quadrature. The model bench (``signoff/catsy.toml``, bench ``model``) runs the block benches
+through the netlist that signoff gives it, with the core extracted, fits the model, runs one gen
+of its own at band centre and compares. At tt it gives:
+
+MODEL_TABLE_HERE
+
+The model leaves out the sources of quadrature error that the transistors show (45 dB against
+61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low.
+
+Code sweeps
+~~~~~~~~~~~
+
+``make model-codes`` fits the model at each corner and sweeps every code across the band. A code
+covers an output frequency when the model's output rejection there is at least 30 dB and the tank
+swings at least 300 mV, twice the 0.15 V a pin at which the buffers still reach the rails. Q is the
+loaded Q at the table code's swing, used for every code.
+
+CODES_HERE
+
+Mismatch statistics
+~~~~~~~~~~~~~~~~~~~
+
+MISMATCH_HERE
+
+Phase noise
+~~~~~~~~~~~
+
+PN_HERE
+
 
 Control logic
 -------------

@@ -17,3 +17,22 @@ The swing at tt reached its target, but ff_hot stayed short, and at ss_cold the 
 its upper branch (see the note on the load's strength at cold), where the quads lose their
 headroom again. We kept the 20-unit stages. The swing needs a load whose strength does not
 grow at cold before the drive can rise.
+
+## With the settled load and the drawn core
+
+The load now enhances Q from rest (the note on the centre-tap feed), so the plan's reason for
+500 mV no longer holds, but the own row stays. On the extracted core gen gives 576 mV at tt,
+573 mV at ss_cold and 380 mV at ff_hot at band centre. The divider bench, now loaded by the drawn
+core, shows why the drive is short: 140 mV of f/4 at the Gm gates against the plan's 0.2 V (the
+note on the divider's load in the core).
+
+- Second attempt: the divider output stage's second-pole resistors at 0.6 kOhm instead of
+  1.2 kOhm. The f/4 at the Gm gates rose from 140 to 159 mV at tt (HD3 -26.4 dBc), 1.1 dB. We
+  did not keep it, because it closes less than a third of the gap at ff_hot.
+- Third attempt, on the model fitted at each corner (`make model-codes`): the tank swing at band
+  centre against the divider's f/4 scaled by 1.0, 1.2, 1.4 and 1.6. At ff_hot it gives 334, 391,
+  439 and 485 mV, so even 60 % more f/4, about 0.22 V at the gates and 4 dB more than the divider
+  gives, leaves ff_hot short. The inductor's Q of 6.5 at 85 C and the load's Q of 7.9 at swing
+  set the limit; the rejection stays at 44 to 46 dB throughout.
+
+The row stays printed as unmet with its best figure, 380 mV at ff_hot.
