@@ -33,13 +33,22 @@ def phase_axis():
 
 def waveform(theta, lines):
     """A real signal from its complex lines {k: amplitude}, where line k turns as exp(j k theta)."""
+    if len(theta) == POINTS and np.allclose(theta[:2], phase_axis()[:2]):
+        spectrum = np.zeros(POINTS // 2 + 1, dtype=complex)
+        for k, amplitude in lines.items():
+            spectrum[k] += amplitude * POINTS / 2
+        return np.fft.irfft(spectrum, POINTS)
     return sum((amplitude * np.exp(1j * k * theta)).real for k, amplitude in lines.items())
 
 
 def line(signal, k):
     """Complex amplitude of the k-th line of one period of a sampled signal."""
-    theta = phase_axis()
-    return 2 * np.mean(signal * np.exp(-1j * k * theta))
+    return lines_of(signal)[k]
+
+
+def lines_of(signal):
+    """Every line of one period of a sampled signal, by one DFT."""
+    return 2 * np.fft.rfft(signal) / len(signal)
 
 
 def switching_wave(theta, weights):
@@ -107,7 +116,8 @@ def tank_voltage(current, detuning, quality, law, law_detuning=None):
     The law was taken at law_detuning. Away from it, the drive that the law sees is scaled by the
     tank's response, so a detuned tank swings less.
     """
-    lines = {k: line(current, k) for k in range(1, 2 * max(DIVIDER_HARMONICS) + 1)}
+    spectrum = lines_of(current)
+    lines = {k: spectrum[k] for k in range(1, 2 * max(DIVIDER_HARMONICS) + 1)}
     reference = detuning if law_detuning is None else law_detuning
     drive = abs(lines[3]) * abs(tank_response(3, detuning, quality)) / abs(tank_response(3, reference, quality))
     swing = tank_swing(drive, law)
@@ -146,7 +156,11 @@ def fit_knee(fold_db, tone, spur_dbc):
 
 # FIGURES
 def ratio_db(wanted, other):
-    return 20 * math.log10(abs(wanted) / abs(other)) if abs(other) > 0 else math.inf
+    if abs(other) == 0:
+        return math.inf
+    if abs(wanted) == 0:
+        return -math.inf
+    return 20 * math.log10(abs(wanted) / abs(other))
 
 
 def image_rejection_db(gain, phase_deg):
@@ -182,12 +196,14 @@ def predict(parameters, fvco=None, tank_f0=None, mismatch=None):
                             parameters["tank_f0"] / (0.75 * parameters["fvco"]))
         tanks.append(tank)
         outputs.append(limiter(tank, parameters["buffer_knee"]))
+    tank_lines = [lines_of(tank) for tank in tanks]
+    out_lines = [lines_of(out) for out in outputs]
     return {
-        "tank_mv": min(abs(line(tank, 3)) for tank in tanks) * 1e3,
-        "isrr_tank_db": min(ratio_db(line(tank, 3), line(tank, 1)) for tank in tanks),
-        "isrr_db": min(ratio_db(line(out, 3), line(out, 1)) for out in outputs),
-        "spur5_tank_dbc": max(-ratio_db(line(tank, 3), line(tank, 5)) for tank in tanks),
-        "spur5_out_dbc": max(-ratio_db(line(out, 3), line(out, 5)) for out in outputs),
+        "tank_mv": min(abs(lines[3]) for lines in tank_lines) * 1e3,
+        "isrr_tank_db": min(ratio_db(lines[3], lines[1]) for lines in tank_lines),
+        "isrr_db": min(ratio_db(lines[3], lines[1]) for lines in out_lines),
+        "spur5_tank_dbc": max(-ratio_db(lines[3], lines[5]) for lines in tank_lines),
+        "spur5_out_dbc": max(-ratio_db(lines[3], lines[5]) for lines in out_lines),
         "quad_tank_db": quadrature_db(*tanks),
         "quad_db": quadrature_db(*outputs),
     }

@@ -131,10 +131,35 @@ quadrature. The model bench (``signoff/catsy.toml``, bench ``model``) runs the b
 through the netlist that signoff gives it, with the core extracted, fits the model, runs one gen
 of its own at band centre and compares. At tt it gives:
 
-MODEL_TABLE_HERE
+.. list-table:: Model against transistors, tt, 2.44 GHz (model bench, 2026-12-21, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors (gen)
+   * - Tank swing, peak differential
+     - 515 mV
+     - 576 mV
+   * - Image rejection at the tank
+     - 49.2 dB
+     - 49.5 dB
+   * - Image rejection at the output
+     - 46.1 dB
+     - 44.6 dB
+   * - 5f/4 at the tank
+     - -40.0 dBc
+     - -37.0 dBc
+   * - 5f/4 at the output
+     - -46.1 dBc
+     - -46.1 dBc
+   * - Loaded Q at the swing
+     - 11.2
+     -
+
 
 The model leaves out the sources of quadrature error that the transistors show (45 dB against
-61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low.
+61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low. The rejection error, 1.5 dB,
+is the figure of the model_agree row (at most 3 dB).
 
 Code sweeps
 ~~~~~~~~~~~
@@ -154,18 +179,91 @@ MISMATCH_HERE
 Phase noise
 ~~~~~~~~~~~
 
-PN_HERE
+The phase noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and
+its devices are silent in transient. We linearise each block at rest: noise in the tank and at the
+mixer inputs becomes phase noise against the signal's amplitude there (S_v/A^2 for the PM half),
+and noise at the divider latch and buffer outputs becomes jitter through the slope of their
+crossings in a short transient. These terms are added to 1.5^2 times the input's phase noise,
+which is a stated figure, -120 dBc/Hz at 1 MHz at f/2, for a bench VCO and divider.
+
+.. list-table:: Phase noise at 1 MHz offset, tt (model bench, 2026-12-21, estimate)
+   :header-rows: 1
+
+   * - Term
+     - At the output
+   * - Input, 1.5^2 times -120 dBc/Hz
+     - -116.5 dBc/Hz
+   * - Divider latches
+     - -161.2 dBc/Hz
+   * - Gm inputs folded by the quads
+     - -157.5 dBc/Hz
+   * - Tank and load
+     - -147.0 dBc/Hz
+   * - Buffers
+     - -171.7 dBc/Hz
+   * - Added, output over input (pn_added, stretch)
+     - 3.53 dB, against 3.52 dB ideal
+
+The blocks lie about 30 dB under the input, so the added figure is the ideal one. The estimate is
+only as good as its at-rest linearisation: the tank term is taken with the load's loss at rest,
+which is higher than at swing, and flicker noise is not carried. With an input cleaner than about
+-145 dBc/Hz at f/2 the blocks' own terms begin to count.
+
 
 
 Control logic
 -------------
 
-LOGIC_HERE
+``rtl/catsy_ctrl.sv`` is combinational: ENA follows EN, ENB is its complement, and SW0 to SW2
+follow CODE0 to CODE2. It is synthesised to sky130_fd_sc_hd with a 16x driver on each enable
+and 4x drivers on the switch lines, and every transistor bench simulates that netlist.
+
+We check it against a reference model written from its function. The self-checking testbench
+(``verif/``) applies all 16 input vectors and every change between them, with the changed inputs
+applied all at once and one at a time in every order, 4640 steps in all, and compares every output
+after every step. It runs in Icarus on the RTL and on the synthesised netlist with the kit's cell
+models. A power-up test starts from unknown inputs with EN low and with EN high and each code,
+and counts any unknown output once the inputs settle. The block also goes through the stock
+OpenROAD flow for sky130hd (``flow/run.sh``) and is timed after routing, one corner at a time,
+with a 5 % derate.
+
+.. list-table:: Logic and flow (signoff, 2026-12-21)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Testbench failures, RTL and netlist
+     - 0 of 4640 steps each
+   * - Unknown outputs after power-up
+     - 0
+   * - Worst slack, slow corner (ss, -40 C, 1.60 V)
+     - 0.19 ns
+   * - Worst slack, fast corner (ff, 100 C, 1.95 V)
+     - 0.25 ns
+   * - Routing DRC violations and unrouted nets
+     - 0
+
+The flow times EN and CODE against a virtual clock of 2.2 ns, that is 2 ns for the block and 0.1 ns
+for each port. The wake budget gives the enables 1 ns, but the kit's slow Liberty view is 1.5 to
+1.7 times slower than ngspice for a 16x driver into 1 pF, so no kit cell meets 1 ns in that view.
+The real delay is in every transistor run of the generator, whose wake is at most 20.3 ns against
+40 ns.
+
 
 Layout
 ------
 
-LAYOUT_HERE
+The mixer core is drawn by ``layout/catsy_core.tcl`` in Magic (217.5 by 182.4 um): Gilbert quads
+and Gm pairs split ABBA, tails in a 2 by 2 common centroid, each PNR pair ABBA with mirrored
+coupling caps, each cap array a 4 by 4 grid of unit caps in a ring of dummies, and the I half the
+mirror image of the Q half. It has no DRC error in Magic or in the kit's KLayout deck and matches
+its schematic in netgen. The extraction is capacitance only, so the script keeps every tank route
+at 0.03 to 0.29 ohm a side and the supply strap in front of the pairs at 0.03 ohm
+(``doc/layout.md``).
+
+.. image:: catsy_core.png
+   :width: 480
+
 
 Caveats
 -------
