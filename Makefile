@@ -115,5 +115,38 @@ build/crossings/%.status:
 		$(CROSSING_AT_$(word 1,$(subst -, ,$*))) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
+# DATASHEET RUNS AND PLOTS
+# gen over five band points and tune, at every locked corner, three runs at a time on one core
+# each. A run that fails still writes its status, and the data script marks its rows as failed.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_FVCO := 3.2e9,3.22667e9,3.25333e9,3.28e9,3.30667e9
+DATASHEET_RUNS = $(foreach bench,gen tune,$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)-$(corner).status))
+DATASHEET_AT_gen := --at fvco=$(DATASHEET_FVCO)
+PLOT_ARGS ?=
+
+.PHONY: datasheet-runs datasheet-sims datasheet-plots
+
+# The folder is kept between runs because the model's band file is placed there.
+datasheet-runs: ctrl
+	mkdir -p build/datasheet
+	rm -f build/datasheet/*.status build/datasheet/summary.csv build/datasheet/codes.csv
+	{ git describe --always --dirty; date -u '+%Y-%m-%d %H:%M UTC'; } > build/datasheet/commit
+	$(MAKE) --no-print-directory -j3 datasheet-sims
+	$(PYTHON) scripts/datasheet_data.py build/datasheet
+
+datasheet-sims: $(DATASHEET_RUNS)
+
+build/datasheet/%.status:
+	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); start=$$(date +%s); \
+	echo "$$bench at $$corner"; \
+	$(SIGNOFF) sim signoff/catsy.toml $$bench --corner $$corner --samples 0 -j 1 $(DATASHEET_AT_$(word 1,$(subst -, ,$*))) \
+		--out build/datasheet/$* > build/datasheet/$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
+# The plots need matplotlib, which CI does not install. PLOT_ARGS=--no-model plots the transistor
+# runs alone while the model's band file is missing.
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py build/datasheet doc $(PLOT_ARGS)
+
 clean:
 	rm -rf build
