@@ -118,6 +118,8 @@ build/crossings/%.status:
 # DATASHEET RUNS AND PLOTS
 # gen over five band points and tune, at every locked corner, three runs at a time on one core
 # each. A run that fails still writes its status, and the data script marks its rows as failed.
+# The idd row holds 1.8 V and 27 C, so signoff adds a second gen run at each band point and the
+# three corners take about 50 minutes. The summary reads the runs at the corner's own supply.
 DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_FVCO := 3.2e9,3.22667e9,3.25333e9,3.28e9,3.30667e9
 DATASHEET_RUNS = $(foreach bench,gen tune,$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)-$(corner).status))
@@ -132,7 +134,7 @@ datasheet-runs: ctrl
 	rm -f build/datasheet/*.status build/datasheet/summary.csv build/datasheet/codes.csv
 	{ git describe --always --dirty; date -u '+%Y-%m-%d %H:%M UTC'; } > build/datasheet/commit
 	$(MAKE) --no-print-directory -j3 datasheet-sims
-	$(PYTHON) scripts/datasheet_data.py build/datasheet
+	$(PYTHON) scripts/datasheet_data.py build/datasheet --corners "$(DATASHEET_CORNERS)" --fvco $(DATASHEET_FVCO)
 
 datasheet-sims: $(DATASHEET_RUNS)
 

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+GEN_FIGURES = ["isrr_db", "isrr_tank_db", "tone_mv", "quad_db", "tank_mv", "wake_ns", "wake_isrr_db",
+               "spur5_out_dbc", "idd_ma"]
+CODES = range(8)
+SUMMARY_COLUMNS = ["corner", "fvco_hz", "fout_hz"] + GEN_FIGURES + ["failure"]
+CODES_COLUMNS = ["corner", "code", "f0_hz", "z0_ohm", "failure"]
+
+
+class RunFailed(RuntimeError):
+    pass
+
+
+# FIGURES OF ONE RUN
+def figures(log, names):
+    """The values printed as `name = number` in a run's log, one for each name asked."""
+    try:
+        text = log.read_text(errors="replace")
+    except OSError:
+        raise RunFailed(f"no log {log.name}") from None
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+        if not lines:
+            raise RunFailed(f"printed no {name}")
+        if len(lines) > 1:
+            raise RunFailed(f"printed {name} {len(lines)} times")
+        try:
+            value = float(lines[0])
+        except ValueError:
+            raise RunFailed(f"{name} is '{lines[0]}', not a number") from None
+        if not math.isfinite(value):
+            raise RunFailed(f"{name} is {value}")
+        found[name] = value
+    return found
+
+
+def status(folder, name):
+    """signoff's exit code for one bench and corner, or a failure when the run did not finish."""
+    path = folder / f"{name}.status"
+    if not path.exists():
+        raise RunFailed("the run did not finish")
+    match = re.fullmatch(r"exit (\d+) seconds (\d+)\s*", path.read_text())
+    if not match:
+        raise RunFailed("its status file is unreadable")
+    return int(match.group(1))
+
+
+def point_folders(runs, corner):
+    """Each run folder of one corner's band sweep, by its fvco."""
+    points = {}
+    for path in runs.glob(f"{corner}_fvco_*"):
+        # the idd row's runs at 1.8 V and 27 C carry more of the name and are left out
+        try:
+            points[float(path.name[len(corner) + len("_fvco_"):])] = path
+        except ValueError:
+            continue
+    return points
+
+
+def find_point(points, fvco):
+    for value, path in points.items():
+        if math.isclose(value, fvco, rel_tol=1e-6):
+            return path
+    return None
+
+
+
+
+# TABLES
+def gen_rows(folder, corner, band):
+    try:
+        code = status(folder, f"gen-{corner}")
+    except RunFailed as error:
+        return [failed_point(corner, fvco, str(error)) for fvco in band]
+    points = point_folders(folder / f"gen-{corner}" / "spec" / "gen", corner)
+    rows = []
+    for fvco in band:
+        path = find_point(points, fvco)
+        try:
+            if path is None:
+                raise RunFailed(f"no run folder (signoff exited with {code})")
+            values = figures(path / "post.log", GEN_FIGURES)
+        except RunFailed as error:
+            rows.append(failed_point(corner, fvco, str(error)))
+            continue
+        rows.append({"corner": corner, "fvco_hz": fvco, "fout_hz": 0.75 * fvco, **values, "failure": ""})
+    return rows
+
+
+def failed_point(corner, fvco, reason):
+    return {"corner": corner, "fvco_hz": fvco, "fout_hz": 0.75 * fvco, "failure": reason}
+
+
+def code_rows(folder, corner):
+    try:
+        status(folder, f"tune-{corner}")
+        path = folder / f"tune-{corner}" / "spec" / "tune" / corner
+        names = [f"{kind}_code{code}" for code in CODES for kind in ("f0", "z0")]
+        values = figures(path / "run.log", names)
+        centres = [values[f"f0_code{code}"] for code in CODES]
+        # A failed meas keeps its old value, so a peak that does not fall with code is a repeat.
+        if any(later >= earlier for earlier, later in zip(centres, centres[1:])):
+            raise RunFailed("f0 does not fall with every step of code")
+    except RunFailed as error:
+        return [{"corner": corner, "code": code, "failure": str(error)} for code in CODES]
+    return [{"corner": corner, "code": code, "f0_hz": values[f"f0_code{code}"],
+             "z0_ohm": values[f"z0_code{code}"], "failure": ""} for code in CODES]
+
+
+def write_csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns, restval="")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.6g}" if isinstance(value, float) else value
+                             for key, value in row.items()})
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Summary and code tables of the datasheet runs.")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    parser.add_argument("--fvco", default="3.2e9,3.22667e9,3.25333e9,3.28e9,3.30667e9")
+    args = parser.parse_args(argv[1:])
+    corners = args.corners.replace(",", " ").split()
+    band = [float(value) for value in args.fvco.split(",")]
+
+    summary = [row for corner in corners for row in gen_rows(args.folder, corner, band)]
+    codes = [row for corner in corners for row in code_rows(args.folder, corner)]
+    write_csv(args.folder / "summary.csv", SUMMARY_COLUMNS, summary)
+    write_csv(args.folder / "codes.csv", CODES_COLUMNS, codes)
+
+    failures = [f"gen at {row['corner']}, fvco {row['fvco_hz']:.6g} Hz: {row['failure']}"
+                for row in summary if row["failure"]]
+    failures += sorted({f"tune at {row['corner']}: {row['failure']}" for row in codes if row["failure"]})
+    for line in failures:
+        print(f"datasheet: FAILED {line}", file=sys.stderr)
+    print(f"datasheet: wrote {len(summary)} band points and {len(codes)} codes into {args.folder}, "
+          f"{len(failures)} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,30 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/datasheet"
+spec = importlib.util.spec_from_file_location("datasheet_data", ROOT / "scripts/datasheet_data.py")
+data = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(data)
+
+
+def sweep(folder, log):
+    (folder / "gen-tt.status").write_text("exit 0 seconds 300\n")
+    run = folder / "gen-tt" / "spec" / "gen" / "tt_fvco_3200000000.0"
+    run.mkdir(parents=True)
+    shutil.copy(CASES / log, run / "post.log")
+    return data.gen_rows(folder, "tt", [3.2e9])
+
+
+def test_good_log_gives_every_figure(tmp_path):
+    [row] = sweep(tmp_path, "good.log")
+    assert row["failure"] == ""
+    assert row["fout_hz"] == 2.4e9 and row["isrr_db"] == 45.31 and row["wake_isrr_db"] == 35.29
+    assert set(data.GEN_FIGURES) <= set(row)
+
+
+def test_missing_figure_fails(tmp_path):
+    [row] = sweep(tmp_path, "missing.log")
+    assert row["failure"] == "printed no wake_isrr_db"
+    assert "wake_isrr_db" not in row and "isrr_db" not in row
