@@ -91,7 +91,70 @@ The tank's centre follows the MIM corner and hardly the transistors (about 12 MH
 transistor corner at the crossings of the supply and temperature ranges), so the code is chosen
 by the part's MIM corner. At the signoff corners the MIM corner goes with the process.
 
-CODE_TABLE_HERE
+.. list-table:: Code table
+   :header-rows: 1
+
+   * - MIM corner
+     - Signoff corner
+     - CODE
+     - Tank centre
+   * - high
+     - ss, 1.62 V, -40 C
+     - 2
+     - 2.458 GHz
+   * - typical
+     - tt, 1.8 V, 27 C
+     - 4
+     - 2.442 GHz
+   * - low
+     - ff, 1.98 V, 85 C
+     - 6
+     - 2.456 GHz
+
+The centres come from the tune bench, an AC run of the whole generator with the input held and
+a test current into the I tank (``make datasheet-runs`` at commit aeac78c, extracted core). The
+table below gives the tank centre of every code, and the plot of f0 against code shows it with
+the band.
+
+.. list-table:: Tank centre (GHz) against code (tune bench, aeac78c, extracted core)
+   :header-rows: 1
+
+   * - CODE
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 2.685
+     - 2.591
+     - 2.785
+   * - 1
+     - 2.624
+     - 2.527
+     - 2.727
+   * - 2
+     - 2.557
+     - **2.458**
+     - 2.662
+   * - 3
+     - 2.511
+     - 2.411
+     - 2.619
+   * - 4
+     - **2.442**
+     - 2.341
+     - 2.549
+   * - 5
+     - 2.396
+     - 2.295
+     - 2.505
+   * - 6
+     - 2.346
+     - 2.244
+     - **2.456**
+   * - 7
+     - 2.311
+     - 2.208
+     - 2.423
 
 Performance
 -----------
@@ -101,12 +164,242 @@ Each figure is the worst over the signoff corners (tt 1.8 V 27 C, ss 1.62 V -40 
 the figure comes from the generator with the drawn core extracted, a schematic bench, the model
 or the logic's own tools.
 
-RESULTS_HERE
+.. list-table:: Rows of the specification (CI_RUN_HERE)
+   :header-rows: 1
+   :widths: 14 30 14 14 18 10
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - main_tt
+     - quadrature of the outputs at 3f/4, tt
+     - at least 30 dB
+     - 44.4 dB
+     - tt, 2.48 GHz
+     - extracted
+   * - main
+     - quadrature of the outputs at 3f/4
+     - at least 30 dB
+     - 31.7 dB
+     - ss_cold, 2.48 GHz
+     - extracted
+   * - isrr
+     - image rejection at the outputs
+     - at least 30 dB
+     - 36.6 dB
+     - ss_cold, 2.48 GHz
+     - extracted
+   * - isrr_mismatch
+     - rejection on 20 mismatch seeds, tt
+     - at least 26 dB
+     - 43.7 dB
+     - tt, 2.44 GHz, seed 19
+     - extracted
+   * - isrr_40
+     - stretch: rejection at tt
+     - at least 40 dB
+     - 41.1 dB, met
+     - tt, 2.48 GHz
+     - extracted
+   * - tone
+     - 3f/4 on each output pin
+     - at least 250 mV
+     - 739 mV
+     - ss_cold, 2.48 GHz
+     - extracted
+   * - wake
+     - EN to within 1 dB of the final tone
+     - at most 40 ns
+     - 20.3 ns
+     - ss_cold, 2.48 GHz
+     - extracted
+   * - wake_isrr
+     - rejection over the 20 ns after the wake
+     - at least 30 dB
+     - 30.5 dB
+     - ss_cold, 2.48 GHz
+     - extracted
+   * - idd
+     - supply current at 1.8 V, 27 C
+     - at most 24 mA
+     - 17.1 mA
+     - ff process, 2.48 GHz
+     - extracted
+   * - pd
+     - sleep current after running
+     - at most 10 uA
+     - 1.87 uA
+     - ff_hot
+     - extracted
+   * - kick_small
+     - 50 mV kick, residual after 20 ns
+     - at most 10 mV
+     - 0.006 mV
+     - ss_cold, code 1
+     - extracted
+   * - kick_large
+     - 1.2 V kick, residual after 20 ns
+     - at most 10 mV
+     - 0.89 mV
+     - tt, code 0
+     - extracted
+   * - loop_pm
+     - phase margin of the buffers' self-bias
+     - at least 45 deg
+     - 81.0 deg
+     - ss_cold
+     - schematic
+   * - startup
+     - tone 100 ns after a supply ramp, EN tied high
+     - at least 250 mV
+     - 761 mV
+     - ss_cold
+     - extracted
+   * - model_agree
+     - model against transistors on rejection
+     - at most 3 dB
+     - 1.48 dB
+     - tt, 2.44 GHz
+     - model and extracted
+   * - pn_added
+     - stretch: added phase noise at 1 MHz
+     - 2.52 to 4.52 dB
+     - 3.53 dB, met
+     - tt
+     - model, estimate
+   * - logic_bench
+     - testbench failures
+     - 0
+     - 0
+     - RTL and netlist
+     - logic
+   * - logic_reset
+     - unknown outputs after power-up
+     - 0
+     - 0
+     - RTL and netlist
+     - logic
+   * - flow_slack_slow
+     - worst slack, slow corner, 5 % derate
+     - at least 0 ns
+     - 0.19 ns
+     - ss, -40 C, 1.60 V
+     - routed block
+   * - flow_slack_fast
+     - worst slack, fast corner, 5 % derate
+     - at least 0 ns
+     - 0.25 ns
+     - ff, 100 C, 1.95 V
+     - routed block
+   * - flow_violations
+     - routing DRC violations and unrouted nets
+     - 0
+     - 0
+     - 
+     - routed block
+   * - core_main
+     - quadrature of the extracted core's tanks
+     - at least 30 dB
+     - 38.9 dB
+     - ss_cold, 2.48 GHz
+     - extracted
+
+.. list-table:: Rows of our own (CI_RUN_HERE)
+   :header-rows: 1
+   :widths: 14 30 14 14 18 10
+
+   * - Row
+     - Figure
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - load_passive
+     - least net conductance of a load up to 1.4 V
+     - at least 0 mS
+     - 1.27 mS
+     - ss_cold
+     - extracted
+   * - load_single_branch
+     - drive rises with swing
+     - 1
+     - 1
+     - every corner
+     - extracted
+   * - quad_headroom
+     - least V_DS of a quad device
+     - at least 0 mV
+     - 313 mV
+     - tt, 2.44 GHz
+     - extracted
+   * - tank_swing
+     - tank swing at band centre
+     - at least 500 mV
+     - 380 mV, missed
+     - ff_hot
+     - extracted
+   * - tank_drift
+     - tank drift across gen's final window
+     - at most 0.2 dB
+     - 0.155 dB
+     - ss_cold, 2.44 GHz
+     - extracted
+   * - model_q
+     - loaded Q at the model's swing
+     - at least 9
+     - 11.2
+     - tt
+     - model
+
+Extracted means the generator with its core drawn and extracted and its other blocks as
+schematics. The loop bench runs on the buffer's schematic. The model's rows come from the model
+bench, which fits the model to block runs at tt and runs gen once. The logic rows come from
+Icarus and the flow's rows from OpenROAD on the routed control block.
+
 
 Plots
 -----
 
-PLOTS_HERE
+The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the runs of
+``make datasheet-runs`` at commit aeac78c: gen at five band points and the tune bench at each
+corner, with the core extracted. The model's curves come from ``make model-codes`` (MODEL_COMMIT_HERE).
+
+.. image:: plot_isrr_band.png
+   :width: 640
+
+Output image rejection across the band. The transistors fall toward 2.48 GHz at every corner,
+most at ss_cold (36.6 dB). The f/4 that sets it is made after the tanks: at ss_cold the tanks'
+own rejection is 55 to 58 dB and their 5f/4 is -40 to -41 dBc across the band, while the outputs'
+f/4 rises from -47 to -37.5 dBc between 2.40 and 2.48 GHz, more than the buffers' fold of the
+tanks' 5f/4 can give. The path was not found. The tanks' common-mode f/2, which a single-ended
+buffer could mix with 3f/4, is below 1.3 mV. The model takes each buffer as a limiter of its tank
+pin and has no such path, so away from band centre it is optimistic, by up to 9 dB at ss_cold and
+2.48 GHz. Its agreement row holds at tt, band centre.
+
+.. image:: plot_f0_code.png
+   :width: 640
+
+Tank centre against code at each corner, with the output band shaded and the table's codes
+circled.
+
+.. image:: plot_wake.png
+   :width: 640
+
+The I tank and I output after EN at tt, band centre. The outputs limit, so they are within 1 dB
+of their final level 12.3 ns after EN, while the tank grows with the loaded tank's time constant
+and reaches its final swing after about 60 ns (ss_cold 73 ns, ff_hot 42 ns). In the first 10 ns
+the outputs show bursts of 3f/4 while the tank is below 170 mV, as the bias lines and the buffers'
+self-bias come up. A receiver should take the LO from about 15 ns after EN.
+
+.. image:: plot_spectrum_tt.png
+   :width: 640
+
+Lines at multiples of f/4 over gen's final 19.7 ns at tt, band centre, at the I tank and the I
+output. The tank's largest spur is 5f/4 at -37 dBc, which the buffers fold onto f/4 (-45 dBc at
+the output against -55 dBc at the tank).
 
 The model
 ---------
@@ -174,7 +467,47 @@ CODES_HERE
 Mismatch statistics
 ~~~~~~~~~~~~~~~~~~~
 
-MISMATCH_HERE
+``make model-mismatch`` runs the divider, Gilbert and tune benches with 20 mismatch samples each at
+tt, takes the standard deviations below from them, and draws every mismatch at once 10,000 times
+in the model with a fixed seed. The divider's Q output takes its gain and phase error, each of the
+four Gilbert cells its own gain, and each tank its own f0.
+
+.. list-table:: Sigmas from block runs with 20 mismatch samples at tt (MISMATCH_RUN_HERE)
+   :header-rows: 1
+
+   * - Quantity
+     - Sigma
+   * - Divider I/Q phase at the Gm gates (mean -92.6 deg, 2.6 deg from the drawn f/4 lines)
+     - 0.45 deg
+   * - Divider I/Q gain
+     - 1.4 %
+   * - Gilbert cell gain (Gm current at 0.2 V)
+     - 1.6 %
+   * - Tank f0
+     - 0.035 %
+
+.. list-table:: Output image rejection at tt, 2.44 GHz, under mismatch
+   :header-rows: 1
+
+   * - Source
+     - Least
+     - Median
+     - 0.1 % quantile
+   * - Model, 10,000 draws
+     - 44.7 dB
+     - 46.0 dB
+     - 45.1 dB
+   * - Transistors, 20 seeds of isrr_mismatch (CI_RUN_HERE)
+     - 43.7 dB
+     - 44.8 dB
+     -
+
+No draw falls below the specification's 26 dB. The model's spread is narrower than the
+transistors' (1.4 dB between its least and median against 1.1 dB over only 20 seeds) and sits
+1.5 dB higher, its error at the nominal point. Mismatch hardly moves the rejection because the
+tanks take 29 dB off any image current before the buffers and the buffers' fold does not depend
+on I/Q balance. The model's quadrature under mismatch falls to 33.6 dB at its least, which the
+transistors' 45 dB at tt nominal does not test; the model's quadrature is not calibrated (see above).
 
 Phase noise
 ~~~~~~~~~~~
@@ -268,4 +601,31 @@ at 0.03 to 0.29 ohm a side and the supply strap in front of the pairs at 0.03 oh
 Caveats
 -------
 
-CAVEATS_HERE
+- Every generator figure comes from a C-only extraction of the core. Magic extracts no
+  inductance and no resistance here, so the tank routes' resistance (at most 0.29 ohm a side) is
+  computed by the layout script, not simulated. The divider, bias, buffers and control are
+  schematics with estimated wire loads.
+- The inductors are a model of lumped parts outside the core, Q 8.0 at 27 C. With a lower Q the
+  tank swing, and the margins that depend on it, fall.
+- The load is negative from rest at every corner and its negative part shrinks as the swing grows.
+  It enhances Q from rest and limits its own swing, but it is not the specification's load that
+  turns negative only at large swing. This stays on the pending list.
+- The tank swing at ff_hot is 380 mV at band centre, short of our own 500 mV target, because the
+  drawn core loads the divider to 140 mV of f/4 at the Gm gates against a planned 0.2 V. The
+  outputs still reach 1.15 V peak there.
+- The tanks settle over 40 to 75 ns after EN while the outputs, which limit, settle within 21 ns.
+  At ss_cold the tank is still creeping at the end of gen's 120 ns record (0.155 dB across its
+  final window, 0.53 dB more by 250 ns).
+- At ss_cold the rejection falls to 36.6 dB at 2.48 GHz and the quadrature to 31.7 dB, 1.7 dB
+  above its limit. Neither cause was found. The model does not follow either.
+- The phase-noise figure is an estimate from ``.noise`` at rest with an assumed input of
+  -120 dBc/Hz at f/2.
+- The control block is timed in the flow to 2 ns from EN to the enables, not to the 1 ns of the
+  wake budget, because the kit's slow Liberty view cannot meet 1 ns into 1 pF. The transistor
+  runs, which include the real delay, meet the wake row.
+- At the crossings of the supply and temperature ranges (``doc/crossings.md``) some block benches
+  miss (CROSSINGS_HERE).
+- The VBP replica of the load lies in the bias block, which is not drawn, so it does not share
+  the pairs' supply strap.
+- Not run: gen at codes other than the table's (the model's code sweep stands in), mismatch on
+  the transistors beyond 20 seeds at tt, and gen at corners other than the three signoff corners.

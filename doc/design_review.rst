@@ -72,10 +72,13 @@ First review
    * - R8
      - A load whose Q grows with amplitude settles slowly and can stay on a low branch.
      - can block wake
-     - The load bench prints where the pair turns negative (348 to 914 mV) and epsilon, which
-       is 0.90 at tt at 0.6 V, above the plan's 0.5. The wake rows pass (17 ns at worst), so the
-       slower growth costs time that the budget has. S1 replaces R8's onset test.
-     - load bench (single_branch, onset_mv, eps_op); row wake at every corner.
+     - With the centre-tap feed (C1) the load's Q falls as the swing grows, so epsilon is
+       negative: -0.40, -0.34 and -0.30 at 0.6 V in the load bench at tt, ss_cold and ff_hot,
+       and -0.50, -0.36 and -0.31 from a plus and minus 1 dB drive step in gen at band centre. The tank
+       settles with the loaded tank's time constant, in 40 to 75 ns, while the limiting outputs
+       are within 1 dB in at most 20.3 ns.
+     - load bench (single_branch, eps_op) at each corner; ``make gen-epsilon``; row wake at
+       every corner; the model's amplitude law.
    * - R9
      - One shared tail left the Gm tail node at 0.05 V at ss_cold.
      - costs margin at ss_cold
@@ -87,7 +90,8 @@ First review
      - A CODE latch transparent only in sleep never opened when EN powered up high.
      - blocks kick rows and power-up
      - Control is combinational; kick starts with EN low.
-     - kick at every code; startup; logic_reset (not built).
+     - kick at every code; startup; logic_reset (0 unknown outputs after power-up with EN low
+       and with EN high at every code, on RTL and netlist).
    * - R11
      - An 800 mV kick lay inside the operating swing, and pd never started from a running tank.
      - hides oscillation in sleep
@@ -96,14 +100,17 @@ First review
    * - R12
      - Faults aimed at band rows would rerun nine gen runs each.
      - costs the 30 min aim
-     - The circuit fault aims at pd (one run at ff_hot) and the layout fault at core_main, the
-       core's short bench.
-     - CI wall time of a clean clone in the README.
+     - The circuit faults aim at pd (one run at ff_hot) and model_q (the model bench at tt), the
+       layout fault at core_main, the core's short bench, and the logic fault at logic_bench.
+     - CI wall time of a clean clone in the README: CI_WALL.
    * - R13
      - A model without the buffer predicts 45 dB where the transistors give about 35 dB.
      - blocks model_agree
-     - The model will carry the buffer as a limiter that folds 5f/4 onto f/4.
-     - model_agree (not built).
+     - The model carries each buffer as a limiter of its tank pin, whose knee is fitted to the
+       buffer bench's two-tone fold. At tt, band centre, it gives 46.1 dB against gen's 44.6 dB;
+       without the buffer it would give the tank's 49.2 dB.
+     - model_agree: 1.48 dB (at most 3) in the model bench. Away from band centre the model is
+       optimistic (datasheet, the plot of rejection across the band).
 
 Second review
 -------------
@@ -125,10 +132,9 @@ A second reading of the plan gave three more cases. We ran the shortest bench fo
        needed to hold every swing below the operating one rises with the swing.
      - blocks the technique
      - The load bench now forces the swing and reads the load's admittance on every branch.
-       The case holds at ss_cold for the load alone: it stays passive (0.05 mS at its least)
-       but has two branches. We weakened the replica ratio over three attempts. In the whole
-       generator the quads load the troughs and every kick row passes. Still open.
-     - own rows load_passive (met) and load_single_branch (listed as pending at ss_cold).
+       With the centre-tap feed (C1) the drive rises with the swing at every corner, so the
+       load has a single branch. Fixed.
+     - own rows load_passive and load_single_branch, met at every corner.
    * - S2
      - The headroom budget takes the tank at its rest level, but the level falls as the PNR
        pair self-biases at swing, and the quads lose their headroom at the troughs.
@@ -187,8 +193,9 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
    * - C4
      - The buffers folded the tank's 5f/4 onto f/4 and cost 12 dB of rejection at tt.
      - blocks isrr_40
-     - Not fixed: a higher Q at swing lowered the tank's 5f/4, but the fold still sets the
-       output's rejection. isrr_40 stays missed and printed.
+     - A higher Q at swing lowered the tank's 5f/4 to -37 dBc at tt. The fold still sets the
+       output's rejection (49.5 dB at the tank, 44.6 dB at the output, band centre), but isrr_40
+       is met at tt: 41.1 dB at worst, at 2.48 GHz.
      - gen (spur5_tank_dbc, spur5_out_dbc, isrr_tank_db against isrr_db).
    * - C5
      - wake_isrr was 30.2 dB because the 20 ns after the wake saw a growing tank.
@@ -209,7 +216,8 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
      - misleads the load bench
      - The load bench forces the swing across the I load inside the core, with the quads
        switching, the f/4 held, the inductors and the four buffer inputs.
-     - load bench. epsilon from a drive step in gen was not run.
+     - load bench; ``make gen-epsilon``, whose epsilon agrees with the load bench's within 0.1
+       (README).
    * - C8
      - A layout slip moves the quadrature of the tanks, not one tank's rejection.
      - blocks the layout fault
