@@ -45,26 +45,48 @@ def compose(deck, header, netlist, parameters):
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body[:end] + settings + body[end:])
 
 
+class Run:
+    """One ngspice run of a deck in a folder of its own, started now and waited for later."""
+
+    def __init__(self, name, deck, parameters, environment):
+        self.name = name
+        self.folder = Path(environment["SIGNOFF_DIR"]) / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        text = compose(ROOT / deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], parameters)
+        (self.folder / "run.sp").write_text(text)
+        self.log_file = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
+                                        stdout=self.log_file, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        code = self.process.wait()
+        self.log_file.close()
+        log = (self.folder / "run.log").read_text()
+        if code != 0 or re.search(r"(?mi)^\s*error", log):
+            raise BenchError(f"the {self.name} run failed; see {self.folder / 'run.log'}")
+        print(f"# {self.name}: ngspice done", file=sys.stderr, flush=True)
+        return self.folder, log
+
+
 def run(name, deck, parameters, environment):
-    folder = Path(environment["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    text = compose(ROOT / deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], parameters)
-    (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"(?mi)^\s*error", log):
-        raise BenchError(f"the {name} run failed; see {folder / 'run.log'}")
-    print(f"# {name}: ngspice done", file=sys.stderr, flush=True)
-    return folder, log
+    return Run(name, deck, parameters, environment).wait()
 
 
 def fit_parameters(environment, fvco, code):
-    vdd = float(environment["SIGNOFF_VDD"])
-    proc = environment.get("SIGNOFF_PROC", "0")
-    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
-    common = {"vdd": vdd, "proc": proc}
+    common = {"vdd": float(environment["SIGNOFF_VDD"]), "proc": environment.get("SIGNOFF_PROC", "0")}
+
+    # the load's ten swings take longest, so they run beside the short decks
+    load_run = Run("load", "benches/blocks/load.sp", {**common, "fvco": fvco}, environment)
+    try:
+        return fit_blocks(environment, fvco, code, common, load_run)
+    finally:
+        if load_run.process.poll() is None:
+            load_run.process.kill()
+
+
+def fit_blocks(environment, fvco, code, common, load_run):
     quarter = fvco / 4
+    temperature = float(environment.get("SIGNOFF_TEMP", "27"))
 
     folder, _ = run("div", "benches/blocks/div.sp", {**common, "f2": fvco / 2}, environment)
     divider_i, divider_q = fit.divider(spectrum.read_record(folder / "div.txt"), quarter)
@@ -78,10 +100,10 @@ def fit_parameters(environment, fvco, code):
     _, log = run("tune", "benches/blocks/tune.sp", {**common, "fvco": fvco}, environment)
     codes = fit.codes(log)
 
-    folder, _ = run("load", "benches/blocks/load.sp", {**common, "fvco": fvco}, environment)
+    folder, _ = load_run.wait()
     law, qualities = fit.load_law(folder, temperature)
 
-    _, log = run("buf", "benches/blocks/buf.sp", {"vdd": vdd, "f": fvco}, environment)
+    _, log = run("buf", "benches/blocks/buf.sp", {"vdd": common["vdd"], "f": fvco}, environment)
     knee, fold_gain = fit.buffer_knee(log)
 
     parameters = {
@@ -93,25 +115,25 @@ def fit_parameters(environment, fvco, code):
     return fit.settle_swing(parameters, qualities)
 
 
-def transistors(environment, fvco):
-    folder, _ = run("gen", "benches/gen.sp", {"vdd": environment["SIGNOFF_VDD"],
-                                              "proc": environment.get("SIGNOFF_PROC", "0"), "fvco": fvco}, environment)
-    return dict(post.gen(spectrum.read_record(folder / "gen.txt")))
+def start_gen(environment, fvco):
+    return Run("gen", "benches/gen.sp", {"vdd": environment["SIGNOFF_VDD"],
+                                         "proc": environment.get("SIGNOFF_PROC", "0"), "fvco": fvco}, environment)
 
 
-def compare(environment, folder, fvco, parameters):
+def compare(environment, folder, gen, parameters):
     predicted = model.predict(model.read_parameters(folder / "parameters.json"))
-    measured = transistors(environment, fvco)
+    # an estimate from .noise at rest, with a stated input phase noise
+    estimate = noise.estimate(folder / "noise", environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+                              float(environment["SIGNOFF_VDD"]))
+    gen_folder, _ = gen.wait()
+    measured = dict(post.gen(spectrum.read_record(gen_folder / "gen.txt")))
+
     for name, value in predicted.items():
         print(f"model_{name} = {value:.4g}")
     for name in ("isrr_db", "isrr_tank_db", "tank_mv", "spur5_tank_dbc", "spur5_out_dbc", "quad_db"):
         print(f"gen_{name} = {measured[name]:.4g}")
     print(f"tank_q = {parameters['tank_q']:.4g}")
     print(f"isrr_err_db = {abs(predicted['isrr_db'] - measured['isrr_db']):.4g}")
-
-    # an estimate from .noise at rest, with a stated input phase noise
-    estimate = noise.estimate(folder / "noise", environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                              float(environment["SIGNOFF_VDD"]))
     for name, value in estimate.items():
         print(f"{name} = {value:.4g}")
 
@@ -149,12 +171,18 @@ def main(argv):
     folder = Path(environment["SIGNOFF_DIR"])
     fvco = float(environment.get("SIGNOFF_FVCO", BAND_CENTRE))
     code = code_for(float(environment.get("SIGNOFF_PROC", "0")))
-    parameters = fit_parameters(environment, fvco, code)
-    model.write_parameters(folder / "parameters.json", parameters)
-    if argv[1:] == ["codes"]:
-        sweep(folder, model.read_parameters(folder / "parameters.json"))
-    else:
-        compare(environment, folder, fvco, parameters)
+    # gen is the longest run, so it starts first and runs beside the block runs
+    gen = None if argv[1:] == ["codes"] else start_gen(environment, fvco)
+    try:
+        parameters = fit_parameters(environment, fvco, code)
+        model.write_parameters(folder / "parameters.json", parameters)
+        if gen is None:
+            sweep(folder, model.read_parameters(folder / "parameters.json"))
+        else:
+            compare(environment, folder, gen, parameters)
+    finally:
+        if gen is not None and gen.process.poll() is None:
+            gen.process.kill()
     return 0
 
 

@@ -39,8 +39,9 @@ Ports
      - 1.62 to 1.98 V. The IP carries 40 pF of MIM decoupling. Every bench feeds VDD through 1 ohm.
    * - LO2_IP, LO2_IN, LO2_QP, LO2_QN
      - in
-     - f/2 = 1.60 to 1.653 GHz, DC-coupled. Each pin swings from VDD - 0.6 V to VDD - 0.1 V with
-       30 ps 10-90 % edges from 50 ohm. Q lags I by a quarter period.
+     - f/2 = 1.60 to 1.66 GHz, of which 1.60 to 1.653 GHz gives the 2.40 to 2.48 GHz band.
+       DC-coupled. Each pin swings from VDD - 0.6 V to VDD - 0.1 V with 30 ps 10-90 % edges from
+       50 ohm. Q lags I by a quarter period.
    * - EN
      - in
      - CMOS, active high, from a kit standard cell.
