@@ -366,7 +366,7 @@ Plots
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the runs of
 ``make datasheet-runs`` at commit aeac78c: gen at five band points and the tune bench at each
-corner, with the core extracted. The model's curves come from ``make model-codes`` (MODEL_COMMIT_HERE).
+corner, with the core extracted. The model's curves come from ``make model-codes`` at commit 5ad98f7.
 
 .. image:: plot_isrr_band.png
    :width: 640
@@ -463,7 +463,43 @@ covers an output frequency when the model's output rejection there is at least 3
 swings at least 300 mV, twice the 0.15 V a pin at which the buffers still reach the rails. Q is the
 loaded Q at the table code's swing, used for every code.
 
-CODES_HERE
+The model's code sweep at each corner (``make model-codes`` at commit 5ad98f7, block runs on the
+extracted core). The table's code is marked with an asterisk.
+
+======= ==== ======== ====== ============ ============= ==================
+corner  code f0 (GHz) Q      worst isrr   least swing   covers (GHz)
+======= ==== ======== ====== ============ ============= ==================
+tt      0       2.685  11.18      34.8 dB        229 mV none
+tt      1       2.624  11.18      37.2 dB        268 mV 2.44 to 2.48
+tt      2       2.557  11.18      40.4 dB        332 mV 2.40 to 2.48
+tt      3       2.511  11.18      42.4 dB        394 mV 2.40 to 2.48
+tt      4*      2.442  11.18      44.7 dB        489 mV 2.40 to 2.48
+tt      5       2.396  11.18      42.7 dB        432 mV 2.40 to 2.48
+tt      6       2.346  11.18      40.6 dB        357 mV 2.40 to 2.48
+tt      7       2.311  11.18      39.3 dB        312 mV 2.40 to 2.48
+ss_cold 0       2.591  16.38      39.1 dB        186 mV none
+ss_cold 1       2.527  16.38      42.2 dB        255 mV 2.43 to 2.48
+ss_cold 2*      2.458  16.38      45.7 dB        393 mV 2.40 to 2.48
+ss_cold 3       2.411  16.38      45.7 dB        367 mV 2.40 to 2.48
+ss_cold 4       2.341  16.38      43.7 dB        235 mV 2.40 to 2.43
+ss_cold 5       2.295  16.38      42.1 dB        183 mV none
+ss_cold 6       2.244  16.38      40.7 dB        146 mV none
+ss_cold 7       2.208  16.38      39.8 dB        127 mV none
+ff_hot  0       2.785   7.94      38.6 dB        142 mV none
+ff_hot  1       2.727   7.94      39.6 dB        161 mV none
+ff_hot  2       2.662   7.94      40.9 dB        190 mV none
+ff_hot  3       2.619   7.94      42.2 dB        211 mV none
+ff_hot  4       2.549   7.94      44.8 dB        252 mV 2.47 to 2.48
+ff_hot  5       2.505   7.94      45.2 dB        284 mV 2.43 to 2.48
+ff_hot  6*      2.456   7.94      44.8 dB        318 mV 2.40 to 2.48
+ff_hot  7       2.423   7.94      43.8 dB        317 mV 2.40 to 2.48
+======= ==== ======== ====== ============ ============= ==================
+
+Q is the loaded Q at the table code's swing. Every code that covers part of the band keeps at
+least 37 dB of rejection in the model, so the swing sets which codes cover, not the rejection
+(the model is optimistic at the top of the band, see the plot above). The
+table's code covers the whole band at every corner, and the next code up or down covers most of
+it, which leaves room for a part whose MIM lies between corners.
 
 Mismatch statistics
 ~~~~~~~~~~~~~~~~~~~
@@ -473,7 +509,7 @@ tt, takes the standard deviations below from them, and draws every mismatch at o
 in the model with a fixed seed. The divider's Q output takes its gain and phase error, each of the
 four Gilbert cells its own gain, and each tank its own f0.
 
-.. list-table:: Sigmas from block runs with 20 mismatch samples at tt (MISMATCH_RUN_HERE)
+.. list-table:: Sigmas from block runs with 20 mismatch samples at tt (make model-mismatch, block runs at commit b0297c8, extracted core)
    :header-rows: 1
 
    * - Quantity
@@ -494,7 +530,7 @@ four Gilbert cells its own gain, and each tank its own f0.
      - Least
      - Median
      - 0.1 % quantile
-   * - Model, 10,000 draws
+   * - Model, 10,000 draws (commit 84b5f70, seed 20261221)
      - 44.7 dB
      - 46.0 dB
      - 45.1 dB
@@ -624,8 +660,11 @@ Caveats
 - The control block is timed in the flow to 2 ns from EN to the enables, not to the 1 ns of the
   wake budget, because the kit's slow Liberty view cannot meet 1 ns into 1 pF. The transistor
   runs, which include the real delay, meet the wake row.
-- At the crossings of the supply and temperature ranges (``doc/crossings.md``) some block benches
-  miss (CROSSINGS_HERE).
+- At the crossings of the ranges (``doc/crossings.md``, block benches on the schematic netlists)
+  every block meets its criterion except the large kick at -40 C and 1.98 V, where a tank kicked
+  to 1.2 V still rings at 340 mV (ss) and 279 mV (ff) after 20 ns. Whether that ringing dies
+  out later was not run, so at those crossings a large disturbance with the input static may
+  start an oscillation that lasts until EN falls.
 - The VBP replica of the load lies in the bias block, which is not drawn, so it does not share
   the pairs' supply strap.
 - Not run: gen at codes other than the table's (the model's code sweep stands in), mismatch on

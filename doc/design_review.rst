@@ -51,9 +51,10 @@ First review
      - The centre-tap feed bounds the swing (C1), and the replica holds the pair's overdrive a
        fixed voltage above its V_SD, so its strength does not grow with mobility at cold. The
        load's net conductance stays positive at every swing up to 1.4 V at every corner.
-     - kick_large at every corner and code; load_passive. Not closed at the crossings: the
-       large kick misses at the four cold crossings and the load is not passive at ff, -40 C,
-       1.98 V (``make crossings``, doc/crossings.md; listed as pending).
+     - kick_large at every corner and code; load_passive. At the crossings (``make crossings``
+       at commit 86c2bba, doc/crossings.md) the load stays passive everywhere, by 0.034 mS at
+       ff, -40 C, 1.98 V, but the large kick still rings at the two cold crossings at 1.98 V
+       (340 and 279 mV), which stay listed as pending.
    * - R6
      - The MIM corners and wiring move f0 by more than a 20 % array covers.
      - costs margin at ff_hot

@@ -2,7 +2,7 @@
 
 This file is written by `make crossings` (scripts/crossings_table.py) and is not edited by hand.
 
-The runs started on 2026-12-21 at commit 2c71bf7, on the schematic netlists. The 72 runs took 32 minutes, three at a time on one core each.
+The runs started on 2026-12-21 at commit 86c2bba, on the schematic netlists. The 72 runs took 23 minutes, three at a time on one core each.
 
 Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) selects the cap code from the code table, as it does at the locked corners.
 
@@ -21,11 +21,8 @@ Each block's shortest bench runs once at every crossing of the specification's r
 
 These cases miss their criterion or failed to run:
 
-- load at ff_cold_1v98_high_rc: misses, g_net_min_ms -0.05551 under 0
-- kick at ss_cold_1v62_low_rc: misses, large_mv 11.6 over 10
-- kick at ss_cold_1v98_low_rc: misses, large_mv 430 over 10
-- kick at ff_cold_1v62_high_rc: misses, large_mv 35.2 over 10
-- kick at ff_cold_1v98_high_rc: misses, large_mv 324.6 over 10
+- kick at ss_cold_1v98_low_rc: misses, large_mv 339.8 over 10
+- kick at ff_cold_1v98_high_rc: misses, large_mv 279.4 over 10
 
 ## Criteria
 
@@ -55,27 +52,27 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | settle_nb_div_ns | settle_nb_gc_ns | settle_vgm_ns | settle_vbp_ns | settle_gm_gate_ns | settle_pnr_gate_ns | idd_ua | idd_sleep_ua | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 12.77 | 13.47 | 23.59 | 25.43 | 24.73 | 28.07 | 600.9 | 3.026e-05 | meets |
-| ss_cold_1v98_low_rc | 8.018 | 9.758 | 22.88 | 20.86 | 24.04 | 23.58 | 638.6 | 1.193e-04 | meets |
-| ss_hot_1v62_low_rc | 15.91 | 17.25 | 28.29 | 19.13 | 29.49 | 21.79 | 626.4 | 0.004799 | meets |
-| ss_hot_1v98_low_rc | 10.13 | 12.51 | 22.85 | 23.75 | 24.05 | 26.59 | 654 | 0.008464 | meets |
-| ff_cold_1v62_high_rc | 12.65 | 12.61 | 24.65 | 22.71 | 26.67 | 27.71 | 604.7 | 1.636e-04 | meets |
-| ff_cold_1v98_high_rc | 8.116 | 9.996 | 32.26 | 28.52 | 34.3 | 33.58 | 638.1 | 6.071e-04 | meets |
-| ff_hot_1v62_high_rc | 13.48 | 11.98 | 30.74 | 30.08 | 32.86 | 35.24 | 628 | 0.3873 | meets |
-| ff_hot_1v98_high_rc | 11.19 | 13.83 | 32.95 | 32.45 | 35.09 | 37.67 | 654.7 | 0.7692 | meets |
+| ss_cold_1v62_low_rc | 12.79 | 13.49 | 23.65 | 26.97 | 24.77 | 29.61 | 599.5 | 3.022e-05 | meets |
+| ss_cold_1v98_low_rc | 8.019 | 9.759 | 22.9 | 21.34 | 24.04 | 24.06 | 638.4 | 1.188e-04 | meets |
+| ss_hot_1v62_low_rc | 15.93 | 17.25 | 28.31 | 20.53 | 29.51 | 23.19 | 625.9 | 0.003897 | meets |
+| ss_hot_1v98_low_rc | 10.15 | 12.53 | 22.87 | 24.25 | 24.07 | 27.07 | 653.9 | 0.006887 | meets |
+| ff_cold_1v62_high_rc | 12.65 | 12.59 | 24.65 | 23.09 | 26.67 | 28.05 | 604.4 | 1.421e-04 | meets |
+| ff_cold_1v98_high_rc | 8.117 | 10.02 | 32.28 | 28.92 | 34.3 | 33.98 | 638 | 5.298e-04 | meets |
+| ff_hot_1v62_high_rc | 13.47 | 11.95 | 30.73 | 30.77 | 32.87 | 35.89 | 627.8 | 0.3171 | meets |
+| ff_hot_1v98_high_rc | 11.21 | 13.83 | 32.97 | 32.93 | 35.11 | 38.11 | 654.6 | 0.632 | meets |
 
 ## div
 
 | corner | div_amp_mv | div_hd3_dbc | div_iq_deg | div_fund_share | idd_ma | wake_ns | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 262.6 | -21.92 | 0.019 | 0.9927 | 1.942 | 1.227 | meets |
-| ss_cold_1v98_low_rc | 271.6 | -23.18 | 0.01824 | 0.9943 | 2.026 | 1.227 | meets |
-| ss_hot_1v62_low_rc | 270.1 | -22.49 | 0.02097 | 0.9936 | 1.956 | 1.227 | meets |
-| ss_hot_1v98_low_rc | 277.9 | -23.34 | 0.02022 | 0.9946 | 2.032 | 1.227 | meets |
-| ff_cold_1v62_high_rc | 262.7 | -25.19 | 0.02345 | 0.9966 | 1.896 | 1.227 | meets |
-| ff_cold_1v98_high_rc | 273.7 | -26.1 | 0.02473 | 0.9971 | 1.99 | 1.227 | meets |
-| ff_hot_1v62_high_rc | 269.4 | -25.13 | 0.02261 | 0.9965 | 1.922 | 1.227 | meets |
-| ff_hot_1v98_high_rc | 279.4 | -25.85 | 0.02292 | 0.997 | 2.006 | 1.227 | meets |
+| ss_cold_1v62_low_rc | 137.1 | -26.02 | 2.506 | 0.9965 | 1.94 | 1.227 | meets |
+| ss_cold_1v98_low_rc | 145.1 | -26.85 | 2.546 | 0.997 | 2.024 | 1.227 | meets |
+| ss_hot_1v62_low_rc | 138.3 | -26.41 | 2.549 | 0.9968 | 1.953 | 1.227 | meets |
+| ss_hot_1v98_low_rc | 146.6 | -26.79 | 2.601 | 0.997 | 2.029 | 1.227 | meets |
+| ff_cold_1v62_high_rc | 127.8 | -28.47 | 2.642 | 0.9977 | 1.89 | 1.534 | meets |
+| ff_cold_1v98_high_rc | 135.3 | -29.33 | 2.656 | 0.998 | 1.984 | 1.534 | meets |
+| ff_hot_1v62_high_rc | 127.9 | -28.39 | 2.646 | 0.9977 | 1.916 | 1.84 | meets |
+| ff_hot_1v98_high_rc | 136.1 | -28.89 | 2.693 | 0.9979 | 1.999 | 1.534 | meets |
 
 ## gilbert
 
@@ -94,14 +91,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | g_net_rest_ms | g_net_min_ms | onset_mv | q_op | eps_op | drive_op_ma | single_branch | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 1.226 | 1.165 | none | 15.24 | -0.4391 | 0.8857 | 1 | meets |
-| ss_cold_1v98_low_rc | 0.1539 | 0.1539 | none | 23.46 | -1.013 | 0.619 | 1 | meets |
-| ss_hot_1v62_low_rc | 2.607 | 2.584 | none | 7.68 | -0.2025 | 1.7 | 1 | meets |
-| ss_hot_1v98_low_rc | 1.843 | 1.843 | none | 9.058 | -0.3233 | 1.444 | 1 | meets |
-| ff_cold_1v62_high_rc | 0.5069 | 0.5069 | none | 13.92 | -0.761 | 0.9855 | 1 | meets |
-| ff_cold_1v98_high_rc | -0.05551 | -0.05551 | none | 18.68 | -1.218 | 0.7786 | 1 | misses: g_net_min_ms -0.05551 under 0 |
-| ff_hot_1v62_high_rc | 2.584 | 2.584 | none | 6.657 | -0.2862 | 1.966 | 1 | meets |
-| ff_hot_1v98_high_rc | 2.158 | 2.158 | none | 7.284 | -0.3587 | 1.801 | 1 | meets |
+| ss_cold_1v62_low_rc | 1.723 | 1.525 | none | 13.37 | -0.2695 | 0.9991 | 1 | meets |
+| ss_cold_1v98_low_rc | 0.3884 | 0.3884 | none | 21.23 | -0.8281 | 0.6693 | 1 | meets |
+| ss_hot_1v62_low_rc | 2.935 | 2.861 | none | 7.286 | -0.15 | 1.791 | 1 | meets |
+| ss_hot_1v98_low_rc | 2.027 | 2.027 | none | 8.741 | -0.2846 | 1.496 | 1 | meets |
+| ff_cold_1v62_high_rc | 0.78 | 0.78 | none | 12.77 | -0.6371 | 1.063 | 1 | meets |
+| ff_cold_1v98_high_rc | 0.03406 | 0.03406 | none | 17.61 | -1.11 | 0.8148 | 1 | meets |
+| ff_hot_1v62_high_rc | 2.769 | 2.769 | none | 6.456 | -0.2586 | 2.026 | 1 | meets |
+| ff_hot_1v98_high_rc | 2.245 | 2.245 | none | 7.14 | -0.3408 | 1.836 | 1 | meets |
 
 ## buf
 
@@ -146,14 +143,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | f0_code0_ghz | f0_code1_ghz | f0_code2_ghz | f0_code3_ghz | f0_code4_ghz | f0_code5_ghz | f0_code6_ghz | f0_code7_ghz | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 2.781 | 2.724 | 2.66 | 2.618 | 2.55 | 2.507 | 2.458 | 2.425 | meets |
+| ss_cold_1v62_low_rc | 2.78 | 2.723 | 2.659 | 2.617 | 2.549 | 2.506 | 2.458 | 2.425 | meets |
 | ss_cold_1v98_low_rc | 2.784 | 2.727 | 2.663 | 2.62 | 2.551 | 2.508 | 2.459 | 2.426 | meets |
-| ss_hot_1v62_low_rc | 2.779 | 2.722 | 2.658 | 2.616 | 2.548 | 2.505 | 2.456 | 2.423 | meets |
-| ss_hot_1v98_low_rc | 2.779 | 2.722 | 2.658 | 2.615 | 2.547 | 2.503 | 2.454 | 2.421 | meets |
-| ff_cold_1v62_high_rc | 2.597 | 2.532 | 2.462 | 2.414 | 2.344 | 2.296 | 2.245 | 2.209 | meets |
-| ff_cold_1v98_high_rc | 2.596 | 2.531 | 2.461 | 2.413 | 2.342 | 2.295 | 2.243 | 2.207 | meets |
-| ff_hot_1v62_high_rc | 2.592 | 2.527 | 2.458 | 2.409 | 2.34 | 2.293 | 2.241 | 2.205 | meets |
-| ff_hot_1v98_high_rc | 2.59 | 2.526 | 2.456 | 2.407 | 2.337 | 2.29 | 2.239 | 2.202 | meets |
+| ss_hot_1v62_low_rc | 2.779 | 2.723 | 2.659 | 2.617 | 2.549 | 2.506 | 2.457 | 2.424 | meets |
+| ss_hot_1v98_low_rc | 2.78 | 2.723 | 2.659 | 2.616 | 2.547 | 2.504 | 2.455 | 2.422 | meets |
+| ff_cold_1v62_high_rc | 2.597 | 2.532 | 2.462 | 2.414 | 2.344 | 2.297 | 2.245 | 2.209 | meets |
+| ff_cold_1v98_high_rc | 2.597 | 2.532 | 2.461 | 2.413 | 2.342 | 2.295 | 2.244 | 2.207 | meets |
+| ff_hot_1v62_high_rc | 2.592 | 2.528 | 2.458 | 2.41 | 2.341 | 2.293 | 2.242 | 2.206 | meets |
+| ff_hot_1v98_high_rc | 2.591 | 2.526 | 2.456 | 2.408 | 2.338 | 2.291 | 2.239 | 2.203 | meets |
 
 ## kick
 
@@ -161,11 +158,11 @@ Run at code=0.0.
 
 | corner | small_mv | large_mv | verdict |
 |---|---|---|---|
-| ss_cold_1v62_low_rc | 0.005182 | 11.6 | misses: large_mv 11.6 over 10 |
-| ss_cold_1v98_low_rc | 0.06636 | 430 | misses: large_mv 430 over 10 |
-| ss_hot_1v62_low_rc | 0.007671 | 9.265e-04 | meets |
-| ss_hot_1v98_low_rc | 0.001025 | 0.2095 | meets |
-| ff_cold_1v62_high_rc | 0.005557 | 35.2 | misses: large_mv 35.2 over 10 |
-| ff_cold_1v98_high_rc | 0.001528 | 324.6 | misses: large_mv 324.6 over 10 |
-| ff_hot_1v62_high_rc | 0.01114 | 0.001687 | meets |
-| ff_hot_1v98_high_rc | 0.004731 | 0.003577 | meets |
+| ss_cold_1v62_low_rc | 0.005888 | 0.1723 | meets |
+| ss_cold_1v98_low_rc | 0.004014 | 339.8 | misses: large_mv 339.8 over 10 |
+| ss_hot_1v62_low_rc | 0.00808 | 5.042e-04 | meets |
+| ss_hot_1v98_low_rc | 0.001063 | 0.04256 | meets |
+| ff_cold_1v62_high_rc | 0.005548 | 4.961 | meets |
+| ff_cold_1v98_high_rc | 0.001531 | 279.4 | misses: large_mv 279.4 over 10 |
+| ff_hot_1v62_high_rc | 0.01112 | 0.001631 | meets |
+| ff_hot_1v98_high_rc | 0.004761 | 0.00219 | meets |
