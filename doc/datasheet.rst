@@ -90,7 +90,9 @@ Code table
 
 The tank's centre follows the MIM corner and hardly the transistors (about 12 MHz from the
 transistor corner at the crossings of the supply and temperature ranges), so the code is chosen
-by the part's MIM corner. At the signoff corners the MIM corner goes with the process.
+by the part's MIM corner. At the signoff corners the MIM corner goes with the process. A part's
+MIM corner is not known in use, so the code must come from a trim at test (the code whose tank
+centre is nearest 2.44 GHz) or from a MIM monitor on the wafer.
 
 .. list-table:: Code table
    :header-rows: 1
@@ -165,7 +167,7 @@ Each figure is the worst over the signoff corners (tt 1.8 V 27 C, ss 1.62 V -40 
 the figure comes from the generator with the drawn core extracted, a schematic bench, the model
 or the logic's own tools.
 
-.. list-table:: Rows of the specification (CI_RUN_HERE)
+.. list-table:: Rows of the specification (clean-clone CI of commit 5958b46, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -308,7 +310,7 @@ or the logic's own tools.
      - ss_cold, 2.48 GHz
      - extracted
 
-.. list-table:: Rows of our own (CI_RUN_HERE)
+.. list-table:: Rows of our own (clean-clone CI of commit 5958b46, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -534,7 +536,7 @@ four Gilbert cells its own gain, and each tank its own f0.
      - 44.7 dB
      - 46.0 dB
      - 45.1 dB
-   * - Transistors, 20 seeds of isrr_mismatch (CI_RUN_HERE)
+   * - Transistors, 20 seeds of isrr_mismatch (clean-clone CI of commit 5958b46, 2026-12-21)
      - 43.7 dB
      - 44.8 dB
      -

@@ -28,20 +28,54 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit CI_COMMIT on CI_DATE, which runs
+Every figure below comes from the clean-clone `.ci/run` of commit 5958b46 on 2026-12-21, which runs
 `signoff run` on both configurations. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
 figure is the worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C), the
-three band points and, for kicks, the eight codes. The generator ends SIGNOFF_GEN, with everything
-that fails in `signoff/pending`, and the core ends SIGNOFF_CORE.
+three band points and, for kicks, the eight codes. The generator ends SIGNOFF OPEN, with everything
+that fails in `signoff/pending`, and the core ends SIGNOFF PASS.
 
-CI_TABLE
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 44.4 dB | tt, 2.48 GHz | extracted |
+| main | at least 30 dB | 31.7 dB | ss_cold, 2.48 GHz | extracted |
+| isrr, image rejection at the outputs | at least 30 dB | 36.6 dB | ss_cold, 2.48 GHz | extracted |
+| isrr_mismatch, 20 seeds | at least 26 dB | 43.7 dB (43.7 to 45.9) | tt, 2.44 GHz | extracted |
+| isrr_40, stretch | at least 40 dB | 41.1 dB, met | tt, 2.48 GHz | extracted |
+| tone, 3f/4 on each pin | at least 250 mV | 739 mV | ss_cold, 2.48 GHz | extracted |
+| wake, EN to within 1 dB | at most 40 ns | 20.3 ns | ss_cold, 2.48 GHz | extracted |
+| wake_isrr, 20 ns after wake | at least 30 dB | 30.5 dB | ss_cold, 2.48 GHz | extracted |
+| idd, 1.8 V and 27 C | at most 24 mA | 17.1 mA | ff process, 2.48 GHz | extracted |
+| pd, after running | at most 10 uA | 1.87 uA | ff_hot | extracted |
+| kick_small, 50 mV kick | at most 10 mV | 0.006 mV | ss_cold, code 1 | extracted |
+| kick_large, 1.2 V kick | at most 10 mV | 0.89 mV | tt, code 0 | extracted |
+| loop_pm, buffer self-bias | at least 45 deg | 81.0 deg | ss_cold | schematic |
+| startup, supply ramp | at least 250 mV | 761 mV | ss_cold | extracted |
+| model_agree, model against gen on rejection | at most 3 dB | 1.48 dB | tt, 2.44 GHz | model and extracted |
+| pn_added, stretch, added phase noise at 1 MHz | 2.52 to 4.52 dB | 3.53 dB, met | tt | model, estimate from .noise |
+| logic_bench, testbench failures | 0 | 0 | RTL and netlist | Icarus |
+| logic_reset, unknown outputs after power-up | 0 | 0 | RTL and netlist | Icarus |
+| flow_slack_slow, 5 % derate | at least 0 ns | 0.19 ns | ss, -40 C, 1.60 V | routed block |
+| flow_slack_fast, 5 % derate | at least 0 ns | 0.25 ns | ff, 100 C, 1.95 V | routed block |
+| flow_violations | 0 | 0 | | routed block |
+| core_main, quadrature of the extracted core's tanks | at least 30 dB | 38.9 dB | ss_cold, 2.48 GHz | extracted |
+
+Rows of our own:
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.27 mS | ss_cold | extracted |
+| load_single_branch | 1 | 1 | every corner | extracted |
+| quad_headroom | at least 0 mV | 313 mV | tt, 2.44 GHz | extracted |
+| tank_swing, band centre | at least 500 mV | 380 mV, missed (576 mV at tt) | ff_hot | extracted |
+| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.155 dB | ss_cold, 2.44 GHz | extracted |
+| model_q, loaded Q at the model's swing | at least 9 | 11.2 | tt | model |
 
 The thin margins are at ss_cold: main (1.7 dB) and wake_isrr (0.5 dB).
 
 `make gen-long` ran the same deck for 250 ns at every corner and band point on 2026-12-21, on
-the design of c2bebd6, which is the design of CI_COMMIT. Against the 120 ns record, isrr,
+the design of c2bebd6, which is the design of 5958b46. Against the 120 ns record, isrr,
 quadrature, tone, wake and wake_isrr agree within 0.25 dB (or 0.01 ns) everywhere. The tank
 swing agrees within 0.12 dB at tt and ff_hot, but at ss_cold at band centre it is 610 mV at
 250 ns against 573 mV at 120 ns, 0.53 dB apart, because the ss_cold tank still creeps (the drift
@@ -49,10 +83,10 @@ row's 0.155 dB).
 
 `make gen-epsilon` stepped the mixers' drive by plus and minus 1 dB in gen at band centre (a bench
 current on the divider's tail line moves the f/4 at the Gm gates by 0.97 dB) at commit b057935 (the
-design of CI_COMMIT). The tank's epsilon, 1 - d ln(drive) / d ln(swing), is -0.46 and -0.54 at tt,
+design of 5958b46). The tank's epsilon, 1 - d ln(drive) / d ln(swing), is -0.46 and -0.54 at tt,
 -0.31 and -0.41 at ss_cold and -0.28 and -0.33 at ff_hot for the step down and up, against
--0.40, -0.34 and -0.30 from the load bench at 0.6 V, so the load bench, with the quads and buffers in it, sees the load as
-gen does.
+-0.40, -0.34 and -0.30 from the load bench at 0.6 V, so the load bench, with the quads and
+buffers in it, sees the load as gen does.
 
 ### Block benches
 
@@ -150,14 +184,15 @@ Four faults are planted, each a patch under `tests/faults/` that signoff applies
 
 | fault | slip | caught by |
 |---|---|---|
-| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: FAULT_PD |
-| replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: FAULT_MODEL |
-| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: FAULT_CORE |
-| ctrl_code_bit_order | CODE0 and CODE2 swapped on their way to the cap switches | logic_bench: FAULT_LOGIC |
+| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 495.6 uA at ff_hot |
+| replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: 4.79 at tt |
+| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 17.5 to 19.2 dB |
+| ctrl_code_bit_order | CODE0 and CODE2 swapped on their way to the cap switches | logic_bench: 9280 failures |
 
-The catches are from the clean-clone run above. The overdrive slip leaves every locked row met
-at tt, band centre (gen gives 35.8 dB of rejection and a 260 mV tank), and only the model's loaded
-Q shows it.
+The catches are from the clean-clone run above. In a patched copy's run of the model bench
+(2026-12-21) the overdrive slip took the loaded Q to 4.8 while gen at tt, band centre, still gave
+35.8 dB of rejection against the isrr row's 30 dB, with a 260 mV tank. The other rows were not run
+on that copy.
 
 ## Repository
 
@@ -177,4 +212,12 @@ Q shows it.
 
 ## Run time
 
-RUN_TIME_TEXT
+The clean-clone `.ci/run` of commit 5958b46 took 46 minutes of wall time on 8 cores (308 CPU
+minutes), above the 30 minutes that CI aims at. The generator's spec check took 36 minutes, its
+four faults 5 minutes (the model fault reruns the model bench, which runs gen beside its block
+decks) and the core's configuration 6 minutes. Most of the time is gen: 32 runs of 120 ns on the
+extracted core, 20 of them for the mismatch row. One such run at ss_cold took 267 s of CPU time,
+measured with `/usr/bin/time` on ngspice alone. The model bench adds one more gen and its block
+runs (12.5 CPU minutes, 6.3 minutes of wall time on a loaded machine), and the flow two minutes.
+The 120 ns record, in place of 82 ns, adds about half to gen's time, and it is what lets the
+tank settle within the drift row.
