@@ -667,7 +667,8 @@ Caveats
   to 1.2 V still rings at 340 mV (ss) and 279 mV (ff) after 20 ns. Whether that ringing dies
   out later was not run, so at those crossings a large disturbance with the input static may
   start an oscillation that lasts until EN falls.
-- The VBP replica of the load lies in the bias block, which is not drawn, so it does not share
-  the pairs' supply strap.
+- The VBP replica of the load lies in the bias block, which is not drawn. The bias block must take
+  its VDD from the core's supply strap, so that the replica sees the pairs' supply within 1 mV.
+  Every mV between them moves each pair's conductance by about 0.075 mS.
 - Not run: gen at codes other than the table's (the model's code sweep stands in), mismatch on
   the transistors beyond 20 seeds at tt, and gen at corners other than the three signoff corners.

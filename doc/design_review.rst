@@ -229,6 +229,9 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
      - C-only extraction hides tank route resistance and the VDD drop in front of the pairs.
      - costs margin, hidden
      - Tank lines of 12 um on m4 and m5. The script computes every tank route at 0.03 to 0.29
-       ohm a side and the VDD strap to the pairs at 0.03 ohm (0.12 mV at 4 mA); the VBP
-       replica sits in the bias block, not on the pairs' strap.
+       ohm a side and the VDD strap to the pairs at 0.03 ohm, 0.12 mV at 4 mA. The VBP replica
+       is not moved onto that strap: it sits in the bias block, which the specification does
+       not ask to be drawn. By the case's own figures (8 mV costs 0.6 mS a side) the strap's
+       0.12 mV costs about 0.01 mS, 0.3 % of the inductor's loss. The datasheet asks that the
+       bias block take its VDD from the core's strap.
      - ``make layout`` prints the resistances; doc/layout.md.
