@@ -16,8 +16,9 @@ the design of 5958b46) gives, as means over one f/4 period:
 
 VGM and the tails have settled by 80 ns. VBP and, behind it, the pairs' gates rise with a time
 constant of about 40 ns, and the tank's level falls and its swing grows with them. At ss_cold
-VBP sits only 0.17 V above ground, so the replica's current sink (XMIR, L = 1 um) works near
-the edge of saturation there and the line's last percent is slow. The bias bench's settling
+VBP sits only 0.17 V above ground, so the replica's current sink (XMIR, L = 1 um) has 0.17 V
+across it. That may be why the line's last percent is slow, but its operating region was not
+read. The bias bench's settling
 figure (the slowest line within 1 % in 27 ns) does not show this tail.
 
 Attempts so far: the gen record went from 82 to 120 ns so that the drift row holds; the feed
