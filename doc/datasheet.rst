@@ -393,9 +393,10 @@ circled.
 
 The I tank and I output after EN at tt, band centre. The outputs limit, so they are within 1 dB
 of their final level 12.3 ns after EN, while the tank grows with the loaded tank's time constant
-and reaches its final swing after about 60 ns (ss_cold 73 ns, ff_hot 42 ns). In the first 10 ns
-the outputs show bursts of 3f/4 while the tank is below 170 mV, as the bias lines and the buffers'
-self-bias come up. A receiver should take the LO from about 15 ns after EN.
+and comes within 1 dB of its final swing after 58 ns (ss_cold 73 ns, ff_hot 42 ns). In the first
+10 ns the outputs show bursts of 3f/4 while the tank is below 170 mV, as the bias lines and the
+buffers' self-bias come up. A receiver should use the LO only after the wake time, at most
+20.3 ns at the signoff corners.
 
 .. image:: plot_spectrum_tt.png
    :width: 640
@@ -454,8 +455,8 @@ of its own at band centre and compares. At tt it gives:
 
 
 The model leaves out the sources of quadrature error that the transistors show (45 dB against
-61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low. The rejection error, 1.5 dB,
-is the figure of the model_agree row (at most 3 dB).
+61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low. The rejection
+error, 1.5 dB, is the figure of the model_agree row (at most 3 dB).
 
 Code sweeps
 ~~~~~~~~~~~
@@ -499,9 +500,9 @@ ff_hot  7       2.423   7.94      43.8 dB        317 mV 2.40 to 2.48
 
 Q is the loaded Q at the table code's swing. Every code that covers part of the band keeps at
 least 37 dB of rejection in the model, so the swing sets which codes cover, not the rejection
-(the model is optimistic at the top of the band, see the plot above). The
-table's code covers the whole band at every corner, and the next code up or down covers most of
-it, which leaves room for a part whose MIM lies between corners.
+(the model is optimistic at the top of the band, see the plot above). The table's code covers the
+whole band at every corner, and the next code up or down covers most of it, which leaves room for
+a part whose MIM lies between corners.
 
 Mismatch statistics
 ~~~~~~~~~~~~~~~~~~~
@@ -541,12 +542,13 @@ four Gilbert cells its own gain, and each tank its own f0.
      - 44.8 dB
      -
 
-No draw falls below the specification's 26 dB. The model's spread is narrower than the
-transistors' (1.4 dB between its least and median against 1.1 dB over only 20 seeds) and sits
-1.5 dB higher, its error at the nominal point. Mismatch hardly moves the rejection because the
-tanks take 29 dB off any image current before the buffers and the buffers' fold does not depend
-on I/Q balance. The model's quadrature under mismatch falls to 33.6 dB at its least, which the
-transistors' 45 dB at tt nominal does not test; the model's quadrature is not calibrated (see above).
+No draw falls below the specification's 26 dB. Over 10,000 draws the model's least lies 1.4 dB
+below its median, and the 20 transistor seeds span 1.1 dB below theirs (a standard deviation of
+0.57 dB). The model sits 1.5 dB higher, its error at the nominal point. Mismatch hardly moves
+the rejection because the tanks take 29 dB off any image current before the buffers, and the
+buffers' fold of 5f/4 does not depend on I/Q balance. The model's quadrature under mismatch falls
+to 33.6 dB at its least. The transistors' quadrature under mismatch was not run, and the model's
+quadrature is not calibrated (see above).
 
 Phase noise
 ~~~~~~~~~~~
