@@ -6,6 +6,8 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+# the scripts under scripts/ import the catsy package
+export PYTHONPATH := $(CURDIR)
 SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start switching
 
 .PHONY: all setup ctrl layout extract layout-png gen gen-long gen-epsilon model model-codes model-mismatch test unit signoff pending clean bench-ind crossings \
@@ -81,7 +83,7 @@ model: ctrl
 # build/model/codes-CORNER/ and the tables in build/model/codes.txt. Run with make -j3.
 MODEL_CORNERS := tt ss_cold ff_hot
 model-codes: $(foreach corner,$(MODEL_CORNERS),build/model/codes-$(corner).done)
-	PYTHONPATH=. $(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
+	$(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
 
 build/model/codes-%.done: build/ctrl/catsy_ctrl.spice
 	mkdir -p build/model

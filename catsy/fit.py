@@ -21,8 +21,10 @@ def last_periods(record, quarter, periods=PERIODS):
 def printed(text, name):
     """A figure that a deck printed as `name = value`; missing or garbled is an error."""
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise ModelError(f"the log holds {len(found)} lines '{name} = ...', not one")
+    if not found:
+        raise ModelError(f"printed no {name}")
+    if len(found) > 1:
+        raise ModelError(f"printed {name} {len(found)} times")
     try:
         value = float(found[0])
     except ValueError:

@@ -31,14 +31,12 @@ def phase_axis():
     return 2 * math.pi * np.arange(POINTS) / POINTS
 
 
-def waveform(theta, lines):
-    """A real signal from its complex lines {k: amplitude}, where line k turns as exp(j k theta)."""
-    if len(theta) == POINTS and np.allclose(theta[:2], phase_axis()[:2]):
-        spectrum = np.zeros(POINTS // 2 + 1, dtype=complex)
-        for k, amplitude in lines.items():
-            spectrum[k] += amplitude * POINTS / 2
-        return np.fft.irfft(spectrum, POINTS)
-    return sum((amplitude * np.exp(1j * k * theta)).real for k, amplitude in lines.items())
+def waveform(lines):
+    """One period of a real signal from its complex lines {k: amplitude}, line k turning as exp(j k theta)."""
+    spectrum = np.zeros(POINTS // 2 + 1, dtype=complex)
+    for k, amplitude in lines.items():
+        spectrum[k] += amplitude * POINTS / 2
+    return np.fft.irfft(spectrum, POINTS)
 
 
 def line(signal, k):
@@ -51,13 +49,13 @@ def lines_of(signal):
     return 2 * np.fft.rfft(signal) / len(signal)
 
 
-def switching_wave(theta, weights):
+def switching_wave(weights):
     """The quads' switching at f/2: the square's series, each term scaled by the LO's own weight.
 
     weights[n] is the complex ratio of the n-th switching harmonic at the quad gates to that of
     an ideal square of the same timing, so weights {1: 1} alone is the square's fundamental.
     """
-    return waveform(theta, {2 * n: switching_coefficient(n) * weight for n, weight in weights.items()})
+    return waveform({2 * n: switching_coefficient(n) * weight for n, weight in weights.items()})
 
 
 # TRANSCONDUCTOR
@@ -67,17 +65,17 @@ def gm_current(voltage, g1, g3):
 
 
 # SINGLE-SIDEBAND MIXERS
-def mixer_currents(theta, divider_i, divider_q, lo_i, lo_q, g1, g3, gains=(1, 1, 1, 1)):
+def mixer_currents(divider_i, divider_q, lo_i, lo_q, g1, g3, gains=(1, 1, 1, 1)):
     """Tank currents of the I and Q mixers.
 
     The I tank adds the I-LO cell on the I divider output and takes away the Q-LO cell on the
     Q output, which gives cos(3 theta). The Q tank adds both, which gives sin(3 theta). gains
     scales the four cells (I-LO on I, Q-LO on Q, Q-LO on I, I-LO on Q) for mismatch.
     """
-    current_i = gm_current(waveform(theta, divider_i), g1, g3)
-    current_q = gm_current(waveform(theta, divider_q), g1, g3)
-    switch_i = switching_wave(theta, lo_i)
-    switch_q = switching_wave(theta, lo_q)
+    current_i = gm_current(waveform(divider_i), g1, g3)
+    current_q = gm_current(waveform(divider_q), g1, g3)
+    switch_i = switching_wave(lo_i)
+    switch_q = switching_wave(lo_q)
     first, second, third, fourth = gains
     return (first * switch_i * current_i - second * switch_q * current_q,
             third * switch_q * current_i + fourth * switch_i * current_q)
@@ -122,7 +120,7 @@ def tank_voltage(current, detuning, quality, law, law_detuning=None):
     drive = abs(lines[3]) * abs(tank_response(3, detuning, quality)) / abs(tank_response(3, reference, quality))
     swing = tank_swing(drive, law)
     scale = swing / abs(lines[3] * tank_response(3, detuning, quality))
-    return waveform(phase_axis(), {k: value * scale * tank_response(k, detuning, quality)
+    return waveform({k: value * scale * tank_response(k, detuning, quality)
                                    for k, value in lines.items()})
 
 
@@ -132,12 +130,11 @@ def limiter(voltage, knee):
     return np.tanh(voltage / 2 / knee) - np.tanh(-voltage / 2 / knee)
 
 
-def two_tone_fold_db(knee, tone, spur_dbc, points=POINTS):
+def two_tone_fold_db(knee, tone, spur_dbc):
     """f/4 out of the limiter over 3f/4 out, for 3f/4 and 5f/4 at one pin as in the buffer's bench."""
-    theta = 2 * math.pi * np.arange(points) / points
-    pin = tone * np.cos(3 * theta) + tone * 10 ** (spur_dbc / 20) * np.cos(5 * theta)
-    out = np.tanh(pin / knee)
-    return 20 * math.log10(abs(2 * np.mean(out * np.exp(-1j * theta))) / abs(2 * np.mean(out * np.exp(-3j * theta))))
+    pin = waveform({3: tone, 5: tone * 10 ** (spur_dbc / 20)})
+    lines = lines_of(np.tanh(pin / knee))
+    return ratio_db(lines[1], lines[3])
 
 
 def fit_knee(fold_db, tone, spur_dbc):
@@ -184,9 +181,8 @@ def predict(parameters, fvco=None, tank_f0=None, mismatch=None):
     mismatch = mismatch or {}
     fvco = parameters["fvco"] if fvco is None else fvco
     centre = parameters["tank_f0"] if tank_f0 is None else tank_f0
-    theta = phase_axis()
     divider_q = shifted(parameters["divider_q"], *mismatch.get("divider", (1.0, 0.0)))
-    current_i, current_q = mixer_currents(theta, parameters["divider_i"], divider_q,
+    current_i, current_q = mixer_currents(parameters["divider_i"], divider_q,
                                           parameters["lo_i"], parameters["lo_q"],
                                           parameters["gm_g1"], parameters["gm_g3"], mismatch.get("gains", (1, 1, 1, 1)))
     outputs = []

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from catsy import fit, model, noise, post, spectrum
+from catsy import codes, fit, model, noise, post, spectrum
 from catsy.model import ModelError
 from catsy.noise import NoiseError
 from catsy.spectrum import RecordError
@@ -25,11 +25,6 @@ BAND_POINTS = [2.40e9 + 0.01e9 * k for k in range(9)]
 
 class BenchError(RuntimeError):
     pass
-
-
-def code_for(mim):
-    """The datasheet's code table, as benches/parts/code.sp gives it."""
-    return 2 if mim < -0.5 else (6 if mim > 0.5 else 4)
 
 
 def compose(deck, header, netlist, parameters):
@@ -170,7 +165,7 @@ def main(argv):
     environment = dict(os.environ)
     folder = Path(environment["SIGNOFF_DIR"])
     fvco = float(environment.get("SIGNOFF_FVCO", BAND_CENTRE))
-    code = code_for(float(environment.get("SIGNOFF_PROC", "0")))
+    code = codes.code_table()(float(environment.get("SIGNOFF_MIM", environment.get("SIGNOFF_PROC", "0"))))
     # gen is the longest run, so it starts first and runs beside the block runs
     gen = None if argv[1:] == ["codes"] else start_gen(environment, fvco)
     try:
@@ -189,6 +184,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (BenchError, ModelError, NoiseError, RecordError, KeyError, ValueError, OSError) as error:
+    except (BenchError, codes.CodeTableError, ModelError, NoiseError, RecordError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,9 +8,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from catsy.codes import CodeTableError, code_table, mim_index
+
 ROOT = Path(__file__).resolve().parents[1]
 BAND_HZ = (2.40e9, 2.48e9)
-CODE_TABLE = ROOT / "benches/parts/code.sp"
 TIMEOUT_EXIT = 124
 
 # FIGURES SHOWN, BY BENCH
@@ -67,21 +68,6 @@ def read_config(path, seen=()):
         merged[key] += data.get(key, [])
     merged["own_corners"] = data.get("corner", [])
     return merged
-
-
-def code_table():
-    text = CODE_TABLE.read_text()
-    match = re.search(r"code=\{mim < -0\.5 \? (\d+) : \(mim > 0\.5 \? (\d+) : (\d+)\)\}", text)
-    if not match:
-        raise Unreadable("the code table has an unexpected form")
-    high, low, typical = (int(value) for value in match.groups())
-    return lambda mim: high if mim < -0.5 else low if mim > 0.5 else typical
-
-
-def mim_index(corner):
-    """The MIM corner that selects the code; it defaults to the process index, as in code.sp."""
-    params = corner.get("params", {})
-    return params.get("mim", params.get("proc", 0))
 
 
 def criteria(rows):
@@ -334,7 +320,7 @@ def main(argv):
         return 2
     try:
         passed = write(Path(argv[1]), Path(argv[2]), Path(argv[3]), argv[4:])
-    except (Unreadable, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
+    except (Unreadable, CodeTableError, OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     print(f"crossings: wrote {argv[3]}; {'every case meets its criterion' if passed else 'some cases fail'}")

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from catsy.fit import printed
+
 GEN_FIGURES = ["isrr_db", "isrr_tank_db", "tone_mv", "quad_db", "tank_mv", "wake_ns", "wake_isrr_db",
                "spur5_out_dbc", "idd_ma"]
 CODES = range(8)
@@ -24,21 +26,10 @@ def figures(log, names):
         text = log.read_text(errors="replace")
     except OSError:
         raise RunFailed(f"no log {log.name}") from None
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-        if not lines:
-            raise RunFailed(f"printed no {name}")
-        if len(lines) > 1:
-            raise RunFailed(f"printed {name} {len(lines)} times")
-        try:
-            value = float(lines[0])
-        except ValueError:
-            raise RunFailed(f"{name} is '{lines[0]}', not a number") from None
-        if not math.isfinite(value):
-            raise RunFailed(f"{name} is {value}")
-        found[name] = value
-    return found
+    try:
+        return {name: printed(text, name) for name in names}
+    except ValueError as error:
+        raise RunFailed(str(error)) from None
 
 
 def status(folder, name):

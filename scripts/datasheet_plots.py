@@ -12,8 +12,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
-
 import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
@@ -21,8 +19,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from catsy import spectrum  # noqa: E402
+from catsy.codes import code_table, mim_index  # noqa: E402
 from catsy.post import FINAL_NS, OUT_PAIRS, TANK_PAIRS, constant  # noqa: E402
-from crossings_table import code_table, mim_index  # noqa: E402
 from datasheet_data import find_point, point_folders  # noqa: E402
 
 LIMITS = ROOT / "signoff/catsy.limits.toml"

@@ -11,14 +11,15 @@ import re
 import sys
 from pathlib import Path
 
+from catsy.fit import printed
+
 
 def figures(folder):
-    text = Path(folder, "post.log").read_text()
-    found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
     try:
-        return float(found["tank_mv"]), float(found["gate_mv"])
-    except (KeyError, ValueError):
-        raise SystemExit(f"gen_epsilon: {folder}/post.log lacks tank_mv or gate_mv")
+        text = Path(folder, "post.log").read_text()
+        return printed(text, "tank_mv"), printed(text, "gate_mv")
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"gen_epsilon: {folder}: {error}")
 
 
 def main(argv):

@@ -18,13 +18,13 @@ def sweep(folder, log):
 
 
 def test_good_log_gives_every_figure(tmp_path):
-    [row] = sweep(tmp_path, "good.log")
+    [row] = sweep(tmp_path, "good.txt")
     assert row["failure"] == ""
     assert row["fout_hz"] == 2.4e9 and row["isrr_db"] == 45.31 and row["wake_isrr_db"] == 35.29
     assert set(data.GEN_FIGURES) <= set(row)
 
 
 def test_missing_figure_fails(tmp_path):
-    [row] = sweep(tmp_path, "missing.log")
+    [row] = sweep(tmp_path, "missing.txt")
     assert row["failure"] == "printed no wake_isrr_db"
     assert "wake_isrr_db" not in row and "isrr_db" not in row

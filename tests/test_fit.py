@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from catsy import fit, mismatch, model_bench
+from catsy import codes, fit, mismatch, model_bench
 from catsy.model import ModelError
 
 
@@ -19,8 +19,12 @@ def test_printed_figure_missing_twice_or_garbled(text):
         fit.printed(text, "fold_dbc")
 
 
-def test_code_table_matches_the_decks():
-    assert [model_bench.code_for(mim) for mim in (-1, 0, 1)] == [2, 4, 6]
+def test_code_table_from_the_decks(tmp_path):
+    assert [codes.code_table()(mim) for mim in (-1, 0, 1)] == [2, 4, 6]
+    garbled = tmp_path / "code.sp"
+    garbled.write_text(".param code={mim < 0 ? 2 : 4}\n")
+    with pytest.raises(codes.CodeTableError):
+        codes.code_table(garbled)
 
 
 # DECK COMPOSITION

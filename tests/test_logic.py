@@ -20,14 +20,14 @@ def test_steps_cover_every_order():
 
 
 def test_clean_bench_gives_no_failures():
-    assert logic.bench_failures(read("bench_clean.log")) == 0
+    assert logic.bench_failures(read("bench_clean.txt")) == 0
 
 
 def test_failures_are_counted():
-    assert logic.bench_failures(read("bench_failing.log")) == 3
+    assert logic.bench_failures(read("bench_failing.txt")) == 3
 
 
-@pytest.mark.parametrize("name", ["bench_short.log", "bench_cut.log", "bench_garbled.log"])
+@pytest.mark.parametrize("name", ["bench_short.txt", "bench_cut.txt", "bench_garbled.txt"])
 def test_bench_that_did_not_finish_fails(name):
     with pytest.raises(LogicError):
         logic.bench_failures(read(name))
@@ -41,18 +41,18 @@ def test_empty_bench_log_fails():
 # RESET
 
 def test_clean_reset_gives_no_unknowns():
-    assert logic.reset_unknowns(read("reset_clean.log")) == 0
+    assert logic.reset_unknowns(read("reset_clean.txt")) == 0
 
 
 def test_unknowns_are_counted():
-    assert logic.reset_unknowns(read("reset_unknown.log")) == 2
+    assert logic.reset_unknowns(read("reset_unknown.txt")) == 2
 
 
 def test_reset_printed_twice_fails():
     with pytest.raises(LogicError):
-        logic.reset_unknowns(read("reset_twice.log"))
+        logic.reset_unknowns(read("reset_twice.txt"))
 
 
 def test_reset_log_of_the_bench_fails():
     with pytest.raises(LogicError):
-        logic.reset_unknowns(read("bench_clean.log"))
+        logic.reset_unknowns(read("bench_clean.txt"))

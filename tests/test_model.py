@@ -36,9 +36,8 @@ def test_switching_series_closed_form():
 
 
 def test_switching_wave_of_a_square():
-    theta = model.phase_axis()
     # a square of cosine timing has alternating signs on its odd terms
-    wave = model.switching_wave(theta, {n: (-1) ** ((n - 1) // 2) for n in range(1, 400, 2)})
+    wave = model.switching_wave({n: (-1) ** ((n - 1) // 2) for n in range(1, 400, 2)})
     assert np.median(np.abs(wave)) == pytest.approx(1, abs=0.01)
     assert model.line(wave, 2) == pytest.approx(4 / math.pi, rel=1e-6)
     assert abs(model.line(wave, 6)) == pytest.approx(4 / (3 * math.pi), rel=1e-6)
@@ -53,8 +52,7 @@ def test_model_image_from_a_known_phase_error():
     """A 2 degree divider error gives the closed form's rejection ahead of the tank."""
     error = math.radians(2)
     parameters = ideal_parameters(divider_q={1: -0.28j * np.exp(1j * error), 3: 0j, 5: 0j, 7: 0j})
-    theta = model.phase_axis()
-    current_i, _ = model.mixer_currents(theta, parameters["divider_i"], parameters["divider_q"],
+    current_i, _ = model.mixer_currents(parameters["divider_i"], parameters["divider_q"],
                                         parameters["lo_i"], parameters["lo_q"], parameters["gm_g1"], 0.0)
     measured = model.ratio_db(model.line(current_i, 3), model.line(current_i, 1))
     assert measured == pytest.approx(model.image_rejection_db(1.0, 2.0), abs=0.05)
@@ -63,8 +61,7 @@ def test_model_image_from_a_known_phase_error():
 def test_swapped_quadrature_turns_backward():
     """With the f/4's I and Q swapped, the mixers take the difference: the whole tone lands at f/4."""
     swapped = ideal_parameters(divider_q={1: 0.28j, 3: 0j, 5: 0j, 7: 0j})
-    theta = model.phase_axis()
-    current_i, current_q = model.mixer_currents(theta, swapped["divider_i"], swapped["divider_q"],
+    current_i, current_q = model.mixer_currents(swapped["divider_i"], swapped["divider_q"],
                                                 swapped["lo_i"], swapped["lo_q"], swapped["gm_g1"], 0.0)
     full = model.switching_coefficient(1) * swapped["gm_g1"] * 0.28
     for current in (current_i, current_q):
@@ -74,8 +71,7 @@ def test_swapped_quadrature_turns_backward():
 
 def test_swapped_outputs_reverse_the_quadrature():
     parameters = ideal_parameters(tank_q=8.0)
-    theta = model.phase_axis()
-    current_i, current_q = model.mixer_currents(theta, parameters["divider_i"], parameters["divider_q"],
+    current_i, current_q = model.mixer_currents(parameters["divider_i"], parameters["divider_q"],
                                                 parameters["lo_i"], parameters["lo_q"], parameters["gm_g1"], 0.0)
     assert model.quadrature_db(current_i, current_q) > 60
     assert model.quadrature_db(current_q, current_i) < -60
@@ -107,8 +103,7 @@ def test_divider_third_harmonic_lands_on_the_image():
     hd3 = 0.1
     parameters = ideal_parameters(divider_i={1: 0.28 + 0j, 3: 0.028 + 0j, 5: 0j, 7: 0j},
                                   divider_q={1: -0.28j, 3: 0.028j, 5: 0j, 7: 0j})
-    theta = model.phase_axis()
-    current_i, _ = model.mixer_currents(theta, parameters["divider_i"], parameters["divider_q"],
+    current_i, _ = model.mixer_currents(parameters["divider_i"], parameters["divider_q"],
                                         parameters["lo_i"], parameters["lo_q"], parameters["gm_g1"], 0.0)
     assert abs(model.line(current_i, 1)) / abs(model.line(current_i, 3)) == pytest.approx(hd3, rel=1e-6)
     tank = model.predict(parameters)["isrr_tank_db"]
