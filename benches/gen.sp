@@ -14,12 +14,6 @@ RSUP vsup vdd 1
 .include parts/en.sp
 VENS ens 0 pulse(0 {vdd} {ten-50p} 50p 50p 1 2)
 .include parts/dut.sp
-
-* DRIVE STEP
-* make gen-epsilon steps the divider's tail bias by +-1 dB with a bench current into its mirror
-* line, so that the f/4 and with it the mixers' drive move by 1 dB. It is zero in every row.
-.param drive_ua=0
-IDRIVE vdd xtop.nb_div {drive_ua*1e-6}
 VTEN ten_v 0 {ten}
 RTEN ten_v 0 1meg
 

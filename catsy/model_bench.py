@@ -27,7 +27,7 @@ class BenchError(RuntimeError):
     pass
 
 
-def compose(deck, header, netlist, parameters):
+def compose(deck, header, netlist, parameters, extra=()):
     lines = deck.read_text().split("\n")
     body = []
     for text in lines[1:]:
@@ -37,17 +37,18 @@ def compose(deck, header, netlist, parameters):
         body.append(text)
     end = max(k for k, text in enumerate(body) if text.strip().lower() == ".end")
     settings = [f".param {name}={value}" for name, value in parameters.items()]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body[:end] + settings + body[end:])
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"'] + body[:end] + list(extra)
+                     + settings + body[end:])
 
 
 class Run:
     """One ngspice run of a deck in a folder of its own, started now and waited for later."""
 
-    def __init__(self, name, deck, parameters, environment):
+    def __init__(self, name, deck, parameters, environment, extra=()):
         self.name = name
         self.folder = Path(environment["SIGNOFF_DIR"]) / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        text = compose(ROOT / deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], parameters)
+        text = compose(ROOT / deck, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], parameters, extra)
         (self.folder / "run.sp").write_text(text)
         self.log_file = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder,
@@ -110,9 +111,9 @@ def fit_blocks(environment, fvco, code, common, load_run):
     return fit.settle_swing(parameters, qualities)
 
 
-def start_gen(environment, fvco):
+def start_gen(environment, fvco, extra=()):
     return Run("gen", "benches/gen.sp", {"vdd": environment["SIGNOFF_VDD"],
-                                         "proc": environment.get("SIGNOFF_PROC", "0"), "fvco": fvco}, environment)
+                                         "proc": environment.get("SIGNOFF_PROC", "0"), "fvco": fvco}, environment, extra)
 
 
 def compare(environment, folder, gen, parameters):
@@ -128,6 +129,9 @@ def compare(environment, folder, gen, parameters):
     for name in ("isrr_db", "isrr_tank_db", "tank_mv", "spur5_tank_dbc", "spur5_out_dbc", "quad_db"):
         print(f"gen_{name} = {measured[name]:.4g}")
     print(f"tank_q = {parameters['tank_q']:.4g}")
+    # a memoryless limiter folds at most about 6 dB below its input; the bench may fold more
+    print(f"buffer_fold_db = {parameters['buffer_fold_db']:.4g}")
+    print(f"limiter_fold_db = {model.two_tone_fold_db(parameters['buffer_knee'], fit.BUFFER_TONE, -32.0) + 32.0:.4g}")
     print(f"isrr_err_db = {abs(predicted['isrr_db'] - measured['isrr_db']):.4g}")
     for name, value in estimate.items():
         print(f"{name} = {value:.4g}")

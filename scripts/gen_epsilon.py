@@ -16,7 +16,7 @@ from catsy.fit import printed
 
 def figures(folder):
     try:
-        text = Path(folder, "post.log").read_text()
+        text = Path(folder, "command.log").read_text()
         return printed(text, "tank_mv"), printed(text, "gate_mv")
     except (OSError, ValueError) as error:
         raise SystemExit(f"gen_epsilon: {folder}: {error}")

@@ -83,7 +83,9 @@ row's 0.155 dB).
 
 `make gen-epsilon` stepped the mixers' drive by plus and minus 1 dB in gen at band centre (a bench
 current on the divider's tail line moves the f/4 at the Gm gates by 0.97 dB) at commit b057935 (the
-design of 5958b46). The tank's epsilon, 1 - d ln(drive) / d ln(swing), is -0.46 and -0.54 at tt,
+design of 5958b46). The bench `gen_step` adds that current to a copy of gen's deck, so the deck of
+the rows carries no such source; a rerun of the upward step at tt on commit 30a1f42's successor gave
+the same 619.3 mV and 168.7 mV. The tank's epsilon, 1 - d ln(drive) / d ln(swing), is -0.46 and -0.54 at tt,
 -0.31 and -0.41 at ss_cold and -0.28 and -0.33 at ff_hot for the step down and up, against
 -0.40, -0.34 and -0.30 from the load bench at 0.6 V, so the load bench, with the quads and
 buffers in it, sees the load as gen does.
