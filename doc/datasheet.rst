@@ -167,7 +167,7 @@ Each figure is the worst over the signoff corners (tt 1.8 V 27 C, ss 1.62 V -40 
 the figure comes from the generator with the drawn core extracted, a schematic bench, the model
 or the logic's own tools.
 
-.. list-table:: Rows of the specification (clean-clone CI of commit 5958b46, 2026-12-21)
+.. list-table:: Rows of the specification (clean-clone CI of commit 601445d, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -310,7 +310,7 @@ or the logic's own tools.
      - ss_cold, 2.48 GHz
      - extracted
 
-.. list-table:: Rows of our own (clean-clone CI of commit 5958b46, 2026-12-21)
+.. list-table:: Rows of our own (clean-clone CI of commit 601445d, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -456,7 +456,9 @@ of its own at band centre and compares. At tt it gives:
 
 The model leaves out the sources of quadrature error that the transistors show (45 dB against
 61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low. The rejection
-error, 1.5 dB, is the figure of the model_agree row (at most 3 dB).
+error, 1.5 dB, is the figure of the model_agree row (at most 3 dB). The bench also prints the
+buffer bench's fold beside the limiter's: at tt the buffer folds 5f/4 onto f/4 at -5.92 dB and
+the fitted limiter at -6.19 dB, the most that a memoryless limiter gives.
 
 Code sweeps
 ~~~~~~~~~~~
@@ -537,7 +539,7 @@ four Gilbert cells its own gain, and each tank its own f0.
      - 44.7 dB
      - 46.0 dB
      - 45.1 dB
-   * - Transistors, 20 seeds of isrr_mismatch (clean-clone CI of commit 5958b46, 2026-12-21)
+   * - Transistors, 20 seeds of isrr_mismatch (clean-clone CI of commit 601445d, 2026-12-21)
      - 43.7 dB
      - 44.8 dB
      -

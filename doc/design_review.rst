@@ -103,7 +103,7 @@ First review
      - costs the 30 min aim
      - The circuit faults aim at pd (one run at ff_hot) and model_q (the model bench at tt), the
        layout fault at core_main, the core's short bench, and the logic fault at logic_bench.
-     - CI wall time of a clean clone in the README: 46 minutes for commit 5958b46, above the 30 minute aim.
+     - CI wall time of a clean clone in the README: 46 minutes for commit 601445d, above the 30 minute aim.
    * - R13
      - A model without the buffer predicts 45 dB where the transistors give about 35 dB.
      - blocks model_agree

@@ -28,7 +28,7 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 5958b46 on 2026-12-21, which runs
+Every figure below comes from the clean-clone `.ci/run` of commit 601445d on 2026-12-21, which runs
 `signoff run` on both configurations. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
@@ -75,7 +75,7 @@ Rows of our own:
 The thin margins are at ss_cold: main (1.7 dB) and wake_isrr (0.5 dB).
 
 `make gen-long` ran the same deck for 250 ns at every corner and band point on 2026-12-21, on
-the design of c2bebd6, which is the design of 5958b46. Against the 120 ns record, isrr,
+the design of c2bebd6, which is the design of 601445d. Against the 120 ns record, isrr,
 quadrature, tone, wake and wake_isrr agree within 0.25 dB (or 0.01 ns) everywhere. The tank
 swing agrees within 0.12 dB at tt and ff_hot, but at ss_cold at band centre it is 610 mV at
 250 ns against 573 mV at 120 ns, 0.53 dB apart, because the ss_cold tank still creeps (the drift
@@ -83,12 +83,12 @@ row's 0.155 dB).
 
 `make gen-epsilon` stepped the mixers' drive by plus and minus 1 dB in gen at band centre (a bench
 current on the divider's tail line moves the f/4 at the Gm gates by 0.97 dB) at commit b057935 (the
-design of 5958b46). The bench `gen_step` adds that current to a copy of gen's deck, so the deck of
-the rows carries no such source; a rerun of the upward step at tt on commit 30a1f42's successor gave
-the same 619.3 mV and 168.7 mV. The tank's epsilon, 1 - d ln(drive) / d ln(swing), is -0.46 and -0.54 at tt,
--0.31 and -0.41 at ss_cold and -0.28 and -0.33 at ff_hot for the step down and up, against
--0.40, -0.34 and -0.30 from the load bench at 0.6 V, so the load bench, with the quads and
-buffers in it, sees the load as gen does.
+design of 601445d). The bench `gen_step` adds that current to a copy of gen's deck, so the deck of
+the rows carries no such source. A rerun of the upward step at tt through that bench gave the same
+619.3 mV of tank and 168.7 mV at the gates. The tank's epsilon, 1 - d ln(drive) / d ln(swing),
+is -0.46 and -0.54 at tt, -0.31 and -0.41 at ss_cold and -0.28 and -0.33 at ff_hot for the step
+down and up, against -0.40, -0.34 and -0.30 from the load bench at 0.6 V, so the load bench, with
+the quads and buffers in it, sees the load as gen does.
 
 ### Block benches
 
@@ -214,7 +214,7 @@ on that copy.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 5958b46 took 46 minutes of wall time on 8 cores (308 CPU
+The clean-clone `.ci/run` of commit 601445d took 46 minutes of wall time on 8 cores (304 CPU
 minutes), above the 30 minutes that CI aims at. The generator's spec check took 36 minutes, its
 four faults 5 minutes (the model fault reruns the model bench, which runs gen beside its block
 decks) and the core's configuration 6 minutes. Most of the time is gen: 32 runs of 120 ns on the
