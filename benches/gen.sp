@@ -4,7 +4,7 @@ Catsy whole generator from EN to a settled LO
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param ten=2n tstop=120n
+.param ten=2n tstop=120n tmax=4p
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}
@@ -19,7 +19,7 @@ RTEN ten_v 0 1meg
 
 * The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) i(vsup) v(fvco_v) v(ten_v)
-.tran 2p {tstop} 0 4p
+.tran 2p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
