@@ -17,6 +17,9 @@ from catsy.spectrum import RecordError
 OUTPUTS = ("v(out_ip)", "v(out_in)", "v(out_qp)", "v(out_qn)")
 OUT_PAIRS = (("v(out_ip)", "v(out_in)"), ("v(out_qp)", "v(out_qn)"))
 TANK_PAIRS = (("v(xtop.tip)", "v(xtop.tin)"), ("v(xtop.tqp)", "v(xtop.tqn)"))
+# drain and source of each Gm device in the extracted core
+GM_DEVICES = tuple((f"v(xtop.xcore.xg{cell}_d{side})", f"v(xtop.xcore.xg{cell}_s{side})")
+                   for cell in "abcd" for side in "pn")
 CORE_TANKS = (("v(tip)", "v(tin)"), ("v(tqp)", "v(tqn)"))
 FINAL_NS = 20.0
 WAKE_WINDOW_NS = 20.0
@@ -64,6 +67,7 @@ def gen(record):
     yield "quad_db", spectrum.quadrature_db(record, *OUT_PAIRS, fvco, start, stop)
     yield "idd_ma", time_mean(record, record.signal("idd"), start, stop) * 1e3
     yield "isrr_tank_db", spectrum.isrr_db(record, TANK_PAIRS, fvco, start, stop)
+    yield "quad_tank_db", spectrum.quadrature_db(record, *TANK_PAIRS, fvco, start, stop)
     yield "tank_mv", min(abs(spectrum.phasor(record, spectrum.differential(record, *pair), 3 * quarter, start, stop))
                          for pair in TANK_PAIRS) * 1e3
     yield "tank_drift_db", max(abs(drift_db(record, pair, fvco, start, stop)) for pair in TANK_PAIRS)
@@ -77,6 +81,8 @@ def gen(record):
     drains = [record.signal(name)[inside] for name in ("v(xtop.tip)", "v(xtop.tin)")]
     sources = [record.signal(name)[inside] for name in ("v(xtop.xcore.xga_dp)", "v(xtop.xcore.xga_dn)")]
     yield "quad_vds_min_mv", min(float(np.min(drain - source)) for drain in drains for source in sources) * 1e3
+    yield "gm_vds_min_mv", min(float(np.min(record.signal(drain)[inside] - record.signal(source)[inside]))
+                               for drain, source in GM_DEVICES) * 1e3
     yield "tank_dc_mv", time_mean(record, (record.signal("v(xtop.tip)") + record.signal("v(xtop.tin)")) / 2,
                                   start, stop) * 1e3
     # f/4 at the Gm gates of the first I cell, the mixers' drive
@@ -138,6 +144,16 @@ def gilbert(record):
     yield "gm_hd3_dbc", -spectrum.ratio_db(fundamental, spectrum.phasor(record, current, 3 * quarter, begin, stop))
     inside = record.time >= begin
     yield "tail_min_mv", min(record.signal(name)[inside].min() for name in ("v(xg.sp)", "v(xg.sn)")) * 1e3
+
+    # switching cells, over the same whole f/4 periods
+    yield "gate_mv", abs(spectrum.phasor(record, record.signal("sgate"), quarter, begin, stop)) * 1e3
+    devices = [(f"v(xs{cell}.d{side})", f"v(xs{cell}.s{side})", f"vdsat_{label}{number}")
+               for cell, label in (("1", "a"), ("2", "b")) for number, side in (("1", "p"), ("2", "n"))]
+    drain_source = [(record.signal(drain) - record.signal(source))[inside] for drain, source, _ in devices]
+    saturation = [record.signal(name)[inside] for _, _, name in devices]
+    yield "gm_vdsat_mv", max(float(values.max()) for values in saturation) * 1e3
+    yield "gm_vds_min_mv", min(float(values.min()) for values in drain_source) * 1e3
+    yield "gm_margin_mv", min(float((values - limit).min()) for values, limit in zip(drain_source, saturation)) * 1e3
 
 
 BENCHES = {"gen": gen, "core": core, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert}

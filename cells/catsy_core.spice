@@ -1,12 +1,24 @@
 .subckt catsy_core TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
-* LO LOW-PASS
+* LO COUPLING AND LOW-PASS
+* The pins' DC (VDD-0.35 V) left the Gm pairs in triode at ss, so each line is AC-coupled and
+* its quad gates are biased at VDD. The gates then swing from about VDD-0.2 V to VDD+0.26 V,
+* which keeps under 1.5 V across the quads' oxide, since their sources sit near 0.7 V.
+XCLIP LIPC LO2_IP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1 ; 0.8 pF against about 0.2 pF of gates and line
+XCLIN LINC LO2_IN sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
+XCLQP LQPC LO2_QP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
+XCLQN LQNC LO2_QN sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
 * 580 ohm of poly and the gates of four quad devices put a pole near 2 GHz. It takes the LO's
 * 3rd harmonic down by about 6 dB more than its fundamental, and so the 5f/4 that the buffers
 * fold onto the image.
-XRIP LO2_IP LIP sky130_fd_pr__res_generic_po W=1 L=12
-XRIN LO2_IN LIN sky130_fd_pr__res_generic_po W=1 L=12
-XRQP LO2_QP LQP sky130_fd_pr__res_generic_po W=1 L=12
-XRQN LO2_QN LQN sky130_fd_pr__res_generic_po W=1 L=12
+XRIP LIPC LIP sky130_fd_pr__res_generic_po W=1 L=12
+XRIN LINC LIN sky130_fd_pr__res_generic_po W=1 L=12
+XRQP LQPC LQP sky130_fd_pr__res_generic_po W=1 L=12
+XRQN LQNC LQN sky130_fd_pr__res_generic_po W=1 L=12
+* 10 kOhm to VDD, a corner near 20 MHz with the coupling cap; in sleep the gates stay at VDD
+XRBIP LIP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
+XRBIN LIN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
+XRBQP LQP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
+XRBQN LQN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
 
 * SSB-I: cos(a)cos(b) - sin(a)sin(b), the second cell's outputs crossed
 XGA TIP TIN LIP LIN I4P I4N VGM NB_GC VSS catsy_gilbert

@@ -5,8 +5,10 @@
 
 # DEVICE SIZES, NAMED AFTER THE SCHEMATIC INSTANCES
 # w and l in um; a MOS w is its total width over nf fingers, as in the schematic.
-# LO low-pass (catsy_core): XRIP XRIN XRQP XRQN
+# LO coupling and low-pass (catsy_core): XCLIP..XCLQN, XRIP..XRQN, bias XRBIP..XRBQN
+set CORE_XCLIP  {w 20 l 20}
 set CORE_XRIP   {w 1 l 12}
+set CORE_XRBIP  {w 0.69 l 20}
 # Gilbert cell (catsy_gilbert): XCIP XCIN, XRGP XRGN, XM1 XM2, XRD, XM5 XM6, XM7 to XM10
 set GC_XCIP     {w 11 l 11}
 set GC_XRGP     {w 0.69 l 10}
@@ -779,11 +781,12 @@ proc lab {name layer x0 y0 x1 y1} {
 # lines, the Gilbert cells (near the axis XGA and XGD on the LI lines, far out XGB and XGC
 # on the LQ lines), the LO lines, the two tank lines (TP under TN, m4 and m5 together), then
 # the PNR load near the axis and the cap array outside it, with the array's switch lines and
-# supplies and the VBP line taken to the axis. The LO resistors stand in the axis column.
+# supplies and the VBP line taken to the axis. The LO resistors stand in the axis column, the
+# gate bias resistors above the LO lines, and the LO coupling caps in a row under the core.
 # XGB's outputs and f/4 inputs are both crossed, which is the same circuit as the schematic's
 # crossed outputs, so all four cells drive their tank the same way round.
 proc draw_top {} {
-    global GC PNR ARR CORE_XRIP PORTS TOP
+    global GC PNR ARR CORE_XCLIP CORE_XRIP CORE_XRBIP PORTS TOP
     set PORTS {}
     draw_gc
     draw_pnr
@@ -852,21 +855,60 @@ proc draw_top {} {
     foreach net {I4P I4N Q4P Q4N} { lab $net m2 -0.5 [lindex $fy($net) 0] 0.5 [lindex $fy($net) 1] }
 
     # LO LOW-PASS RESISTORS IN THE AXIS COLUMN
+    # Each line's coupling cap lies under the core, mirrored about the axis: LIP and LIN outside,
+    # LQP and LQN inside. Its top plate reaches the resistor's m3 riser on an m4 track, the
+    # outer pair above the inner pair, so no two tracks cross.
     set rl [expr {[size $CORE_XRIP l] / 2.0}]
+    set bc [gen sky130_fd_pr__cap_mim_m3_1 xclip [list w [size $CORE_XCLIP w] l [size $CORE_XCLIP l]]]
+    foreach inst {xclqp xclqn xclin} { gen sky130_fd_pr__cap_mim_m3_1 $inst [list w [size $CORE_XCLIP w] l [size $CORE_XCLIP l]] }
+    set wc [wid $bc]; set hc [hgt $bc]
+    set yC [expr {-5.0 - $hc}]
+    set yP [sn [expr {$yC - 1.5}]]
+    set ctrack(0) {-1.6 -0.8}; set ctrack(1) {-3.0 -2.2}
     set k 0
-    foreach inst {xrip xrqp xrqn xrin} net {LIP LQP LQN LIN} port {LO2_IP LO2_QP LO2_QN LO2_IN} {
+    foreach inst {xrip xrqp xrqn xrin} cap {xclip xclqp xclqn xclin} net {LIP LQP LQN LIN} port {LO2_IP LO2_QP LO2_QN LO2_IN} {
         gen sky130_fd_pr__res_generic_po $inst $CORE_XRIP
         set b [put $inst [expr {-6.5 + $k * 3.3}] [expr {$yF + 33.5}]]
-        incr k
         set rx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
         set ry [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
         set hw [expr {min([size $CORE_XRIP w] / 2.0 - 0.2, 0.3)}]
         p m1 [expr {$rx - $hw}] [expr {$ry + $rl + 0.5}] [expr {$rx + $hw}] [lindex $ly($net) 1]
         p via1 [expr {$rx - 0.13}] [expr {[lindex $ly($net) 0] + 0.1}] [expr {$rx + 0.13}] [expr {[lindex $ly($net) 1] - 0.1}]
         vs 1 3 [expr {$rx - $hw + 0.05}] [expr {$ry - $rl - 1.6}] [expr {$rx + $hw - 0.05}] [expr {$ry - $rl - 0.6}] 0.05
-        p m3 [expr {$rx - 0.4}] 0 [expr {$rx + 0.4}] [expr {$ry - $rl - 0.55}]
-        set lo($port) [list [expr {$rx - 0.4}] [expr {$rx + 0.4}]]
+        # coupling cap, its track and the port on its bottom plate
+        set xc [expr {($k - 2) * ($wc + 2.0) + 1.0}]
+        set bb [put $cap $xc $yC]
+        set cx [expr {$xc + $wc / 2.0}]
+        lassign $ctrack([expr {$k == 0 || $k == 3 ? 0 : 1}]) t0 t1
+        p m4 [expr {$cx - 2.0}] [expr {$yC + $hc - 1.5}] [expr {$cx + 2.0}] $t1
+        p m4 [expr {min($cx - 2.0, $rx - 0.4)}] $t0 [expr {max($cx + 2.0, $rx + 0.4)}] $t1
+        p via3 [expr {$rx - 0.3}] [expr {$t0 + 0.1}] [expr {$rx + 0.3}] [expr {$t1 - 0.1}]
+        p m3 [expr {$rx - 0.4}] $t0 [expr {$rx + 0.4}] [expr {$ry - $rl - 0.55}]
+        p m3 [expr {$cx - 0.4}] $yP [expr {$cx + 0.4}] [expr {$yC + 0.1}]
+        set lo($port) [list [expr {$cx - 0.4}] [expr {$cx + 0.4}]]
+        set rxs($net) $rx
+        incr k
     }
+
+    # GATE BIAS RESISTORS ABOVE THE LO LINES, TOPS ON VDD
+    set br [gen sky130_fd_pr__res_high_po_0p69 xrbip $CORE_XRBIP]
+    foreach inst {xrbqp xrbqn xrbin} { gen sky130_fd_pr__res_high_po_0p69 $inst $CORE_XRBIP }
+    set wr [wid $br]; set hr [hgt $br]
+    set bl [expr {[size $CORE_XRBIP l] / 2.0}]
+    set yR [sn [expr {[lindex $ly(LQN) 1] + 1.0}]]
+    set ryc [expr {$yR + $hr / 2.0}]
+    set rtop [list [expr {$ryc + $bl + 0.5}] [expr {$ryc + $bl + 1.3}]]
+    set rbot [list [expr {$ryc - $bl - 1.3}] [expr {$ryc - $bl - 0.5}]]
+    foreach inst {xrbip xrbqp xrbqn xrbin} net {LIP LQP LQN LIN} {
+        set rx $rxs($net)
+        put $inst [sn [expr {$rx - $wr / 2.0}]] $yR
+        p m1 [expr {$rx - 0.2}] [lindex $ly($net) 0] [expr {$rx + 0.2}] [lindex $rbot 1]
+        p via1 [expr {$rx - 0.13}] [expr {[lindex $ly($net) 0] + 0.1}] [expr {$rx + 0.13}] [expr {[lindex $ly($net) 1] - 0.1}]
+        p via1 [expr {$rx - 0.13}] [expr {[lindex $rtop 0] + 0.1}] [expr {$rx + 0.13}] [expr {[lindex $rtop 1] - 0.1}]
+    }
+    lassign $rtop r0 r1
+    p m2 [expr {$rxs(LIP) - 0.3}] $r0 [expr {max(4.1, $rxs(LIN) + 0.3)}] $r1
+    p via2 2.6 [expr {$r0 + 0.1}] 4.0 [expr {$r1 - 0.1}]
 
     # LOADS
     array set up [dict get $ARR up]
@@ -913,7 +955,7 @@ proc draw_top {} {
             p m2 [expr {min(0, $x0)}] [expr {$yB + $y0}] [expr {max(0, $x1)}] [expr {$yB + $y1}]
         }
     }
-    foreach port {LO2_IP LO2_IN LO2_QP LO2_QN} { lab $port m3 [lindex $lo($port) 0] 0 [lindex $lo($port) 1] 1.0 }
+    foreach port {LO2_IP LO2_IN LO2_QP LO2_QN} { lab $port m3 [lindex $lo($port) 0] $yP [lindex $lo($port) 1] [expr {$yP + 1.0}] }
 
     # SUPPLIES: VDD on m5 from the PNR plates across the axis and up to the arrays' VDD track,
     # VSS on m4 from the Gilbert cells' strap up the axis to the arrays' VSS track
@@ -922,7 +964,7 @@ proc draw_top {} {
     lassign $up(VDD) v0 v1
     p m5 -4.5 [expr {$yB + $y0}] 4.5 [expr {$yB + $v1 + 0.2}]
     vs 2 3 2.6 [expr {$yB + $v0 + 0.1}] 4.0 [expr {$yB + $v1 - 0.1}] 0.1
-    p m3 2.5 [expr {$yB + $v0 - 1.8}] 4.1 [expr {$yB + $v1}]
+    p m3 2.5 [lindex $rtop 0] 4.1 [expr {$yB + $v1}]
     vs 3 5 2.6 [expr {$yB + $v0 - 1.7}] 4.0 [expr {$yB + $v0 - 0.3}] 0.1
     lassign $up(VSS) s0 s1
     lassign [dict get $GC vss] y0 y1
@@ -974,7 +1016,7 @@ proc draw_top {} {
     lassign [tr $pp [dict get $PNR vddx]] x0 x1
     route "VDD PNR" [list [list m5 [expr {$a + 2.0}] [expr {$v1 - $v0}]] [list {m4 m5} [expr {$x1 - $a - 2.0}] [expr {$v1 - $v0}]]]
 
-    set TOP [dict create a $a yF $yF yL0 $yL0 yT0 $yT0 wT $wT yB $yB yTop $yTop xE $xE]
+    set TOP [dict create a $a yP $yP yF $yF yL0 $yL0 yT0 $yT0 wT $wT yB $yB yTop $yTop xE $xE]
 }
 
 # MAIN
