@@ -14,11 +14,12 @@ XRIP LIPC LIP sky130_fd_pr__res_generic_po W=1 L=12
 XRIN LINC LIN sky130_fd_pr__res_generic_po W=1 L=12
 XRQP LQPC LQP sky130_fd_pr__res_generic_po W=1 L=12
 XRQN LQNC LQN sky130_fd_pr__res_generic_po W=1 L=12
-* 10 kOhm to VDD, a corner near 20 MHz with the coupling cap; in sleep the gates stay at VDD
-XRBIP LIP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
-XRBIN LIN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
-XRBQP LQP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
-XRBQN LQN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=20
+* 5 kOhm to VDD settles the gates in about 5 ns with the coupling cap. At 10 kOhm the LO's
+* start-up offset lasted into the wake window and took the early image rejection down.
+XRBIP LIP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XRBIN LIN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XRBQP LQP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XRBQN LQN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
 
 * SSB-I: cos(a)cos(b) - sin(a)sin(b), the second cell's outputs crossed
 XGA TIP TIN LIP LIN I4P I4N VGM NB_GC VSS catsy_gilbert

@@ -8,7 +8,7 @@
 # LO coupling and low-pass (catsy_core): XCLIP..XCLQN, XRIP..XRQN, bias XRBIP..XRBQN
 set CORE_XCLIP  {w 20 l 20}
 set CORE_XRIP   {w 1 l 12}
-set CORE_XRBIP  {w 0.69 l 20}
+set CORE_XRBIP  {w 0.69 l 10}
 # Gilbert cell (catsy_gilbert): XCIP XCIN, XRGP XRGN, XM1 XM2, XRD, XM5 XM6, XM7 to XM10
 set GC_XCIP     {w 11 l 11}
 set GC_XRGP     {w 0.69 l 10}

@@ -35,8 +35,12 @@ VLIP slip 0 pulse({vdd-0.6} {vdd-0.1} 0 {edge} {edge} {period2/2-edge} {period2}
 VLIN slin 0 pulse({vdd-0.1} {vdd-0.6} 0 {edge} {edge} {period2/2-edge} {period2})
 RLIP slip lo2_ip 50
 RLIN slin lo2_in 50
-XRIP lo2_ip lip sky130_fd_pr__res_generic_po W=1 L=12
-XRIN lo2_in lin sky130_fd_pr__res_generic_po W=1 L=12
+XCLIP lipc lo2_ip sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
+XCLIN linc lo2_in sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
+XRIP lipc lip sky130_fd_pr__res_generic_po W=1 L=12
+XRIN linc lin sky130_fd_pr__res_generic_po W=1 L=12
+XRBIP lip vdd 0 sky130_fd_pr__res_high_po W=0.69 L=10
+XRBIN lin vdd 0 sky130_fd_pr__res_high_po W=0.69 L=10
 
 * F/4 FROM THE DIVIDER'S OUTPUT NETWORK
 * A current into the divider buffer's load and second pole, Q lagging I. At i4=0.1 mA peak

@@ -18,7 +18,7 @@ entry), and signoff checks it against the schematic and Magic's capacitance.
 
 ## What is drawn
 
-The core is 217.5 um wide and 182.4 um high. The Q half lies right of the axis and the I half
+The core is 217.5 um wide and 204.7 um high. The Q half lies right of the axis and the I half
 is its mirror image, so every route of one tank is the mirror of the other's.
 
 - **Gilbert cell** (drawn once, placed four times). Bottom to top: the two input MIMs with the
@@ -43,10 +43,15 @@ is its mirror image, so every route of one tank is the mirror of the other's.
   Each tank has two lines (TP under TN), each m4 and m5 together, 12 um wide, with the tank
   ports at the outer end. The array's switch lines, its VDD and VSS and the PNR's VBP line run
   to the axis, where the VDD strap (m5) and the VSS strap (m4) join the halves. The four LO
-  resistors stand in the axis column.
+  resistors stand in the axis column, and the four gate bias resistors above the LO lines, with
+  their tops on an m2 bar that an m3 riser takes up to the VDD strap.
+- **LO coupling caps** (XCLIP..XCLQN, 20 x 20 um) lie in a row under the core, mirrored about
+  the axis, LIP and LIN outside and LQP and LQN inside. Each top plate reaches its resistor's m3
+  riser on an m4 track under the f/4 lines, the outer pair's tracks above the inner pair's.
 - **Ports** are labelled in the top cell in the schematic's order: tank ports at the outer ends
-  of the tank lines, CTI and CTQ and the array lines at the top, LO2 and f/4 ports at the bottom,
-  VGM, NB_GC, VBP, VDD and VSS on their straps at the axis.
+  of the tank lines, CTI and CTQ and the array lines at the top, the LO2 ports on the coupling
+  caps' bottom plates at the bottom edge, the f/4 ports on their lines, and VGM, NB_GC, VBP, VDD
+  and VSS on their straps at the axis.
 
 ## Matching
 
@@ -57,6 +62,7 @@ is its mirror image, so every route of one tank is the mirror of the other's.
 | tails (XM5, XM6) | 2 x 2 common centroid of 20-finger pieces |
 | PNR pair | ABBA halves, coupling caps mirrored about the pair's centre |
 | cap array | P side mirrors N side; bit 2 fills the outer columns, bits 1 and 0 the inner ones; ring of dummies |
+| LO coupling caps | one row mirrored about the axis, the I pair outside, the Q pair inside |
 | I and Q | the I half is the mirror image of the Q half |
 
 The LO lines reach the I tank's cells and the Q tank's cells at mirror-image points. The f/4
