@@ -5,7 +5,6 @@ Gilbert cell headroom and Gm linearity
 * SETTINGS
 .param vdd=1.8 proc=0 fvco=3.25333e9 a4=0.2 i4=0.115m
 .param f4={fvco/4} period2={2/fvco} edge=37.5p
-.param tank={vdd-0.45-0.1*proc}
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -66,12 +65,13 @@ XCON i4n 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 XCOQP q4p 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 XCOQN q4n 0 sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4
 
-* SWITCHING CELLS, TANKS HELD AT THEIR RUNNING LEVEL
+* SWITCHING CELLS, TANKS HELD AT GEN'S LEVEL
 XS1 souta soutb lip lin i4p i4n vgm nb_gc 0 catsy_gilbert
 XS2 soutb souta lip lin q4p q4n vgm nb_gc 0 catsy_gilbert
 VSA tank_v souta 0
 VSB tank_v soutb 0
-VTANK tank_v 0 {tank}
+* gen's tank_dc_mv at each corner: tt and ff_hot at 2.44 GHz, ss_cold and ss_hot at 2.48 GHz
+BTANK tank_v 0 V={proc} < -0.5 ? (temper < 0 ? 1.161 : 1.204) : ({proc} > 0.5 ? 1.546 : 1.355)
 
 .save v(xg.sp) v(xg.sn) v(xg.gp) v(xg.gn) i(vop) i(von) v(fvco_v)
 + v(xs1.dp) v(xs1.dn) v(xs1.sp) v(xs1.sn) v(xs1.gp) v(xs1.gn) v(xs2.dp) v(xs2.dn) v(xs2.sp) v(xs2.sn)

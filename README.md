@@ -17,8 +17,8 @@ its own testbench, power-up test and OpenROAD flow. The datasheet (`doc/datashee
 document for a radio designer who integrates Catsy.
 
 ```
- LO2_IP/IN (f/2) ──┬──────────────────────────────┬─ 580 ohm ─ switching quads
- LO2_QP/QN (f/2) ──┼─ divider output stage clock   ┼─ 580 ohm ─ switching quads
+ LO2_IP/IN (f/2) ──┬──────────────────────────────┬─ 0.8 pF, 580 ohm ─ switching quads (gates at VDD)
+ LO2_QP/QN (f/2) ──┼─ divider output stage clock   ┼─ 0.8 pF, 580 ohm ─ switching quads (gates at VDD)
                    └─ catsy_div (CML /2) ─ I4, Q4 (f/4) ─ 0.25 pF ─ Gm pairs
         SSB-I: GC(LO2_I, I4) - GC(LO2_Q, Q4) ─ PNR load I ─ 2 x catsy_buf ─ OUT_IP, OUT_IN
         SSB-Q: GC(LO2_Q, I4) + GC(LO2_I, Q4) ─ PNR load Q ─ 2 x catsy_buf ─ OUT_QP, OUT_QN
