@@ -58,8 +58,10 @@ XMKSGC KGC PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35
 
 * GM REPLICA
 XMPGM VGM PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 ; 150 uA
-* At twice the Gm devices' density the replica held their tails 30 to 60 mV above its own.
-XMRGM VGM VGM GM_TAIL VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 25 uA/um, the Gm devices' density
+* At twice the Gm devices' density the replica holds their tails 30 to 60 mV above its own
+* 0.25 V. At their 25 uA/um (W=6) the tails sank by as much and the core bench's tank at tt
+* fell by 0.55 dB, so the replica stays narrow.
+XMRGM VGM VGM GM_TAIL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 uA/um
 XRGM GM_TAIL VSS VSS sky130_fd_pr__res_high_po W=2 L=9.5 ; 0.25 V at 150 uA
 XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
 * The pull-up overdrives VGM during PULSE so that the Gm gates behind 5 kOhm catch up.

@@ -1,8 +1,8 @@
 .subckt catsy_core TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
 * LO COUPLING AND LOW-PASS
 * The pins' DC (VDD-0.35 V) left the Gm pairs in triode at ss, so each line is AC-coupled and
-* its quad gates are biased at VDD. The gates then swing from about VDD-0.2 V to VDD+0.26 V,
-* which keeps under 1.5 V across the quads' oxide, since their sources sit near 0.7 V.
+* its quad gates are biased at VDD. In the extracted core the gates swing from about VDD-0.19 V
+* to VDD+0.17 V. The quad sources sit at 0.65 to 1.1 V, so the oxide sees about 1.2 V at most.
 XCLIP LIPC LO2_IP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1 ; 0.8 pF against about 0.2 pF of gates and line
 XCLIN LINC LO2_IN sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1
 XCLQP LQPC LO2_QP sky130_fd_pr__cap_mim_m3_1 W=20 L=20 mult=1

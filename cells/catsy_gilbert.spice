@@ -21,7 +21,7 @@ XM5 SP NB VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=40 ad=29 as=30 pd=232 p
 XM6 SN NB VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=40 ad=29 as=30 pd=232 ps=240
 
 * SWITCHING QUAD
-* 20 um at 1 mA; with the gates biased at VDD the quad sources sit 0.55 to 0.95 V over corners
+* 20 um at 1 mA; with the gates biased at VDD the quad sources sit at 0.65 to 1.1 V over corners
 XM7 OUTP LOP DP VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 XM8 OUTN LON DP VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48
 XM9 OUTP LON DN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=33.48

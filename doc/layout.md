@@ -123,6 +123,13 @@ analysed):
 | ss_cold | 39.3 / 39.1 / 38.9 |
 | ff_hot | 46.2 / 45.6 / 44.8 |
 
+With the LO coupling caps and gate bias resistors added, `signoff run signoff/catsy_core.toml
+--only drc,lvs` passes: no DRC error in either deck, and LVS matches (146 device instances in
+netgen's count). The route resistances above are unchanged, since the tank lines did not move.
+The core bench at ss_cold on this drawing (`signoff sim signoff/catsy_core.toml core --corner
+ss_cold`, extracted) gives quad_db 42.7 / 43.3 / 43.5 dB at the three band points, against 39.3 /
+39.1 / 38.9 dB before.
+
 ## Not done
 
 - No metal fill or density check, no antenna check, no LEF.

@@ -23,50 +23,69 @@ replica's 0.25 V.
 
 ## Fix
 
-- Each LO line is AC-coupled inside the core (0.8 pF MIM ahead of the 580 ohm), and the quad
-  gates are biased at VDD through 5 kOhm of poly. The low-pass is unchanged, since the cap sits
-  on the pin side. The gates swing from about VDD-0.2 V to VDD+0.26 V.
-- The replica is 6 um wide, at the Gm devices' 25 uA/um, so the Gm tails sit at the replica's
-  0.25 V at ss_hot and 0.23 V at ss_cold.
+Each LO line is AC-coupled inside the core (0.8 pF MIM ahead of the 580 ohm), and the quad gates
+are biased at VDD through 5 kOhm of poly. The low-pass is unchanged, since the cap sits on the
+pin side. In the extracted core the gates swing from about VDD-0.19 V to VDD+0.17 V, and the Gm
+drains now sit at 0.65 V mean at ss_cold against 0.38 V before.
 
-Changing the bias alone was not enough. In the Gilbert bench (schematic, LO through the core's
-DC-coupled network) the least V_DS - V_dsat was -80 mV at ss_cold and -128 mV at ss_hot. The
-replica at 25 uA/um gave -44 and -81 mV, and a tail setpoint near 0.18 V on top gave -7 and
--38 mV, with the tail devices at the edge of saturation at ss_hot (V_dsat 0.16 V).
+Changing the bias block alone was not enough. In the Gilbert bench (schematic, LO through the
+core's DC-coupled network) the least V_DS - V_dsat was -80 mV at ss_cold and -128 mV at ss_hot.
+The replica at the Gm devices' 25 uA/um (W=6) gave -44 and -81 mV, and a tail setpoint near
+0.18 V on top gave -7 and -38 mV, with the tail devices at the edge of saturation at ss_hot
+(V_dsat 0.16 V).
+
+We first took the replica to 25 uA/um together with the LO coupling. The Gm tails then sank by
+40 to 60 mV, the chip drew 0.24 mA less at tt, and the tank fell to 494 mV at tt at band centre
+(gen, run /tmp/gm/gen3), under the 500 mV of tank_swing. The core bench at tt put 0.55 dB of the
+loss on the replica alone (337 mV with the old design, 316 mV with the new replica, 295 mV with
+both changes, 40 ns runs). The replica therefore stays at 50 uA/um, and its comment now says so.
 
 The bias resistors were 10 kOhm at first. With about 1 pF on the gate node the gates then took
 some 10 ns to settle from their DC state at the LO's start, which gen sees because its LO starts
-2 ns before EN. At ss_cold 2.48 GHz wake_isrr fell from 30.5 to 24.4 dB. At 5 kOhm it is 28.3 dB.
+2 ns before EN. At ss_cold 2.48 GHz wake_isrr fell from 30.5 to 24.4 dB, and at 5 kOhm it was
+28.3 dB (both with the replica at 25 uA/um).
 
 ## Results
 
-Gilbert bench (schematic cell, `signoff sim signoff/catsy.toml gilbert`), least V_DS - V_dsat of
-the Gm devices over the last eight f/4 periods:
+Gilbert bench (schematic cell, band centre, `signoff sim signoff/catsy.toml gilbert`, run
+/tmp/gm/gilbert), least V_DS - V_dsat of the Gm devices over the last eight f/4 periods. The
+"before" column is the same bench on the design of ff5e03c.
 
 | corner | before | after |
 |---|---|---|
-| tt | 54 mV | GM_TT |
-| ss_cold | -80 mV | GM_SSC |
-| ss_hot | -128 mV | GM_SSH |
-| ff_hot | 252 mV | GM_FFH |
+| tt | 54 mV | 341 mV |
+| ss_cold | -80 mV | 140 mV |
+| ss_hot | -128 mV | 85 mV |
+| ff_hot | 252 mV | 548 mV |
 
-Gen with the extracted core, fvco 3.30667 GHz (runs /tmp/gm/gen_base_ssc before, /tmp/gm/gen2 after):
+Gen with the extracted core at band centre, final design (run /tmp/gm/gen4):
 
-| figure | ss_cold before | ss_cold after | ss_hot after |
-|---|---|---|---|
-| quad_db | 31.7 dB | 46.6 dB | 40.6 dB |
-| quad_tank_db | 31.7 dB | 45.5 dB | 44.8 dB |
-| isrr_tank_db | 55.8 dB | 51.4 dB | 45.7 dB |
-| isrr_db | 36.6 dB | 33.8 dB | 27.7 dB |
-| tank_mv | 550 mV | 669 mV | 277 mV |
-| Gm drain, mean and least | 0.38, 0.30 V | 0.65, 0.56 V | 0.68, 0.59 V |
-| Gm tail, mean | 0.25 V | 0.23 V | 0.25 V |
-| gm_vds_min_mv | 59 mV | 310 mV | 320 mV |
-| quad_vds_min_mv | 433 mV | 60 mV | 297 mV |
-| wake_ns | 20.3 ns | 21.5 ns | 78.9 ns |
-| wake_isrr_db | 30.5 dB | 28.3 dB | 26.8 dB |
+| figure | tt | ss_cold |
+|---|---|---|
+| quad_db | 49.5 dB | 49.3 dB |
+| quad_tank_db | 47.9 dB | 46.8 dB |
+| isrr_tank_db | 49.0 dB | 53.6 dB |
+| isrr_db | 41.4 dB | 39.7 dB |
+| tank_mv | 510 mV | 707 mV |
+| Gm drain, mean and least | 0.87, 0.77 V | 0.65, 0.56 V |
+| Gm tail, mean | 0.30 V | 0.29 V |
+| gm_vds_min_mv | 453 mV | 249 mV |
+| quad_vds_min_mv | 105 mV | 29 mV |
+| wake_ns, wake_isrr_db | 12.3 ns, 33.0 dB | 19.4 ns, 31.5 dB |
+| idd_ma | 17.07 mA | 14.69 mA |
 
-The Gm now passes more of its current as signal at ss, so the ss_cold tank swings 1.7 dB more at
-this point and the quads keep only 60 mV of V_DS at the tank troughs. The larger swing, and a
-5f/4 line on the tank about 2 dB higher, let the buffers fold more of the image: output rejection
-at ss_cold fell by 2.8 dB, and wake_isrr misses its 30 dB.
+At 2.48 GHz, gen ran only with the replica at 25 uA/um (run /tmp/gm/gen2). Against the design of
+ff5e03c (run /tmp/gm/gen_base_ssc) ss_cold went from 31.7 to 46.6 dB of quad_db, the tanks from
+31.7 to 45.5 dB of quadrature and the Gm drains from 0.38 to 0.65 V mean. At ss_hot that run gave
+quad_db 40.6 dB, quad_tank_db 44.8 dB, isrr_tank_db 45.7 dB, 277 mV of tank and a wake of 79 ns.
+
+The Gm now passes more of its current as signal at ss, so the ss_cold tank swings more (707 mV
+at band centre) and the quads keep only 29 mV of V_DS at its troughs. That row still passes, but
+the quads spend the troughs in triode at ss_cold. A quad gate bias that tracks the process, lower
+at tt and ff and at VDD at ss, would give that margin back.
+
+The Gilbert bench reads the Gm devices' least V_DS 17 to 35 mV above gen at the same corner with
+the replica at 25 uA/um (557, 327, 337 and 788 mV at tt, ss_cold, ss_hot and ff_hot, against
+530, 310, 320 and 753 mV, the ss runs of gen at 2.48 GHz), and 29 mV above it at tt with the
+final design (482 against 453 mV). Its LO lines lack the extracted wiring, and its gates swing up
+to VDD+0.26 V against VDD+0.17 V in gen.
