@@ -42,7 +42,7 @@ XRBIP lip vdd 0 sky130_fd_pr__res_high_po W=0.69 L=10
 XRBIN lin vdd 0 sky130_fd_pr__res_high_po W=0.69 L=10
 
 * F/4 FROM THE DIVIDER'S OUTPUT NETWORK
-* A current into the divider buffer's load and second pole, Q lagging I. At i4=0.1 mA peak
+* A current into the divider buffer's load and second pole, Q lagging I. At i4=0.115 mA peak
 * a side the Gm gates see about 140 mV peak differential, the level gen prints.
 IIP ap 0 sin(0.25m {i4} {f4} 0 0 0)
 IIN an 0 sin(0.25m {-i4} {f4} 0 0 0)

@@ -35,7 +35,7 @@ The replica at the Gm devices' 25 uA/um (W=6) gave -44 and -81 mV, and a tail se
 (V_dsat 0.16 V).
 
 We first took the replica to 25 uA/um together with the LO coupling. The Gm tails then sank by
-40 to 60 mV, the chip drew 0.24 mA less at tt, and the tank fell to 494 mV at tt at band centre
+60 to 75 mV, the chip drew about 0.2 mA less at tt, and the tank fell to 494 mV at tt at band centre
 (gen, run /tmp/gm/gen3), under the 500 mV of tank_swing. The core bench at tt put 0.55 dB of the
 loss on the replica alone (337 mV with the old design, 316 mV with the new replica, 295 mV with
 both changes, 40 ns runs). The replica therefore stays at 50 uA/um, and its comment now says so.
