@@ -62,6 +62,7 @@ def gen(record):
     yield "isrr_db", spectrum.isrr_db(record, OUT_PAIRS, fvco, start, stop)
     yield "tone_mv", spectrum.tone_mv(record, OUTPUTS, fvco, start, stop)
     yield "quad_db", spectrum.quadrature_db(record, *OUT_PAIRS, fvco, start, stop)
+    yield "quad_tank_db", spectrum.quadrature_db(record, *TANK_PAIRS, fvco, start, stop)
     yield "idd_ma", time_mean(record, record.signal("idd"), start, stop) * 1e3
     yield "isrr_tank_db", spectrum.isrr_db(record, TANK_PAIRS, fvco, start, stop)
     yield "tank_mv", min(abs(spectrum.phasor(record, spectrum.differential(record, *pair), 3 * quarter, start, stop))
@@ -100,6 +101,7 @@ def core(record):
     yield "quad_db", spectrum.quadrature_db(record, *CORE_TANKS, fvco, start, stop)
     yield "tank_mv", min(abs(spectrum.phasor(record, spectrum.differential(record, *pair), 3 * quarter, start, stop))
                          for pair in CORE_TANKS) * 1e3
+    yield "tank_drift_db", max(abs(drift_db(record, pair, fvco, start, stop)) for pair in CORE_TANKS)
 
 
 def kick(record):
