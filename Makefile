@@ -9,6 +9,13 @@ CORNER ?= tt
 # the scripts under scripts/ import the catsy package
 export PYTHONPATH := $(CURDIR)
 SIGNOFF_BENCHES := load tune gilbert bias buf div ctrl loop kick pd start switching
+# Every bench that simulates the core needs the control netlist and the core's merged extraction,
+# which in turn needs the layout.
+CORE_BUILT := build/ctrl/catsy_ctrl.spice build/merged/catsy_core.spice
+# --at vdd and temp for a corner of a configuration file: make gen and the targets outside CI pass
+# the corner's own supply and temperature, so that the idd row's 1.8 V, 27 C point falls on the
+# same run and no second run is made.
+CORNER_AT = $(PYTHON) -c 'import sys, tomllib; corner = {c["name"]: c for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]}[sys.argv[2]]; print("--at vdd=%(vdd)s --at temp=%(temp)s" % corner)'
 
 .PHONY: all setup ctrl layout extract layout-png gen gen-long gen-epsilon model model-codes model-mismatch test unit signoff pending clean bench-ind crossings \
 	crossing-runs $(addprefix bench-,$(SIGNOFF_BENCHES))
@@ -60,13 +67,17 @@ build/merged/catsy_core.spice: build/layout/catsy_core.gds layout/catsy_core_ext
 layout-png: build/layout/catsy_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/catsy_core.gds doc/catsy_core.png
 
-# MAIN JOB: THE WHOLE GENERATOR AT TYPICAL
-gen: ctrl
-	$(SIGNOFF) sim signoff/catsy.toml gen --corner tt
+# MAIN JOB: THE WHOLE GENERATOR ONCE
+# One run at band centre and typical by default: make gen CORNER=ss_cold FVCO=3.30667e9
+FVCO ?= 3.25333e9
+gen: $(CORE_BUILT)
+	@at=$$($(CORNER_AT) signoff/catsy.limits.toml $(CORNER)) && \
+	echo "gen at $(CORNER), fvco $(FVCO), $$at" && \
+	$(SIGNOFF) sim signoff/catsy.toml gen --corner $(CORNER) --samples 0 --at fvco=$(FVCO) $$at -j 1 --out build/gen/$(CORNER)
 
 # The same deck over 250 ns at every corner and band point, to show that CI's 82 ns
 # record ends on a settled tank. Figures land in build/long/CORNER/.
-gen-long: ctrl
+gen-long: $(CORE_BUILT)
 	mkdir -p build/long
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/catsy.toml gen --corner $$corner --samples 0 --at tstop=250n -j 4 \
@@ -76,7 +87,7 @@ gen-long: ctrl
 
 # MODEL
 # The model bench at tt, as CI runs it: block runs, the fit, one gen run, and the comparison.
-model: ctrl
+model: $(CORE_BUILT)
 	$(SIGNOFF) sim signoff/catsy.toml model --corner tt --samples 0 -j 1 --out build/model/compare
 
 # Every code across the band at each corner, from block runs at that corner. Figures land in
@@ -85,7 +96,7 @@ MODEL_CORNERS := tt ss_cold ff_hot
 model-codes: $(foreach corner,$(MODEL_CORNERS),build/model/codes-$(corner).done)
 	$(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
 
-build/model/codes-%.done: build/ctrl/catsy_ctrl.spice
+build/model/codes-%.done: $(CORE_BUILT)
 	mkdir -p build/model
 	$(SIGNOFF) sim signoff/catsy.toml model_codes --corner $* --samples 0 -j 1 --out build/model/codes-$* \
 		> build/model/codes-$*.log 2>&1 || { tail -5 build/model/codes-$*.log; exit 1; }
@@ -99,7 +110,7 @@ model-mismatch: build/model/codes-tt.done $(foreach bench,$(MISMATCH_BENCHES),bu
 	$(PYTHON) -m catsy.mismatch build/model/codes-tt/spec/model_codes/tt/parameters.json \
 		$(foreach bench,$(MISMATCH_BENCHES),build/model/mismatch-$(bench)) | tee build/model/mismatch.txt
 
-build/model/mismatch-%.done: build/ctrl/catsy_ctrl.spice
+build/model/mismatch-%.done: $(CORE_BUILT)
 	mkdir -p build/model
 	$(SIGNOFF) sim signoff/catsy.toml $* --corner tt --samples $(MISMATCH_SAMPLES) -j 3 --out build/model/mismatch-$* \
 		> build/model/mismatch-$*.log 2>&1 || { tail -5 build/model/mismatch-$*.log; exit 1; }
@@ -108,7 +119,7 @@ build/model/mismatch-%.done: build/ctrl/catsy_ctrl.spice
 # The drive stepped by plus and minus 1 dB in gen at band centre: epsilon of the loaded tank,
 # to hold against the load bench's. A bench current of +6.1 or -5.4 uA on the divider's 50 uA
 # mirror line moves its tails, and with them the f/4, by 1 dB.
-gen-epsilon: ctrl
+gen-epsilon: $(CORE_BUILT)
 	mkdir -p build/epsilon
 	for corner in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/catsy.toml gen_step --corner $$corner --samples 0 --at drive_ua=0,6.1,-5.4 -j 3 \
@@ -130,7 +141,7 @@ pending:
 
 # BLOCK BENCHES
 # Each runs through signoff at one corner: make bench-load CORNER=ss_cold
-$(addprefix bench-,$(SIGNOFF_BENCHES)): bench-%: ctrl
+$(addprefix bench-,$(SIGNOFF_BENCHES)): bench-%: $(CORE_BUILT)
 	$(SIGNOFF) sim signoff/catsy.toml $* --corner $(CORNER) --samples 0 --out build/blocks/$*-$(CORNER)
 
 # The inductor model needs no kit, and its bench sweeps temperature itself.
@@ -150,7 +161,7 @@ CROSSING_AT_kick := --at code=0
 # signoff stops a bench at its own time-out; this one only catches a hung signoff
 CROSSING_TIMEOUT := 60m
 
-crossings: ctrl
+crossings: $(CORE_BUILT)
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
@@ -169,6 +180,76 @@ build/crossings/%.status:
 		$(CROSSING_AT_$(word 1,$(subst -, ,$*))) --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
+# GEN AT THE CROSSINGS
+# gen at each crossing corner and both band edges, outside CI. Three runs at a time, each on one
+# core, at the corner's own supply and temperature. A run that fails still writes its status, and
+# the table marks its figures as missing.
+GEN_EDGES := low high
+GEN_FVCO_low := 3.2e9
+GEN_FVCO_high := 3.30667e9
+GEN_CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach edge,$(GEN_EDGES),build/gen-crossings/$(corner)-$(edge).status))
+
+.PHONY: gen-crossings gen-crossing-runs
+
+gen-crossings: $(CORE_BUILT)
+	rm -rf build/gen-crossings
+	mkdir -p build/gen-crossings
+	git describe --always --dirty > build/gen-crossings/commit
+	$(MAKE) --no-print-directory -j3 gen-crossing-runs
+	$(PYTHON) scripts/gen_crossings_table.py $(CROSSING_CONFIG) build/gen-crossings doc/gen-crossings.md
+
+gen-crossing-runs: $(GEN_CROSSING_RUNS)
+
+build/gen-crossings/%.status:
+	@corner=$(word 1,$(subst -, ,$*)); edge=$(word 2,$(subst -, ,$*)); start=$$(date +%s); \
+	echo "gen at $$corner, $$edge band edge"; \
+	at=$$($(CORNER_AT) $(CROSSING_CONFIG) $$corner) && \
+	timeout $(CROSSING_TIMEOUT) $(SIGNOFF) sim $(CROSSING_CONFIG) gen --corner $$corner --samples 0 -j 1 \
+		--at fvco=$(GEN_FVCO_$(word 2,$(subst -, ,$*))) $$at --out build/gen-crossings/$* > build/gen-crossings/$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
+# LO AND COUPLING TOLERANCES
+# gen at ss_cold and both band edges with one change to the LO (lo2.sp's parameters) or a coupling
+# K between the tank inductors (gen_coupled, a copy of gen's deck), and 20 mismatch samples at the
+# upper edge. The nominal and K = 0 cases must agree with each other. Figures land in
+# build/tolerances/ and the table in doc/tolerances.md. Three runs at a time.
+TOLERANCE_CORNER := ss_cold
+TOLERANCE_SAMPLES := 20
+TOLERANCE_CHANGES := nominal_0 lo_duty_0.49 lo_duty_0.51 lo_offset_0.01 lo_offset_-0.01 lo_shift_0.05 lo_shift_-0.05 \
+	coupling_0 coupling_0.001 coupling_0.003 coupling_0.01
+TOLERANCE_CASES = $(foreach change,$(TOLERANCE_CHANGES),$(foreach edge,$(GEN_EDGES),$(change)_$(edge)))
+TOLERANCE_RUNS = $(foreach case,$(TOLERANCE_CASES) mismatch,build/tolerances/$(case).status)
+
+.PHONY: tolerances tolerance-runs
+
+tolerances: $(CORE_BUILT)
+	rm -rf build/tolerances
+	mkdir -p build/tolerances
+	git describe --always --dirty > build/tolerances/commit
+	$(MAKE) --no-print-directory -j3 tolerance-runs
+	$(PYTHON) scripts/tolerances_table.py signoff/catsy.toml build/tolerances doc/tolerances.md $(TOLERANCE_CASES)
+
+tolerance-runs: $(TOLERANCE_RUNS)
+
+# A case's name is PARAMETER_VALUE_EDGE; nominal_0 sets nothing.
+build/tolerances/mismatch.status:
+	@start=$$(date +%s); echo "gen at $(TOLERANCE_CORNER) with $(TOLERANCE_SAMPLES) mismatch samples"; \
+	at=$$($(CORNER_AT) signoff/catsy.limits.toml $(TOLERANCE_CORNER)) && \
+	$(SIGNOFF) sim signoff/catsy.toml gen --corner $(TOLERANCE_CORNER) --samples $(TOLERANCE_SAMPLES) -j 3 \
+		--at fvco=$(GEN_FVCO_high) $$at --out build/tolerances/mismatch > build/tolerances/mismatch.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
+build/tolerances/%.status:
+	@case=$*; edge=$${case##*_}; change=$${case%_*}; value=$${change##*_}; parameter=$${change%_*}; \
+	bench=gen; [ $$parameter = coupling ] && bench=gen_coupled; \
+	setting="--at $$parameter=$$value"; [ $$parameter = nominal ] && setting=; \
+	fvco=$(GEN_FVCO_low); [ $$edge = high ] && fvco=$(GEN_FVCO_high); \
+	start=$$(date +%s); echo "$$bench at $(TOLERANCE_CORNER), $$edge band edge, $$parameter $$value"; \
+	at=$$($(CORNER_AT) signoff/catsy.limits.toml $(TOLERANCE_CORNER)) && \
+	$(SIGNOFF) sim signoff/catsy.toml $$bench --corner $(TOLERANCE_CORNER) --samples 0 -j 1 \
+		--at fvco=$$fvco $$setting $$at --out build/tolerances/$* > build/tolerances/$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
 # DATASHEET RUNS AND PLOTS
 # gen over five band points and tune, at every locked corner, three runs at a time on one core
 # each. A run that fails still writes its status, and the data script marks its rows as failed.
@@ -183,7 +264,7 @@ PLOT_ARGS ?=
 .PHONY: datasheet-runs datasheet-sims datasheet-plots
 
 # The folder is kept between runs because the model's band file is placed there.
-datasheet-runs: ctrl
+datasheet-runs: $(CORE_BUILT)
 	mkdir -p build/datasheet
 	rm -f build/datasheet/*.status build/datasheet/summary.csv build/datasheet/codes.csv
 	{ git describe --always --dirty; date -u '+%Y-%m-%d %H:%M UTC'; } > build/datasheet/commit

@@ -1,0 +1,47 @@
+Catsy whole generator with the I and Q tank inductors coupled
+.include ../cells/catsy_top.spice
+
+* SETTINGS
+.param fvco=3.25333e9 proc=0 vdd=1.8
+.include parts/code.sp
+.param ten=2n tstop=120n tmax=6p
+
+* SUPPLY THROUGH 1 OHM
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1
+
+.include parts/lo2.sp
+.include parts/en.sp
+VENS ens 0 pulse(0 {vdd} {ten-50p} 50p 50p 1 2)
+.include parts/dut.sp
+VTEN ten_v 0 {ten}
+RTEN ten_v 0 1meg
+
+* COUPLING BETWEEN THE TANK INDUCTORS
+* Each half of the I inductor couples to the same half of the Q inductor. With coupling above
+* zero the differential fluxes aid when both tanks carry current from P to N through their
+* halves, and the K between the two differential inductances equals coupling.
+.param coupling=0
+KIQP L.xtop.xli.l1 L.xtop.xlq.l1 {coupling}
+KIQN L.xtop.xli.l2 L.xtop.xlq.l2 {coupling}
+
+* The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) i(vsup) v(fvco_v) v(ten_v)
+* Trapezoidal steps of at most 6 ps give the output rejection within 0.3 dB of a run at 2 ps, where
+* gear at 4 ps reads it 0.5 dB high. KLU is set here, not in the configuration, because it breaks
+* .noise in the other benches.
+.option method=trap klu
+.tran 2p {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+let idd = -i(vsup)
+let fvco = v(fvco_v)
+let ten = v(ten_v)
+wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) idd fvco ten
+.endc
+.end
