@@ -9,7 +9,7 @@ Catsy drawn mixer core driven as in catsy_top: LO2, the divider's f/4, bias, ind
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param ten=1n
+.param tstop=80n tmax=6p
 
 * SUPPLY THROUGH 1 OHM, DECOUPLED AS IN catsy_top
 VSUP vsup 0 {vdd}
@@ -19,9 +19,13 @@ XCD2 vdd 0 sky130_fd_pr__cap_mim_m3_1 W=100 L=100 mult=1
 
 .include parts/lo2.sp
 
-* ENABLE AT ten: the control block's ENA and ENB as sharp edges
-VEN en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
-VENB enb 0 pwl(0 {vdd} {ten} {vdd} {ten+50p} 0)
+* ENABLED FROM THE START
+* EN is high in the operating point, so the bias lines start near their running values. Woken
+* from sleep, VBP settles with a time constant near 40 ns at ss_cold. From the operating point the
+* tank still grows slowly, and at ss_cold, 2.48 GHz, its drift falls below 0.2 dB only after 70 ns,
+* so the record runs 80 ns.
+VEN en 0 {vdd}
+VENB enb 0 0
 
 * CODE PINS, WHICH THE CONTROL BLOCK PASSES TO SW0..SW2
 VC0 code0 0 {vdd*(code - 2*floor(code/2))}
@@ -66,7 +70,9 @@ VFV fvco_v 0 {fvco}
 RFV fvco_v 0 1meg
 
 .save v(tip) v(tin) v(tqp) v(tqn) v(fvco_v)
-.tran 2p 40n 0 4p
+* the settings of gen's deck
+.option method=trap klu
+.tran 2p {tstop} 0 {tmax}
 
 .control
 set num_threads=1

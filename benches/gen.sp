@@ -4,7 +4,7 @@ Catsy whole generator from EN to a settled LO
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param ten=2n tstop=120n tmax=4p
+.param ten=2n tstop=120n tmax=6p
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}
@@ -19,6 +19,10 @@ RTEN ten_v 0 1meg
 
 * The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) i(vsup) v(fvco_v) v(ten_v)
+* Trapezoidal steps of at most 6 ps give the output rejection within 0.3 dB of a run at 2 ps, where
+* gear at 4 ps reads it 0.5 dB high. KLU is set here, not in the configuration, because it breaks
+* .noise in the other benches.
+.option method=trap klu
 .tran 2p {tstop} 0 {tmax}
 
 .control

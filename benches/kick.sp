@@ -37,7 +37,10 @@ IKLI xtop.tin xtop.tip pulse(0 {ilarge} 60n 5p 5p {width-5p} 1)
 IKLQ xtop.tqn xtop.tqp pulse(0 {ilarge} 60n 5p 5p {width-5p} 1)
 
 .save v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn)
-.tran 2p 90n 0 5p
+* Trapezoidal steps of at most 10 ps read the residuals within 10 % of a run at 2.5 ps, and high.
+* Gear damps the ringing it should measure, and KLU is set here because it breaks .noise elsewhere.
+.option method=trap klu
+.tran 2p 90n 0 10p
 
 .control
 set num_threads=1
