@@ -75,11 +75,11 @@ gen: $(CORE_BUILT)
 	echo "gen at $(CORNER), fvco $(FVCO), $$at" && \
 	$(SIGNOFF) sim signoff/catsy.toml gen --corner $(CORNER) --samples 0 --at fvco=$(FVCO) $$at -j 1 --out build/gen/$(CORNER)
 
-# The same deck over 250 ns at every corner and band point, to show that CI's 82 ns
-# record ends on a settled tank. Figures land in build/long/CORNER/.
+# The same deck over 250 ns at every corner and band point, to show that CI's record (120 ns at
+# ss, 100 ns at tt and ff) ends on a settled tank. Figures land in build/long/CORNER/.
 gen-long: $(CORE_BUILT)
 	mkdir -p build/long
-	for corner in tt ss_cold ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIGNOFF) sim signoff/catsy.toml gen --corner $$corner --samples 0 --at tstop=250n -j 4 \
 	    --out build/long/$$corner > build/long/$$corner.log || { tail -5 build/long/$$corner.log; exit 1; }; \
 	  grep '^gen ' build/long/$$corner.log; \
@@ -205,7 +205,7 @@ build/gen-crossings/%.status:
 	echo "gen at $$corner, $$edge band edge"; \
 	at=$$($(CORNER_AT) $(CROSSING_CONFIG) $$corner) && \
 	timeout $(CROSSING_TIMEOUT) $(SIGNOFF) sim $(CROSSING_CONFIG) gen --corner $$corner --samples 0 -j 1 \
-		--at fvco=$(GEN_FVCO_$(word 2,$(subst -, ,$*))) $$at --out build/gen-crossings/$* > build/gen-crossings/$*.log 2>&1; \
+		--at fvco=$(GEN_FVCO_$(word 2,$(subst -, ,$*))) --at tstop=120n $$at --out build/gen-crossings/$* > build/gen-crossings/$*.log 2>&1; \
 	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
 # LO AND COUPLING TOLERANCES
