@@ -9,7 +9,7 @@ Catsy drawn mixer core driven as in catsy_top: LO2, the divider's f/4, bias, ind
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param tstop=80n tmax=6p
+.param tstop=80n tmax=8p
 
 * SUPPLY THROUGH 1 OHM, DECOUPLED AS IN catsy_top
 VSUP vsup 0 {vdd}
@@ -70,7 +70,8 @@ VFV fvco_v 0 {fvco}
 RFV fvco_v 0 1meg
 
 .save v(tip) v(tin) v(tqp) v(tqn) v(fvco_v)
-* the settings of gen's deck
+* gen's method and solver. The tanks' figures need no finer step than 8 ps: at tt, gen's tank
+* quadrature reads 44.15 dB at 8 ps and 44.17 dB at 2 ps.
 .option method=trap klu
 .tran 2p {tstop} 0 {tmax}
 

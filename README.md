@@ -140,11 +140,16 @@ against the model's 45.8 dB).
 
 Two commands do everything on a fresh machine with the tools below:
 
-    make gen      # the whole generator at typical, in ngspice, printing its figures
+    make gen      # builds the core, runs the whole generator once at tt, band centre, and prints its figures
     make test     # builds everything, runs the unit tests and signoff, prints the pending list
 
-`make test` is what CI runs. Block benches run one at a time through signoff, for example
-`make bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone.
+`make gen` takes about three CPU minutes. It runs one gen at the corner's own supply and
+temperature, so that the idd row's 1.8 V, 27 C point falls on the same run, and leaves its run in
+`build/gen/CORNER/`. Another corner or band point is chosen with `CORNER` and `FVCO`, for example
+`make gen CORNER=ss_cold FVCO=3.30667e9`. `make test` is what CI runs. Block benches run one at
+a time through signoff, for example `make bench-load CORNER=ss_cold`; `make bench-ind` runs the
+inductor model alone. Every target that simulates the core builds the control netlist, the
+core's layout and its merged extraction first.
 
 | target | what it runs |
 |---|---|
@@ -153,10 +158,21 @@ Two commands do everything on a fresh machine with the tools below:
 | `make model-mismatch` | block runs with 20 mismatch samples and 10,000 model draws |
 | `make gen-long` | gen for 250 ns at every corner and band point |
 | `make gen-epsilon` | gen with the drive stepped by plus and minus 1 dB at each corner |
+| `make gen-crossings` | gen at the eight crossings of the ranges and both band edges, 120 ns each (`doc/gen-crossings.md`) |
+| `make tolerances` | gen at ss_cold, both band edges, with the LO's duty, offset and common mode moved, with the tank inductors coupled, and over 20 mismatch samples (`doc/tolerances.md`) |
 | `make crossings` | every block bench at the eight crossings of the ranges (`doc/crossings.md`) |
 | `make datasheet-runs`, `make datasheet-plots` | gen at five band points and tune at each corner, then the datasheet's plots |
 | `make logic`, `make flow` | the control logic's benches and its OpenROAD flow |
 | `make layout`, `make extract`, `make layout-png` | the core's layout, its merged extraction and its picture |
+
+`make gen-crossings` and `make tolerances` run three simulations at a time, each on one core, and
+take about 50 and 45 CPU minutes. The tolerance runs change one thing each against gen at
+ss_cold: the LO's duty to 49 and 51 % (`lo_duty`), an offset of plus and minus 10 mV between its P
+and N sides (`lo_offset`), its common mode up and down by 50 mV (`lo_shift`), all parameters of
+`benches/parts/lo2.sp` whose defaults give the LO of every other bench, and a coupling K of 0, 0.1,
+0.3 and 1 % between the two tank inductors (`coupling` in `benches/gen_coupled.sp`, a copy of gen's
+deck). The nominal and K = 0 runs must agree. The mismatch samples come from signoff's own seeds
+(`--samples 20` at ss_cold, which puts the isrr_mismatch row's samples there).
 
 ### Tools
 
