@@ -17,7 +17,10 @@ VTR tramp_v 0 {tramp}
 RTR tramp_v 0 1meg
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(fvco_v) v(tramp_v)
-.tran 2p 100n 0 5p
+* gen's method and solver. The tone needs no finer step than 8 ps: gen's tone reads 1038 mV at
+* 8 ps and 1040 mV at 2 ps.
+.option method=trap klu
+.tran 2p 100n 0 8p
 
 .control
 set num_threads=1
