@@ -231,11 +231,58 @@ on that copy.
 ## Run time
 
 The clean-clone `.ci/run` of commit 601445d took 46 minutes of wall time on 8 cores (304 CPU
-minutes), above the 30 minutes that CI aims at. The generator's spec check took 36 minutes, its
-four faults 5 minutes (the model fault reruns the model bench, which runs gen beside its block
-decks) and the core's configuration 6 minutes. Most of the time is gen: 32 runs of 120 ns on the
-extracted core, 20 of them for the mismatch row. One such run at ss_cold took 267 s of CPU time,
-measured with `/usr/bin/time` on ngspice alone. The model bench adds one more gen and its block
-runs (12.5 CPU minutes, 6.3 minutes of wall time on a loaded machine), and the flow two minutes.
-The 120 ns record, in place of 82 ns, adds about half to gen's time, and it is what lets the
-tank settle within the drift row.
+minutes) with three corners. CI must stay within 200 CPU minutes, so that a machine with two
+cores finishes within CI's 120 minutes, and the fourth corner (ss_hot) alone would have taken it
+to about 330. Most of the time is gen, whose runs are the whole generator on the extracted core.
+
+We made the runs faster, with no corner, seed, band point or row left out:
+
+- gen runs trapezoidal integration with steps of at most 6 ps, in place of gear at 4 ps, and KLU.
+  Its figures stay within 0.3 dB of runs at 2 ps at tt, ss_cold and ss_hot, where gear at 4 ps
+  read the output rejection up to 0.66 dB off (`doc/notes/gen-time-step.md`).
+- gen's record is 100 ns at tt and ff and 120 ns at ss, where VBP settles slowest. At tt and
+  ff_hot every figure of a 100 ns run is within 0.05 dB of a 120 ns run, except the tank swing at
+  tt (0.17 dB), and the drift row holds (0.12 dB at tt).
+- The kick bench runs trapezoidal at 10 ps, the start bench at 8 ps and the core bench at 8 ps,
+  each with KLU. KLU is set in the decks, because it breaks `.noise` in the other benches.
+- The core bench starts with EN high, so its bias lines start from their operating point, and
+  reads 60 to 80 ns. Its tank quadrature agrees with gen's within 0.1 dB at every corner.
+
+Single runs on the shared 8-core machine, one thread each, gave these CPU seconds:
+
+| run | before | after |
+|---|---|---|
+| gen, 120 ns (ss), plain ngspice | 267 to 322 (gear 4 ps) | 162 to 191 |
+| gen, 100 ns (tt, ff) | | about 145, scaled from the 120 ns runs |
+| `make gen` on a fresh clone, with the build | | 183 |
+| kick, one code, plain ngspice | 128 | 46 to 54 |
+| core bench, through signoff | 61 (40 ns, gear 4 ps) | 55 (80 ns, 8 ps) |
+| core configuration, whole `signoff run` with its fault | | 1289 |
+| start, through signoff (tt, ss_cold) | 202 | 109 to 119 |
+| load, through signoff | 187 | 187 |
+| pd, through signoff | 101 | 101 |
+| model bench at tt, with its gen | 750 | 413 |
+| flow | 110 | 110 |
+| logic, loop | 6, 2.4 | 6, 2.4 |
+
+A whole `.ci/run` with four corners, from those runs:
+
+| bench and row | runs | before, CPU min | after, CPU min |
+|---|---|---|---|
+| gen: main, isrr, tone, wake, wake_isrr and our rows, 4 corners by 3 band points | 12 | 60 | 31 |
+| gen: idd, 1.8 V and 27 C at each corner | 4 | 20 | 10 |
+| gen: isrr_mismatch, 20 samples at tt | 20 | 100 | 48 |
+| kick: 8 codes at 4 corners | 32 | 68 | 28 |
+| start, load, loop at 4 corners | 12 | 26 | 21 |
+| pd | 1 | 2 | 2 |
+| model bench | 1 | 12.5 | 7 |
+| logic, flow | 2 | 2 | 2 |
+| faults: pd, model, logic | 3 | 14 | 9 |
+| core configuration: DRC, LVS, 12 core runs, its fault (make extract, 12 runs) | 24 | 26 | 21.5 |
+| build and unit tests | | 1 | 1 |
+| total | | 332 | 180 |
+
+The same sum for three corners gives 282 minutes against the 304 measured, so we read the
+estimate as about 8 % low, which puts the run near 195 CPU minutes, close to the limit. The
+clean-clone figure of this commit will be recorded here. The load bench (10 swings at gear 4 ps,
+six runs with the model's) is the largest cost left untouched.
