@@ -211,12 +211,13 @@ build/gen-crossings/%.status:
 # LO AND COUPLING TOLERANCES
 # gen at ss_cold and both band edges with one change to the LO (lo2.sp's parameters) or a coupling
 # K between the tank inductors (gen_coupled, a copy of gen's deck), and 20 mismatch samples at the
-# upper edge. The nominal and K = 0 cases must agree with each other. Figures land in
-# build/tolerances/ and the table in doc/tolerances.md. Three runs at a time.
+# upper edge. The nominal and K = 0 cases must agree with each other. K takes both signs, because
+# the coupled error adds to the buffers' own I/Q error at the outputs and can cancel it. Figures
+# land in build/tolerances/ and the table in doc/tolerances.md. Three runs at a time.
 TOLERANCE_CORNER := ss_cold
 TOLERANCE_SAMPLES := 20
 TOLERANCE_CHANGES := nominal_0 lo_duty_0.49 lo_duty_0.51 lo_offset_0.01 lo_offset_-0.01 lo_shift_0.05 lo_shift_-0.05 \
-	coupling_0 coupling_0.001 coupling_0.003 coupling_0.01
+	coupling_0 coupling_0.001 coupling_0.003 coupling_0.01 coupling_-0.001 coupling_-0.003 coupling_-0.01
 TOLERANCE_CASES = $(foreach change,$(TOLERANCE_CHANGES),$(foreach edge,$(GEN_EDGES),$(change)_$(edge)))
 TOLERANCE_RUNS = $(foreach case,$(TOLERANCE_CASES) mismatch,build/tolerances/$(case).status)
 

@@ -61,7 +61,7 @@ def main(argv):
             "it there.", ""] + lines
     if failures:
         text += ["## Cases without a figure", ""] + [f"- {failure}" for failure in failures] + [""]
-    Path(output).write_text("\n".join(text))
+    Path(output).write_text("\n".join(text) + "\n")
     for failure in failures:
         print(f"gen_crossings_table: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -17,6 +17,8 @@ PARAMETERS = {
 }
 BENCHES = {"coupling": "gen_coupled"}
 MISMATCH_FIGURES = ("quad_db", "isrr_db")
+# shown beside the rows: the coupling acts on the tanks first, where core_main holds the core alone
+SHOWN = ("quad_tank_db",)
 
 
 def parse_case(name):
@@ -32,8 +34,9 @@ def case_table(config, runs, cases):
     for edge, fvco in EDGES.items():
         rows = binding_rows(config, fvco)
         lines += [f"### fvco {fvco / 1e9:.5g} GHz (output {0.75 * fvco / 1e9:.4g} GHz)", "",
-                  "| change | " + " | ".join(f"{row.name} ({row.limit()})" for row in rows) + " |",
-                  "|---|" + "---|" * len(rows)]
+                  "| change | " + " | ".join(f"{row.name} ({row.limit()})" for row in rows)
+                  + "".join(f" | {name}" for name in SHOWN) + " |",
+                  "|---|" + "---|" * (len(rows) + len(SHOWN))]
         for case, parameter, value, case_edge in parsed:
             if case_edge != edge:
                 continue
@@ -43,12 +46,18 @@ def case_table(config, runs, cases):
                 figures = single_run(Path(runs) / case, BENCHES.get(parameter, "gen"))
             except CaseError as error:
                 failures.append(f"{case}: {error}")
-                lines.append(f"| {label} | " + " | ".join("no figure" for _ in rows) + " |")
+                lines.append(f"| {label} | " + " | ".join("no figure" for _ in rows + list(SHOWN)) + " |")
                 continue
             cells = []
             for row in rows:
                 try:
                     cells.append(cell(figure(figures, row.figure, case), row))
+                except CaseError as error:
+                    failures.append(str(error))
+                    cells.append("no figure")
+            for name in SHOWN:
+                try:
+                    cells.append(f"{figure(figures, name, case):.4g}")
                 except CaseError as error:
                     failures.append(str(error))
                     cells.append("no figure")
@@ -101,7 +110,7 @@ def main(argv):
     text += lines
     if failures:
         text += ["## Cases without a figure", ""] + [f"- {failure}" for failure in failures] + [""]
-    Path(output).write_text("\n".join(text))
+    Path(output).write_text("\n".join(text) + "\n")
     for failure in failures:
         print(f"tolerances_table: {failure}", file=sys.stderr)
     return 1 if failures else 0

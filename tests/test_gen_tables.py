@@ -111,7 +111,7 @@ def test_mismatch_worst_in_either_order(tmp_path, samples, worst):
     assert f"| quad_db (main, at least 30 dB) | 22.35 missed | {worst} | 22.35 | 31.69 |" in text
     assert f"| isrr_db (isrr, at least 30 dB) | 26.41 missed | {worst} | 26.41 | 36.74 |" in text
     assert ("| K between the tank inductors 0.3 % | 31.69 met | 36.74 met | 738 met | 20.26 met | 30.61 met "
-            "| 0.146 met |") in text
+            "| 0.146 met | 31.72 |") in text
 
 
 def test_mismatch_sample_without_figure_fails(tmp_path):
