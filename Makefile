@@ -212,8 +212,8 @@ build/gen-crossings/%.status:
 # gen at ss_cold and both band edges with one change to the LO (lo2.sp's parameters) or a coupling
 # K between the tank inductors (gen_coupled, a copy of gen's deck), and 20 mismatch samples at the
 # upper edge. The nominal and K = 0 cases must agree with each other. K takes both signs, because
-# the coupled error adds to the buffers' own I/Q error at the outputs and can cancel it. Figures
-# land in build/tolerances/ and the table in doc/tolerances.md. Three runs at a time.
+# the outputs' quadrature rose with K = +0.3 % while the tanks' fell. Figures land in
+# build/tolerances/ and the table in doc/tolerances.md. Three runs at a time.
 TOLERANCE_CORNER := ss_cold
 TOLERANCE_SAMPLES := 20
 TOLERANCE_CHANGES := nominal_0 lo_duty_0.49 lo_duty_0.51 lo_offset_0.01 lo_offset_-0.01 lo_shift_0.05 lo_shift_-0.05 \

@@ -26,9 +26,9 @@ RTEN ten_v 0 1meg
 * COUPLING BETWEEN THE TANK INDUCTORS
 * Each half of the I inductor couples to the same half of the Q inductor. With coupling above
 * zero the differential fluxes aid when both tanks carry current from P to N through their
-* halves, and the K between the two differential inductances equals coupling. The sign matters:
-* at ss_cold, 2.48 GHz, K = +0.3 % takes the tanks' quadrature from 31.7 to 26.4 dB but the
-* outputs' from 31.7 to 35.9 dB, because the coupled error cancels part of the buffers' own.
+* halves, and the K between the two differential inductances equals coupling. The outputs do not
+* follow the tanks: at ss_cold, 2.48 GHz, K = +0.3 % takes the tanks' quadrature from 31.7 to
+* 26.4 dB and the outputs' from 31.7 to 35.9 dB, so both signs are run.
 .param coupling=0
 KIQP L.xtop.xli.l1 L.xtop.xlq.l1 {coupling}
 KIQN L.xtop.xli.l2 L.xtop.xlq.l2 {coupling}
