@@ -166,12 +166,16 @@ core's layout and its merged extraction first.
 | `make layout`, `make extract`, `make layout-png` | the core's layout, its merged extraction and its picture |
 
 `make gen-crossings` and `make tolerances` run three simulations at a time, each on one core, and
-take about 50 and 45 CPU minutes. The tolerance runs change one thing each against gen at
+take about 45 and 135 CPU minutes (16 and 49 runs of about 165 s). The tolerance runs change one thing each against gen at
 ss_cold: the LO's duty to 49 and 51 % (`lo_duty`), an offset of plus and minus 10 mV between its P
 and N sides (`lo_offset`), its common mode up and down by 50 mV (`lo_shift`), all parameters of
-`benches/parts/lo2.sp` whose defaults give the LO of every other bench, and a coupling K of 0, 0.1,
-0.3 and 1 % between the two tank inductors (`coupling` in `benches/gen_coupled.sp`, a copy of gen's
-deck). The nominal and K = 0 runs must agree. The mismatch samples come from signoff's own seeds
+`benches/parts/lo2.sp` whose defaults give the LO of every other bench, and a coupling K of 0 and
+of plus and minus 0.1, 0.3 and 1 % between the two tank inductors (`coupling` in
+`benches/gen_coupled.sp`, a copy of gen's deck). The nominal and K = 0 runs must agree, and at
+ss_cold, 2.48 GHz, they do to the last digit printed. Both signs are run because the outputs do
+not follow the tanks: K = +0.3 % took the tanks' quadrature from 31.7 to 26.4 dB and the outputs'
+from 31.7 to 35.9 dB (`make tolerances` cases coupling_0_high and coupling_0.003_high at 0f26ad1,
+extracted core). The mismatch samples come from signoff's own seeds
 (`--samples 20` at ss_cold, which puts the isrr_mismatch row's samples there).
 
 ### Tools
