@@ -172,7 +172,7 @@ and N sides (`lo_offset`), its common mode up and down by 50 mV (`lo_shift`), al
 `benches/parts/lo2.sp` whose defaults give the LO of every other bench, and a coupling K of 0 and
 of plus and minus 0.1, 0.3 and 1 % between the two tank inductors (`coupling` in
 `benches/gen_coupled.sp`, a copy of gen's deck). The nominal and K = 0 runs must agree, and at
-ss_cold, 2.48 GHz, they do to the last digit printed. Both signs are run because the outputs do
+ss_cold, 2.48 GHz, K = 0 gives gen's figures to the last digit printed. Both signs are run because the outputs do
 not follow the tanks: K = +0.3 % took the tanks' quadrature from 31.7 to 26.4 dB and the outputs'
 from 31.7 to 35.9 dB (`make tolerances` cases coupling_0_high and coupling_0.003_high at 0f26ad1,
 extracted core). The mismatch samples come from signoff's own seeds
