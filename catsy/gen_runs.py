@@ -1,9 +1,3 @@
-"""Figures of gen runs made outside CI, and the locked rows that bind them.
-
-A case is one `signoff sim` of gen (or of a copy of its deck) in a folder of its own. Its figures
-are read from the post.log of each run folder under spec/BENCH/.
-"""
-
 import math
 import re
 import tomllib

@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 import sys
+import tomllib
 from pathlib import Path
 
-from catsy.gen_runs import CaseError, binding_rows, cell, figure, read_rows, single_run
-import tomllib
+from catsy.gen_runs import ROOT, CaseError, binding_rows, cell, figure, read_rows, single_run
 
 EDGES = {"low": 3.2e9, "high": 3.30667e9}
 
 
 def crossing_corners(config):
-    return [corner["name"] for corner in tomllib.loads(Path(config).read_text()).get("corner", [])]
+    return [corner["name"] for corner in tomllib.loads((ROOT / config).read_text()).get("corner", [])]
 
 
 def table(config, runs, corners):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-import math
 import re
 import sys
 from pathlib import Path
 
-from catsy.gen_runs import CaseError, binding_rows, cell, figure, read_rows, single_run, case_runs
+from catsy.gen_runs import CaseError, binding_rows, case_runs, cell, figure, read_rows, single_run
 
 EDGES = {"low": 3.2e9, "high": 3.30667e9}
 # what each swept parameter is, and the unit in which its value is shown
