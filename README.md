@@ -175,7 +175,8 @@ of plus and minus 0.1, 0.3 and 1 % between the two tank inductors (`coupling` in
 ss_cold, 2.48 GHz, K = 0 gives gen's figures to the last digit printed. Both signs are run because the outputs do
 not follow the tanks: K = +0.3 % took the tanks' quadrature from 31.7 to 26.4 dB and the outputs'
 from 31.7 to 35.9 dB (`make tolerances` cases coupling_0_high and coupling_0.003_high at 0f26ad1,
-extracted core). The mismatch samples come from signoff's own seeds
+extracted core). A duty of 49 % at ss_cold, 2.48 GHz (case lo_duty_0.49_high at ddc4768) takes main
+to 29.1 dB, below its 30 dB, so the LO's duty tolerance is tighter than 1 % there. The mismatch samples come from signoff's own seeds
 (`--samples 20` at ss_cold, which puts the isrr_mismatch row's samples there).
 
 ### Tools
@@ -258,7 +259,7 @@ Single runs on the shared 8-core machine, one thread each, gave these CPU second
 |---|---|---|
 | gen, 120 ns (ss), plain ngspice | 267 to 322 (gear 4 ps) | 162 to 191 |
 | gen, 100 ns (tt, ff) | | about 145, scaled from the 120 ns runs |
-| `make gen` on a fresh clone, with the build | | 183 |
+| `make gen` on a fresh clone, with the build (100 ns at tt) | | 142 |
 | kick, one code, plain ngspice | 128 | 46 to 54 |
 | core bench, through signoff | 61 (40 ns, gear 4 ps) | 55 (80 ns, 8 ps) |
 | core configuration, whole `signoff run` with its fault | | 1289 |
