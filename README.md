@@ -260,7 +260,7 @@ Single runs on the shared 8-core machine, one thread each, gave these CPU second
 | gen, 120 ns (ss), plain ngspice | 267 to 322 (gear 4 ps) | 162 to 191 |
 | gen, 100 ns (tt, ff) | | about 145, scaled from the 120 ns runs |
 | `make gen` on a fresh clone, with the build (100 ns at tt) | | 142 |
-| kick, one code, plain ngspice | 128 | 46 to 54 |
+| kick, one code, plain ngspice and through signoff | 128 | 39 to 54 |
 | core bench, through signoff | 61 (40 ns, gear 4 ps) | 55 (80 ns, 8 ps) |
 | core configuration, whole `signoff run` with its fault | | 1289 |
 | start, through signoff (tt, ss_cold) | 202 | 109 to 119 |
@@ -277,7 +277,7 @@ A whole `.ci/run` with four corners, from those runs:
 | gen: main, isrr, tone, wake, wake_isrr and our rows, 4 corners by 3 band points | 12 | 60 | 31 |
 | gen: idd, 1.8 V and 27 C at each corner | 4 | 20 | 10 |
 | gen: isrr_mismatch, 20 samples at tt | 20 | 100 | 48 |
-| kick: 8 codes at 4 corners | 32 | 68 | 28 |
+| kick: 8 codes at 4 corners | 32 | 68 | 24 |
 | start, load, loop at 4 corners | 12 | 26 | 21 |
 | pd | 1 | 2 | 2 |
 | model bench | 1 | 12.5 | 7 |
@@ -285,9 +285,9 @@ A whole `.ci/run` with four corners, from those runs:
 | faults: pd, model, logic | 3 | 14 | 9 |
 | core configuration: DRC, LVS, 12 core runs, its fault (make extract, 12 runs) | 24 | 26 | 21.5 |
 | build and unit tests | | 1 | 1 |
-| total | | 332 | 180 |
+| total | | 332 | 176 |
 
 The same sum for three corners gives 282 minutes against the 304 measured, so we read the
-estimate as about 8 % low, which puts the run near 195 CPU minutes, close to the limit. The
+estimate as about 8 % low, which puts the run near 190 CPU minutes, close to the limit. The
 clean-clone figure of this commit will be recorded here. The load bench (10 swings at gear 4 ps,
 six runs with the model's) is the largest cost left untouched.
