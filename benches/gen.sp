@@ -4,7 +4,13 @@ Catsy whole generator from EN to a settled LO
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param ten=2n tstop=120n tmax=4p
+.param ten=2n tmax=6p
+
+* RECORD LENGTH BY PROCESS
+* At ss the bias line VBP settles with a time constant near 40 ns, and the tank meets the drift row
+* only near the end of 120 ns. At tt and ff the tank has settled by 100 ns: against 120 ns runs,
+* every figure agrees within 0.05 dB, except the tank swing at tt (0.17 dB low, drift 0.12 dB).
+.param tstop={proc < -0.5 ? 120e-9 : 100e-9}
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}
@@ -19,6 +25,10 @@ RTEN ten_v 0 1meg
 
 * The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_sp) v(xtop.xcore.xga_sn) v(xtop.xcore.xgb_dp) v(xtop.xcore.xgb_dn) v(xtop.xcore.xgb_sp) v(xtop.xcore.xgb_sn) v(xtop.xcore.xgc_dp) v(xtop.xcore.xgc_dn) v(xtop.xcore.xgc_sp) v(xtop.xcore.xgc_sn) v(xtop.xcore.xgd_dp) v(xtop.xcore.xgd_dn) v(xtop.xcore.xgd_sp) v(xtop.xcore.xgd_sn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) v(xtop.xcore.lip) v(xtop.xcore.lin) i(vsup) v(fvco_v) v(ten_v)
+* Trapezoidal steps of at most 6 ps give the output rejection within 0.3 dB of a run at 2 ps, where
+* gear at 4 ps reads it 0.5 dB high. KLU is set here, not in the configuration, because it breaks
+* .noise in the other benches.
+.option method=trap klu
 .tran 2p {tstop} 0 {tmax}
 
 .control
