@@ -38,10 +38,10 @@ XDIV vdd 0 lo2_ip lo2_in lo2_qp lo2_qn nb_div enb i4p i4n q4p q4n catsy_div
 XCORE tip tin tqp tqn cti ctq lo2_ip lo2_in lo2_qp lo2_qn i4p i4n q4p q4n vgm nb_gc vbp code0 code1 code2 vdd 0 catsy_core
 XLI tip tin cti catsy_ind
 XLQ tqp tqn ctq catsy_ind
-XBIP tip out_ip en enb vdd 0 catsy_buf
-XBIN tin out_in en enb vdd 0 catsy_buf
-XBQP tqp out_qp en enb vdd 0 catsy_buf
-XBQN tqn out_qn en enb vdd 0 catsy_buf
+XBIP tip tin out_ip en enb vdd 0 catsy_buf
+XBIN tin tip out_in en enb vdd 0 catsy_buf
+XBQP tqp tqn out_qp en enb vdd 0 catsy_buf
+XBQN tqn tqp out_qn en enb vdd 0 catsy_buf
 CLIP out_ip 0 150f
 CLIN out_in 0 150f
 CLQP out_qp 0 150f

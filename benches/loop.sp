@@ -1,6 +1,6 @@
-Catsy buffer self-bias loop, broken at the first stage output
-* The loop lies inside catsy_buf. catsy.loop copies the cell from the netlist under test with
-* its bias resistor cut at the first stage, as catsy_buf_open, and runs this deck on it.
+Catsy buffer self-bias loop, broken at one bias resistor
+* The loops lie inside catsy_buf. catsy.loop copies the cell from the netlist under test with one
+* bias resistor cut at its driven end, as catsy_buf_open, and runs this deck on it once a resistor.
 .param vdd=1.8 proc=0
 .param tank_dc={vdd-0.3}
 .param mim={proc}
@@ -11,14 +11,15 @@ VDD vdd 0 {vdd}
 VENA ena 0 {vdd}
 VENB enb 0 0
 VTANK tank 0 {tank_dc}
-RTANK tank in 50
+RTANKP tank inp 50
+RTANKN tank inn 50
 
 * OPEN BUFFER WITH ITS LOAD
-XOPEN in out ena enb vdd 0 first rend catsy_buf_open
+XOPEN inp inn out ena enb vdd 0 first rend catsy_buf_open
 CL out 0 150f
 
 * LOAD LOST AT THE CUT
-* The first stage still drives a bias resistor and coupling capacitor of the cell's sizes.
+* The cut node still drives a bias resistor and coupling capacitor of the cell's sizes.
 XLOAD in_load gate_load first 0 catsy_buf_cut_load
 RTANKL tank in_load 50
 

@@ -10,7 +10,7 @@ from catsy import load, model, spectrum
 from catsy.model import ModelError
 
 PERIODS = 8
-BUFFER_TONE = 0.25  # the buffer bench's 3f/4 at the pin, peak
+BUFFER_TONE = 0.275  # the buffer bench's typical 3f/4 at each input pin, peak
 
 
 def last_periods(record, quarter, periods=PERIODS):
@@ -101,6 +101,11 @@ def buffer_knee(text):
     fold = printed(text, "fold_dbc")
     spur = printed(text, "in_5f4_dbc")
     return model.fit_knee(fold, BUFFER_TONE, spur), fold - spur
+
+
+def buffer_f4_gain(text):
+    """The buffer's gain at f/4 relative to 3f/4, in dB, at the typical tank."""
+    return printed(text, "f4_gain_db")
 
 
 def settle_swing(parameters, table):

@@ -130,6 +130,19 @@ def limiter(voltage, knee):
     return np.tanh(voltage / 2 / knee) - np.tanh(-voltage / 2 / knee)
 
 
+def buffer_output(voltage, knee, image_gain_db):
+    """Each buffer: a limiter of its tank pin for every line but the image, which it passes at its own gain.
+
+    image_gain_db is the buffer's gain at f/4 relative to its gain at 3f/4, as the buffer's bench
+    measures it. The image rides on the limited 3f/4 at that ratio, and the limiter's fold of
+    5f/4 onto f/4 adds to it.
+    """
+    tank = lines_of(voltage)
+    limited = limiter(voltage - waveform({1: tank[1]}), knee)
+    gain = abs(line(limited, 3) / tank[3]) * 10 ** (image_gain_db / 20)
+    return limited + waveform({1: gain * tank[1]})
+
+
 def two_tone_fold_db(knee, tone, spur_dbc):
     """f/4 out of the limiter over 3f/4 out, for 3f/4 and 5f/4 at one pin as in the buffer's bench."""
     pin = waveform({3: tone, 5: tone * 10 ** (spur_dbc / 20)})
@@ -191,7 +204,7 @@ def predict(parameters, fvco=None, tank_f0=None, mismatch=None):
         tank = tank_voltage(current, centre * factor / (0.75 * fvco), parameters["tank_q"], parameters["load_law"],
                             parameters["tank_f0"] / (0.75 * parameters["fvco"]))
         tanks.append(tank)
-        outputs.append(limiter(tank, parameters["buffer_knee"]))
+        outputs.append(buffer_output(tank, parameters["buffer_knee"], parameters["buffer_f4_gain_db"]))
     tank_lines = [lines_of(tank) for tank in tanks]
     out_lines = [lines_of(out) for out in outputs]
     return {
@@ -234,12 +247,12 @@ def read_parameters(path):
         raise ModelError(f"{path} is not a JSON parameter file: {error}") from None
     if not isinstance(raw, dict):
         raise ModelError(f"{path} must hold one JSON object")
-    needed = ("fvco", "tank_f0", "tank_q", "gm_g1", "gm_g3", "buffer_knee", "divider_i", "divider_q",
-              "lo_i", "lo_q", "load_law")
+    needed = ("fvco", "tank_f0", "tank_q", "gm_g1", "gm_g3", "buffer_knee", "buffer_f4_gain_db", "divider_i",
+              "divider_q", "lo_i", "lo_q", "load_law")
     if missing := [name for name in needed if name not in raw]:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
-    parameters = {name: _number(raw[name], name, positive=name != "gm_g3")
-                  for name in ("fvco", "tank_f0", "tank_q", "gm_g1", "gm_g3", "buffer_knee")}
+    parameters = {name: _number(raw[name], name, positive=name not in ("gm_g3", "buffer_f4_gain_db"))
+                  for name in ("fvco", "tank_f0", "tank_q", "gm_g1", "gm_g3", "buffer_knee", "buffer_f4_gain_db")}
     for name in ("divider_i", "divider_q"):
         parameters[name] = _lines(raw[name], name, DIVIDER_HARMONICS)
     for name in ("lo_i", "lo_q"):

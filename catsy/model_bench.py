@@ -99,12 +99,16 @@ def fit_blocks(environment, fvco, code, common, load_run):
     folder, _ = load_run.wait()
     law, qualities = fit.load_law(folder, temperature)
 
-    _, log = run("buf", "benches/blocks/buf.sp", {"vdd": common["vdd"], "f": fvco}, environment)
-    knee, fold_gain = fit.buffer_knee(log)
+    folder, _ = run("buf", "benches/blocks/buf.sp", {"vdd": common["vdd"], "fvco": fvco}, environment)
+    figures = "".join(f"{name} = {value:.6g}\n" for name, value in post.buf(spectrum.read_record(folder / "buf.txt")))
+    (folder / "post.log").write_text(figures)
+    knee, fold_gain = fit.buffer_knee(figures)
+    image_gain = fit.buffer_f4_gain(figures)
 
     parameters = {
         "fvco": fvco, "code": code, "tank_f0": codes[code]["f0"], "tank_q": fit.quality_at(qualities, 0.6),
         "gm_g1": g1, "gm_g3": g3, "buffer_knee": knee, "buffer_fold_db": fold_gain,
+        "buffer_f4_gain_db": image_gain,
         "divider_i": divider_i, "divider_q": divider_q, "lo_i": lo_i, "lo_q": lo_q,
         "load_law": law, "load_quality": qualities, "codes": codes,
     }
@@ -132,6 +136,7 @@ def compare(environment, folder, gen, parameters):
     # a memoryless limiter folds at most about 6 dB below its input; the bench may fold more
     print(f"buffer_fold_db = {parameters['buffer_fold_db']:.4g}")
     print(f"limiter_fold_db = {model.two_tone_fold_db(parameters['buffer_knee'], fit.BUFFER_TONE, -32.0) + 32.0:.4g}")
+    print(f"buffer_f4_gain_db = {parameters['buffer_f4_gain_db']:.4g}")
     print(f"isrr_err_db = {abs(predicted['isrr_db'] - measured['isrr_db']):.4g}")
     for name, value in estimate.items():
         print(f"{name} = {value:.4g}")

@@ -140,7 +140,88 @@ def gilbert(record):
     yield "tail_min_mv", min(record.signal(name)[inside].min() for name in ("v(xg.sp)", "v(xg.sn)")) * 1e3
 
 
-BENCHES = {"gen": gen, "core": core, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert}
+def duty_pct(record, name, threshold, start, stop, step=0.5e-12):
+    times = np.arange(start, stop, step)
+    return float(np.mean(np.interp(times, record.time, record.signal(name)) > threshold)) * 100
+
+
+def levels(record, name, period, start, stop):
+    """Lowest high and highest low of a pin over whole periods of its tone."""
+    highs, lows = [], []
+    for begin in np.arange(start, stop - period / 2, period):
+        inside = (record.time >= begin) & (record.time <= begin + period)
+        highs.append(record.signal(name)[inside].max())
+        lows.append(record.signal(name)[inside].min())
+    return float(min(highs)), float(max(lows))
+
+
+def buf(record):
+    """The buffer bench: each tank case runs with the image of both signs (A and B).
+
+    Half the difference of the two outputs' f/4 is the image that the buffer passes, and half
+    their sum is the f/4 it folds down from 5f/4.
+    """
+    fvco = constant(record, "fvco")
+    vdd = constant(record, "vdd")
+    quarter = fvco / 4
+    stop = record.time[-1]
+    start = stop - spectrum.periods_in(FINAL_NS * 1e-9, quarter) / quarter
+
+    def line(name, multiple, begin=start, end=stop):
+        return spectrum.phasor(record, record.signal(name), multiple * quarter, begin, end)
+
+    tank = record.signal("v(ta_p)") - record.signal("v(ta_n)")
+    tank_lines = {k: spectrum.phasor(record, tank, k * quarter, start, stop) for k in (1, 3, 5)}
+    image_in_db = spectrum.ratio_db(tank_lines[1], tank_lines[3])
+    yield "in_5f4_dbc", spectrum.ratio_db(tank_lines[5], tank_lines[3])
+    yield "in_f4_dbc", image_in_db
+
+    pins = []
+    for case, label in (("t", ""), ("s", "_small")):
+        outputs = {}
+        for sign in ("a", "b"):
+            values = differential(record, f"v(out{case}{sign}_p)", f"v(out{case}{sign}_n)")
+            outputs[sign] = {k: spectrum.phasor(record, values, k * quarter, start, stop) for k in (1, 3)}
+        wanted = (outputs["a"][3] + outputs["b"][3]) / 2
+        image = (outputs["a"][1] - outputs["b"][1]) / 2
+        fold = (outputs["a"][1] + outputs["b"][1]) / 2
+        yield f"f4_gain{label}_db", spectrum.ratio_db(image, wanted) - image_in_db
+        yield f"fold{label}_dbc", spectrum.ratio_db(fold, wanted)
+        names = [f"v(out{case}{sign}_{side})" for sign in ("a", "b") for side in ("p", "n")]
+        duties = [duty_pct(record, name, vdd / 2, start, stop) for name in names]
+        yield f"duty{label}_pct", max(duties, key=lambda duty: abs(duty - 50))
+        highs, lows = zip(*(levels(record, name, 1 / (3 * quarter), start, stop) for name in names))
+        yield f"high{label}_v", min(highs)
+        yield f"low{label}_v", max(lows)
+        yield f"tone{label}_mv", min(abs(line(name, 3)) for name in names) * 1e3
+    yield "idd_ma", time_mean(record, record.signal("iddt"), start, stop) / 2 * 1e3
+
+    # enable pair: EN falls at 12 ns and rises at 36 ns
+    period = 1 / (3 * quarter)
+    running = (12e-9 - 12 * period, 12e-9)
+    parked = (36e-9 - 24 * period, 36e-9)
+    rise = 36.05e-9
+    yield "idd_run_ma", time_mean(record, record.signal("idde"), *running) / 2 * 1e3
+    yield "pd_ua", time_mean(record, record.signal("idde"), *parked) / 2 * 1e6
+    inside = (record.time >= parked[0]) & (record.time <= parked[1])
+    yield "out_pd_mv", max(float(record.signal(name)[inside].max()) for name in ("v(oute_p)", "v(oute_n)")) * 1e3
+    wake = 0.0
+    for name in ("gate_p", "gate_n"):
+        run_mean = time_mean(record, record.signal(name), *running)
+        yield f"{name}_park_shift_v", time_mean(record, record.signal(name), *parked) - run_mean
+        for begin in rise + period / 2 * np.arange(48):
+            if abs(time_mean(record, record.signal(name), begin, begin + period) - run_mean) > 0.05:
+                wake = max(wake, (begin + period - rise) * 1e9)
+    yield "wake_ns", wake
+    final = stop - spectrum.periods_in(8e-9, quarter) / quarter
+    yield "wake_tone_ns", spectrum.wake_ns(record, [("v(oute_p)", "v(oute_n)")], fvco, rise, final, stop)
+
+
+def differential(record, positive, negative):
+    return spectrum.differential(record, positive, negative)
+
+
+BENCHES = {"gen": gen, "core": core, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert, "buf": buf}
 
 
 def main(argv):

@@ -12,10 +12,10 @@ XLI TIP TIN CTI catsy_ind
 XLQ TQP TQN CTQ catsy_ind
 
 * OUTPUT BUFFERS
-XBIP TIP OUT_IP ENA ENB VDD VSS catsy_buf
-XBIN TIN OUT_IN ENA ENB VDD VSS catsy_buf
-XBQP TQP OUT_QP ENA ENB VDD VSS catsy_buf
-XBQN TQN OUT_QN ENA ENB VDD VSS catsy_buf
+XBIP TIP TIN OUT_IP ENA ENB VDD VSS catsy_buf
+XBIN TIN TIP OUT_IN ENA ENB VDD VSS catsy_buf
+XBQP TQP TQN OUT_QP ENA ENB VDD VSS catsy_buf
+XBQN TQN TQP OUT_QN ENA ENB VDD VSS catsy_buf
 
 * SUPPLY DECOUPLING
 * 40 pF holds the f/4 and buffer current ripple to a few mV behind the package

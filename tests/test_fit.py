@@ -19,6 +19,12 @@ def test_printed_figure_missing_twice_or_garbled(text):
         fit.printed(text, "fold_dbc")
 
 
+def test_buffer_image_gain_from_the_bench():
+    assert fit.buffer_f4_gain("fold_dbc = -40\nf4_gain_db = -4.5\n") == pytest.approx(-4.5)
+    with pytest.raises(ModelError):
+        fit.buffer_f4_gain("fold_dbc = -40\nf4_gain_small_db = -4.5\n")
+
+
 def test_code_table_from_the_decks(tmp_path):
     assert [codes.code_table()(mim) for mim in (-1, 0, 1)] == [2, 4, 6]
     garbled = tmp_path / "code.sp"

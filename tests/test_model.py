@@ -15,7 +15,7 @@ def ideal_parameters(**changes):
     """A square LO, a clean quadrature f/4 and a linear Gm: the textbook SSB generator."""
     parameters = {
         "fvco": 3.25333e9, "tank_f0": 0.75 * 3.25333e9, "tank_q": 10.0, "gm_g1": 7e-3, "gm_g3": 0.0,
-        "buffer_knee": 0.05,
+        "buffer_knee": 0.05, "buffer_f4_gain_db": -6.0,
         "divider_i": {1: 0.28 + 0j, 3: 0j, 5: 0j, 7: 0j},
         "divider_q": {1: -0.28j, 3: 0j, 5: 0j, 7: 0j},
         "lo_i": {1: 1 + 0j, 3: 0j, 5: 0j},
@@ -120,6 +120,30 @@ def test_hard_limiter_folds_at_half():
 def test_knee_fit_reproduces_the_fold():
     knee = model.fit_knee(-42.0, 0.25, -32)
     assert model.two_tone_fold_db(knee, 0.25, -32) == pytest.approx(-42.0, abs=0.01)
+
+
+def test_buffer_passes_the_image_at_its_own_gain():
+    """With no 5f/4 to fold, the image leaves the buffer at the tank's ratio plus the buffer's f/4 gain."""
+    tank = model.waveform({3: 0.3 + 0j, 1: 0.3e-3 * np.exp(0.7j)})
+    out = model.buffer_output(tank, 0.05, -4.0)
+    assert model.ratio_db(model.line(out, 1), model.line(out, 3)) == pytest.approx(-60.0 - 4.0, abs=1e-6)
+    assert np.angle(model.line(out, 1)) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_buffer_image_gain_moves_the_output_rejection():
+    tank = model.waveform({3: 0.3 + 0j, 1: 0.3e-3 + 0j})
+    gained = [model.ratio_db(model.line(model.buffer_output(tank, 0.05, gain), 3),
+                             model.line(model.buffer_output(tank, 0.05, gain), 1)) for gain in (-6.0, 0.0, 3.0)]
+    assert gained == pytest.approx([66.0, 60.0, 57.0], abs=1e-6)
+
+
+def test_missing_buffer_image_gain_fails(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters = ideal_parameters()
+    del parameters["buffer_f4_gain_db"]
+    model.write_parameters(path, parameters)
+    with pytest.raises(ModelError):
+        model.read_parameters(path)
 
 
 # PARAMETER FILE

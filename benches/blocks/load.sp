@@ -26,10 +26,10 @@ V4 f4dc 0 {vdd-0.5}
 XCORE tip tin tqp tqn cti ctq lo2_ip lo2_in lo2_qp lo2_qn f4dc f4dc f4dc f4dc vgm nb_gc vbp sw0 sw1 sw2 vdd 0 catsy_core
 XLI tip tin cti catsy_ind
 XLQ tqp tqn ctq catsy_ind
-XBIP tip out_ip ena enb vdd 0 catsy_buf
-XBIN tin out_in ena enb vdd 0 catsy_buf
-XBQP tqp out_qp ena enb vdd 0 catsy_buf
-XBQN tqn out_qn ena enb vdd 0 catsy_buf
+XBIP tip tin out_ip ena enb vdd 0 catsy_buf
+XBIN tin tip out_in ena enb vdd 0 catsy_buf
+XBQP tqp tqn out_qp ena enb vdd 0 catsy_buf
+XBQN tqn tqp out_qn ena enb vdd 0 catsy_buf
 CLIP out_ip 0 150f
 CLIN out_in 0 150f
 CLQP out_qp 0 150f

@@ -37,11 +37,14 @@ CLQP out_qp 0 150f
 CLQN out_qn 0 150f
 
 * BUFFER ALONE
-* Driven from a quiet 50 ohm source at the tank level, so its output carries its own noise only.
+* Driven from quiet 50 ohm sources at the tank level on both inputs, so its output carries its
+* own noise only.
 VBDD bdd 0 {vdd}
 VBSRC bsrc 0 dc {vdd-0.3} ac 1
 RBSRC bsrc bin 50 noisy=0
-XBUF bin bout bdd 0 bdd 0 catsy_buf
+VBSRCN bsrcn 0 dc {vdd-0.3}
+RBSRCN bsrcn binn 50 noisy=0
+XBUF bin binn bout bdd 0 bdd 0 catsy_buf
 CBL bout 0 150f
 
 * POLY RESISTORS ALONE

@@ -64,11 +64,13 @@ XGQPB q4p gqpb vgm gsrc qsrc 0 noise_gm_input
 XGQNA q4n gqn vgm gsrc qsrc 0 noise_gm_input
 XGQNB q4n gqnb vgm gsrc qsrc 0 noise_gm_input
 
-* BUFFER ON ONE TANK SIDE
-* half the differential swing at 3f/4 around the tank level, through 50 ohm as in the buffer bench
+* BUFFER ON A TANK PAIR
+* half the differential swing at 3f/4 on each side around the tank level, through 50 ohm
 VTANK tank 0 dc {vdd-0.3} sin({vdd-0.3} {swing/2} {0.75*fvco})
 RTANK tank bin 50
-XBUF bin bout vdd 0 vdd 0 catsy_buf
+VTANKN tankn 0 dc {vdd-0.3} sin({vdd-0.3} {-swing/2} {0.75*fvco})
+RTANKN tankn binn 50
+XBUF bin binn bout vdd 0 vdd 0 catsy_buf
 CBL bout 0 150f
 
 .control
