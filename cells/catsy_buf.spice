@@ -45,7 +45,9 @@ XL2P secondp ENB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58
 XC3 slice secondp sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 * about 9.5 kohm; a larger value lets the slicer pass f/4 with more gain than 3f/4
 XR3 slice third VSS sky130_fd_pr__res_high_po W=0.35 L=10
-XP3 third slice VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* P/N of 1.8 puts the switching point, and with it the mean of the slicer output, where the
+* output duty cycle is centred between ss_cold and tt
+XP3 third slice VDD VDD sky130_fd_pr__pfet_01v8 W=5.5 L=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 XN3 third slice foot3 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * twice the NMOS, stops the slicer's crowbar current when disabled
 XF3 foot3 ENA VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
