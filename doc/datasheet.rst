@@ -53,7 +53,8 @@ Ports
      - 50 uA sunk by an NMOS diode, from a source on its own supply (not part of IDD).
    * - OUT_IP, OUT_IN, OUT_QP, OUT_QN
      - out
-     - CMOS square at 3f/4 into 150 fF each. I leads Q by 90 degrees. Low while EN is low.
+     - Rail-to-rail square at 3f/4 into 150 fF each, duty cycle 50 +/- 3 %. OUT_IP is in phase with
+       the I tank's positive side, and I leads Q by 90 degrees. Low while EN is low.
 
 The inductors (two 3 nH halves with 5.75 ohm of loss each, Q 8.0 at 2.44 GHz and 27 C,
 tc1 = 3.9e-3/K) are lumped parts outside the drawn core. The kit has no inductor model, so
@@ -421,7 +422,8 @@ follows the signal chain:
 - each tank as a parallel resonance with f0 from the tune bench's AC run and the loaded Q at the
   swing that the load bench's amplitude law gives for the mixer's 3f/4 current;
 - each buffer as a limiter of its own pin, whose knee is set so that it folds 5f/4 onto f/4 as
-  much as the buffer's two-tone bench measures.
+  much as the buffer bench measures, and which passes the tank's f/4 at the buffer's own gain
+  relative to 3f/4 (``f4_gain_db`` of the buffer bench).
 
 It predicts the tank swing, the rejection at the tank and at the output, the 5f/4 spurs and the
 quadrature. The model bench (``signoff/catsy.toml``, bench ``model``) runs the block benches
@@ -547,8 +549,10 @@ four Gilbert cells its own gain, and each tank its own f0.
 No draw falls below the specification's 26 dB. Over 10,000 draws the model's least lies 1.4 dB
 below its median, and the 20 transistor seeds span 1.1 dB below theirs (a standard deviation of
 0.57 dB). The model sits 1.5 dB higher, its error at the nominal point. Mismatch hardly moves
-the rejection because the tanks take 29 dB off any image current before the buffers, and the
-buffers' fold of 5f/4 does not depend on I/Q balance. The model's quadrature under mismatch falls
+the rejection because the tanks take 29 dB off any image current and the buffers' fold of 5f/4
+does not depend on I/Q balance. The buffers of that run gave the tank's f/4 12 dB more gain than
+its 3f/4 at tt, and up to 21 dB at ss_cold. The present buffers give f/4 less gain than 3f/4 (see
+the buffer design note). The model's quadrature under mismatch falls
 to 33.6 dB at its least. The transistors' quadrature under mismatch was not run, and the model's
 quadrature is not calibrated (see above).
 
