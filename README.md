@@ -8,7 +8,7 @@ load that the project calls the PNR (passive negative resistance). Each pair car
 mixer's DC, and 300 ohm of poly from the inductor's centre tap takes the rest, so the tank level
 and the swing stay bounded. As built, the pair is negative from rest and its negative part
 shrinks as the swing grows, which the pending list records against the specification's load.
-Self-biased inverter buffers drive the four outputs. The image falls at f/4, the divider's own
+Self-biased buffers, each taking both sides of its tank, drive the four outputs rail to rail. The image falls at f/4, the divider's own
 frequency, so the tank's selectivity and the buffers' folding of 5f/4 set the image rejection.
 The mixer core (four Gilbert cells, two PNR pairs, two cap arrays) is drawn in Magic, and every
 generator figure below comes from the generator with that core extracted. A Python model, fitted
@@ -125,7 +125,8 @@ and on wake_isrr, and the pending list).
 `catsy/model.py` follows the signal chain over one f/4 period: the divider's f/4 with its
 harmonics and I/Q error, the Gm pair's g1 and g3, the quads' switching series with the LO's own
 harmonics at the gates, the two SSB sums, each tank's f0 and loaded Q from the load's amplitude
-law, and each buffer as a limiter that folds 5f/4 onto f/4 as the buffer bench measures.
+law, and each buffer as a limiter that folds 5f/4 onto f/4 and passes the tank's f/4 at its own gain, as
+the buffer bench measures both.
 `catsy/fit.py` takes its parameters from the divider, Gilbert, switching, tune, load and buffer
 benches, and `catsy/model_bench.py` is the signoff bench that runs them, fits the model, runs gen
 once and compares. At tt, band centre, the model gives 46.1 dB of output rejection against gen's
