@@ -38,7 +38,52 @@ With ENA low and ENB high the loads and footers turn off. The first stage drains
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The buffer bench ran through `signoff sim signoff/catsy.toml buf --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --at fvco=F -j 2` with F = 3.2e9 (2.40 GHz) and 3.30667e9 (2.48 GHz), on the schematic, at commit 150299b. The aim for `f4_gain_db` is at most -3 dB.
+
+| Figure | tt 2.40 | tt 2.48 | ss_cold 2.40 | ss_cold 2.48 | ss_hot 2.40 | ss_hot 2.48 | ff_hot 2.40 | ff_hot 2.48 |
+|---|---|---|---|---|---|---|---|---|
+| f4_gain_db, typical tank (dB) | -6.6 | -6.4 | -2.9 | -2.3 | -4.0 | -3.5 | -7.5 | -7.4 |
+| f4_gain_small_db, 150 mV tank (dB) | -6.6 | -6.2 | 0.4 | 1.3 | -2.1 | -1.2 | -8.7 | -8.5 |
+| fold_dbc, typical (dBc) | -40.3 | -40.4 | -39.1 | -38.9 | -39.9 | -39.6 | -40.2 | -40.2 |
+| fold_small_dbc (dBc) | -42.7 | -42.8 | -42.0 | -42.0 | -43.2 | -43.2 | -41.5 | -41.6 |
+| duty_pct, typical (%) | 51.0 | 51.0 | 49.0 | 48.9 | 51.4 | 51.4 | 50.9 | 51.0 |
+| duty_small_pct (%) | 53.0 | 53.0 | 50.1 | 49.8 | 52.5 | 52.4 | 51.8 | 52.0 |
+| high_v / low_v, typical (V) | 1.90 / -0.06 | 1.90 / -0.06 | 1.72 / -0.07 | 1.72 / -0.07 | 1.71 / -0.06 | 1.71 / -0.06 | 2.06 / -0.05 | 2.06 / -0.05 |
+| high_small_v / low_small_v (V) | 1.90 / -0.06 | 1.90 / -0.06 | 1.72 / -0.07 | 1.72 / -0.07 | 1.71 / -0.06 | 1.71 / -0.06 | 2.06 / -0.04 | 2.06 / -0.04 |
+| tone_small_mv, 3f/4 at the pin (mV) | 1098 | 1095 | 968 | 963 | 962 | 957 | 1216 | 1213 |
+| idd_ma, one buffer (mA) | 2.01 | 2.06 | 1.59 | 1.62 | 1.68 | 1.72 | 2.44 | 2.49 |
+| pd_ua, one buffer (uA) | 0.08 | 0.07 | 0.21 | 0.20 | 0.22 | 0.21 | 0.31 | 0.31 |
+| wake_ns, gates within 50 mV (ns) | 2.5 | 2.4 | 2.9 | 2.8 | 3.3 | 3.2 | 2.1 | 2.2 |
+| wake_tone_ns, tone within 1 dB (ns) | 2.2 | 2.1 | 3.1 | 3.0 | 2.2 | 2.4 | 1.9 | 1.8 |
+
+The small tank's duty cycle reaches 53.0 % at tt, at the edge of 50 +/- 3 %. The generator's tank at tt is about 560 mV, where the duty cycle is 51.0 %. The f/4 gain misses its aim of -3 dB at ss_cold (-2.3 and -2.9 dB at the typical tank, +1.3 and +0.4 dB at the small one), where the first stage's pole sits near 1 GHz and the slicer has too little gain for its feedback to lower f/4. The small tank occurs in the generator at ss_hot only, where the figure is -1.2 and -2.1 dB.
+
+Other figures, each on the schematic except where gen says so:
+
+| Figure | Value | Run |
+|---|---|---|
+| self-bias loop phase margin, worst of the three cuts | 88.5 deg at tt (93.0 ss_cold, 93.7 ss_hot, 92.3 ff_hot) | `signoff sim signoff/catsy.toml loop --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 1` |
+| input load per tank side (one INP and one INN), 2.44 GHz | 4.0 fF and 146 uS at tt (2.8 fF and 132 uS ss_cold, 4.1 fF and 107 uS ss_hot, 4.5 fF and 158 uS ff_hot) | AC run of two buffers on the bench's tank DC |
+| the same for the single-ended buffer it replaces | 1.9 fF and 80 uS at tt | same AC run |
+
+The input adds about 2.1 fF and 66 uS per tank side at tt against the single-ended buffer, so the tank moves by about 0.07 % and the code table stands. The MIM model carries no bottom-plate parasitic. Each tank side now carries two bottom plates, which extraction will add to the tank capacitance.
+
+In the generator with the core extracted (`signoff sim signoff/catsy.toml gen --corner C --samples 0 --at fvco=F -j 2`):
+
+| Figure | ss_cold, 2.48 GHz | ss_hot, 2.48 GHz | tt, 2.44 GHz |
+|---|---|---|---|
+| isrr_db (outputs) | 48.4 | 42.4 | 48.6 |
+| isrr_tank_db | 55.5 | 52.8 | 49.2 |
+| quad_db | 32.5 | 30.0 | 46.5 |
+| tone_mv | 930 | 931 | 1078 |
+| tank_mv | 529 | 146 | 560 |
+| wake_ns | 13.0 | 16.0 | 5.8 |
+| wake_isrr_db | 33.3 | 33.8 | 36.2 |
+| idd_ma | 16.9 | 17.7 | 19.2 |
+| pin high / low (V) | 1.68 / -0.07 | 1.68 / -0.05 | 1.87 / -0.05 |
+| pin duty cycle (%) | 47.9 | 51.8 | 50.8 |
+
+The single-ended buffer gave 36.6 dB, 26.4 dB and 44.6 dB of output rejection at these points. `pd` at ff_hot gave 2.58 uA for the whole chip, and `start` at ss_cold 933 mV.
 
 ## Benches
 
