@@ -92,7 +92,7 @@ model: $(CORE_BUILT)
 
 # Every code across the band at each corner, from block runs at that corner. Figures land in
 # build/model/codes-CORNER/ and the tables in build/model/codes.txt. Run with make -j3.
-MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
 model-codes: $(foreach corner,$(MODEL_CORNERS),build/model/codes-$(corner).done)
 	$(PYTHON) scripts/model_tables.py build/model $(MODEL_CORNERS) | tee build/model/codes.txt
 
@@ -252,11 +252,11 @@ build/tolerances/%.status:
 	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
 # DATASHEET RUNS AND PLOTS
-# gen over five band points and tune, at every locked corner, three runs at a time on one core
-# each. A run that fails still writes its status, and the data script marks its rows as failed.
-# The idd row holds 1.8 V and 27 C, so signoff adds a second gen run at each band point and the
-# three corners take about 50 minutes. The summary reads the runs at the corner's own supply.
-DATASHEET_CORNERS := tt ss_cold ff_hot
+# gen over five band points and tune, at every locked corner, three corners at a time, gen on two
+# cores each. A run that fails still writes its status, and the data script marks its rows as
+# failed. gen runs at the corner's own supply and temperature, so the idd row's 1.8 V, 27 C point
+# falls on the same runs.
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_hot
 DATASHEET_FVCO := 3.2e9,3.22667e9,3.25333e9,3.28e9,3.30667e9
 DATASHEET_RUNS = $(foreach bench,gen tune,$(foreach corner,$(DATASHEET_CORNERS),build/datasheet/$(bench)-$(corner).status))
 DATASHEET_AT_gen := --at fvco=$(DATASHEET_FVCO)
@@ -277,8 +277,9 @@ datasheet-sims: $(DATASHEET_RUNS)
 build/datasheet/%.status:
 	@bench=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); start=$$(date +%s); \
 	echo "$$bench at $$corner"; \
-	$(SIGNOFF) sim signoff/catsy.toml $$bench --corner $$corner --samples 0 -j 1 $(DATASHEET_AT_$(word 1,$(subst -, ,$*))) \
-		--out build/datasheet/$* > build/datasheet/$*.log 2>&1; \
+	at=; [ $$bench = gen ] && at=$$($(CORNER_AT) signoff/catsy.limits.toml $$corner); \
+	$(SIGNOFF) sim signoff/catsy.toml $$bench --corner $$corner --samples 0 -j 2 $(DATASHEET_AT_$(word 1,$(subst -, ,$*))) \
+		$$at --out build/datasheet/$* > build/datasheet/$*.log 2>&1; \
 	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
 # The plots need matplotlib, which CI does not install. PLOT_ARGS=--no-model plots the transistor

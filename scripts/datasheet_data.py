@@ -4,6 +4,7 @@ import csv
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from catsy.fit import printed
@@ -43,15 +44,22 @@ def status(folder, name):
     return int(match.group(1))
 
 
-def point_folders(runs, corner):
-    """Each run folder of one corner's band sweep, by its fvco."""
+def point_folders(runs, corner, own=None):
+    """Each run folder of one corner's band sweep, by its fvco.
+
+    own is the corner's (temp, vdd). A run given that supply and temperature carries them in its
+    name; the idd row's runs at 1.8 V and 27 C elsewhere carry other values and are left out.
+    """
     points = {}
+    pattern = re.compile(rf"{re.escape(corner)}_fvco_([0-9.eE+]+)(?:_temp_(-?[0-9.]+)_vdd_([0-9.]+))?")
     for path in runs.glob(f"{corner}_fvco_*"):
-        # the idd row's runs at 1.8 V and 27 C carry more of the name and are left out
-        try:
-            points[float(path.name[len(corner) + len("_fvco_"):])] = path
-        except ValueError:
+        match = pattern.fullmatch(path.name)
+        if not match:
             continue
+        fvco = float(match[1])
+        if match[2] is not None and (own is None or (float(match[2]), float(match[3])) != own):
+            continue
+        points[fvco] = path
     return points
 
 
@@ -65,12 +73,12 @@ def find_point(points, fvco):
 
 
 # TABLES
-def gen_rows(folder, corner, band):
+def gen_rows(folder, corner, band, own=None):
     try:
         code = status(folder, f"gen-{corner}")
     except RunFailed as error:
         return [failed_point(corner, fvco, str(error)) for fvco in band]
-    points = point_folders(folder / f"gen-{corner}" / "spec" / "gen", corner)
+    points = point_folders(folder / f"gen-{corner}" / "spec" / "gen", corner, own)
     rows = []
     for fvco in band:
         path = find_point(points, fvco)
@@ -117,13 +125,16 @@ def write_csv(path, columns, rows):
 def main(argv):
     parser = argparse.ArgumentParser(description="Summary and code tables of the datasheet runs.")
     parser.add_argument("folder", type=Path)
-    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    parser.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_hot")
+    parser.add_argument("--limits", default="signoff/catsy.limits.toml", help="the corners' supply and temperature")
     parser.add_argument("--fvco", default="3.2e9,3.22667e9,3.25333e9,3.28e9,3.30667e9")
     args = parser.parse_args(argv[1:])
     corners = args.corners.replace(",", " ").split()
     band = [float(value) for value in args.fvco.split(",")]
 
-    summary = [row for corner in corners for row in gen_rows(args.folder, corner, band)]
+    with open(args.limits, "rb") as handle:
+        supplies = {entry["name"]: (float(entry["temp"]), float(entry["vdd"])) for entry in tomllib.load(handle)["corner"]}
+    summary = [row for corner in corners for row in gen_rows(args.folder, corner, band, supplies.get(corner))]
     codes = [row for corner in corners for row in code_rows(args.folder, corner)]
     write_csv(args.folder / "summary.csv", SUMMARY_COLUMNS, summary)
     write_csv(args.folder / "codes.csv", CODES_COLUMNS, codes)

@@ -26,8 +26,8 @@ from datasheet_data import find_point, point_folders  # noqa: E402
 LIMITS = ROOT / "signoff/catsy.limits.toml"
 BAND_HZ = (2.40e9, 2.48e9)
 CENTRE_HZ = 3.25333e9
-CORNERS = ("tt", "ss_cold", "ff_hot")
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 HARMONICS = range(1, 9)
@@ -82,7 +82,7 @@ def by_corner(rows, path, every=True):
 
 def centre_record(folder):
     runs = folder / "gen-tt" / "spec" / "gen"
-    path = find_point(point_folders(runs, "tt"), CENTRE_HZ)
+    path = find_point(point_folders(runs, "tt", (27.0, 1.8)), CENTRE_HZ)
     if path is None:
         raise DataError(f"{runs} holds no run at band centre")
     return spectrum.read_record(path / "gen.txt")
@@ -215,6 +215,26 @@ def table(summary, codes):
     return "\n".join(lines + [rule])
 
 
+def band_table(summary, model):
+    """The model beside the transistors at every corner and band point that both carry."""
+    headings = ["corner", "output (GHz)", "transistors (dB)", "model (dB)", "model less transistors (dB)"]
+    body = []
+    for corner, rows in summary.items():
+        for row in rows:
+            match = [line for line in (model or {}).get(corner, [])
+                     if math.isclose(line["fout_hz"], row["fout_hz"], rel_tol=1e-4)]
+            if len(match) != 1:
+                raise DataError(f"the model's band file has {len(match)} rows at {corner}, "
+                                f"{row['fout_hz'] / 1e9:.3f} GHz")
+            body.append([corner, f"{row['fout_hz'] / 1e9:.2f}", f"{row['isrr_db']:.1f}",
+                         f"{match[0]['isrr_db']:.1f}", f"{match[0]['isrr_db'] - row['isrr_db']:+.1f}"])
+    widths = [max(len(line[column]) for line in [headings] + body) for column in range(len(headings))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(headings, widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
+    return "\n".join(lines + [rule])
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", type=Path, help="the runs, build/datasheet")
@@ -256,6 +276,14 @@ def main(argv):
         return 1
     print()
     print(table(summary, codes))
+    if model is not None:
+        try:
+            text = band_table(summary, model)
+        except DataError as error:
+            print(f"datasheet plots: {error}", file=sys.stderr)
+            return 1
+        print()
+        print(text)
     return 0
 
 
