@@ -108,20 +108,37 @@ def tank_swing(drive, law):
     return float(np.interp(drive, drives, swings))
 
 
-def tank_voltage(current, detuning, quality, law, law_detuning=None):
+def line_quality(table, swing, quality):
+    """Loaded Q that a small line sees beside the large 3f/4 swing.
+
+    A small tone at another frequency sees the load's incremental conductance averaged over the
+    swing's cycle, G + (A/2) dG/dA for a memoryless load, where G is the net conductance that the
+    swing A sees. With epsilon = d ln Q / d ln A from the load's table of Q against swing, that
+    is a Q of quality / (1 - epsilon / 2).
+    """
+    swings, qualities = np.asarray(table, dtype=float).T
+    if len(swings) < 3 or not np.all(np.diff(swings) > 0) or not np.all(qualities > 0):
+        raise ModelError("the load's Q table must hold at least three rising swings with positive Q")
+    epsilon = float(np.interp(swing, swings, np.gradient(np.log(qualities), np.log(swings))))
+    return quality / (1 - epsilon / 2)
+
+
+def tank_voltage(current, detuning, quality, law, law_detuning=None, qualities=None):
     """Differential tank voltage from its current: swing from the load's law, lines from the tank's shape.
 
     The law was taken at law_detuning. Away from it, the drive that the law sees is scaled by the
-    tank's response, so a detuned tank swings less.
+    tank's response, so a detuned tank swings less. Every line but 3f/4 sees the Q of a small
+    tone beside the swing, from the load's table of Q against swing (qualities).
     """
     spectrum = lines_of(current)
     lines = {k: spectrum[k] for k in range(1, 2 * max(DIVIDER_HARMONICS) + 1)}
     reference = detuning if law_detuning is None else law_detuning
     drive = abs(lines[3]) * abs(tank_response(3, detuning, quality)) / abs(tank_response(3, reference, quality))
     swing = tank_swing(drive, law)
+    small = quality if qualities is None else line_quality(qualities, swing, quality)
     scale = swing / abs(lines[3] * tank_response(3, detuning, quality))
-    return waveform({k: value * scale * tank_response(k, detuning, quality)
-                                   for k, value in lines.items()})
+    return waveform({k: value * scale * tank_response(k, detuning, quality if k == 3 else small)
+                     for k, value in lines.items()})
 
 
 # OUTPUT BUFFER
@@ -202,7 +219,7 @@ def predict(parameters, fvco=None, tank_f0=None, mismatch=None):
     tanks = []
     for current, factor in zip((current_i, current_q), mismatch.get("tank_f0", (1.0, 1.0))):
         tank = tank_voltage(current, centre * factor / (0.75 * fvco), parameters["tank_q"], parameters["load_law"],
-                            parameters["tank_f0"] / (0.75 * parameters["fvco"]))
+                            parameters["tank_f0"] / (0.75 * parameters["fvco"]), parameters["load_quality"])
         tanks.append(tank)
         outputs.append(buffer_output(tank, parameters["buffer_knee"], parameters["buffer_f4_gain_db"]))
     tank_lines = [lines_of(tank) for tank in tanks]
@@ -248,7 +265,7 @@ def read_parameters(path):
     if not isinstance(raw, dict):
         raise ModelError(f"{path} must hold one JSON object")
     needed = ("fvco", "tank_f0", "tank_q", "gm_g1", "gm_g3", "buffer_knee", "buffer_f4_gain_db", "divider_i",
-              "divider_q", "lo_i", "lo_q", "load_law")
+              "divider_q", "lo_i", "lo_q", "load_law", "load_quality")
     if missing := [name for name in needed if name not in raw]:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
     parameters = {name: _number(raw[name], name, positive=name not in ("gm_g3", "buffer_f4_gain_db"))
@@ -263,6 +280,12 @@ def read_parameters(path):
         raise ModelError("load_law must list at least three [drive_a, swing_v] points")
     parameters["load_law"] = [[_number(drive, "load_law drive", True), _number(swing, "load_law swing", True)]
                               for drive, swing in law]
+    table = raw["load_quality"]
+    if (not isinstance(table, list) or len(table) < 3
+            or not all(isinstance(point, list) and len(point) == 2 for point in table)):
+        raise ModelError("load_quality must list at least three [swing_v, q] points")
+    parameters["load_quality"] = [[_number(swing, "load_quality swing", True), _number(q, "load_quality q", True)]
+                                  for swing, q in table]
     parameters["code"] = int(raw["code"]) if isinstance(raw.get("code"), int) else None
     codes = raw.get("codes", {})
     if not isinstance(codes, dict) or not all(isinstance(entry, dict) and "f0" in entry for entry in codes.values()):

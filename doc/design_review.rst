@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, and the first cut itself once.
+The plan was reviewed twice before and during the first cut, the first cut once and the landed design once.
 Reviewers worked concrete cases through it by hand and reported only faults that they could
 show. These tables keep each finding, its fix or the reason for none, and the bench or run that
 now covers it. Figures are from the generator with its core drawn and extracted unless a row
@@ -235,3 +235,100 @@ those figures. Tank swing is the 3f/4 amplitude, peak differential.
        0.12 mV costs about 0.01 mS, 0.3 % of the inductor's loss. The datasheet asks that the
        bias block take its VDD from the core's strap.
      - ``make layout`` prints the resistances; doc/layout.md.
+
+Review of the landed design
+---------------------------
+
+The landed design's gen records at each corner and band edge were read (tank and output phasors,
+pin levels, the Gm drains), with the core bench and the netlists. One reviewer who had no part in
+the design read the cells, decks and figures and ran the buffer alone at ss_cold; gen also ran at
+crossings of the ranges and with mismatch at ss_cold. This review added the fourth locked corner
+ss_hot (ss, 1.62 V, 85 C). Figures after the fix come from the run named in the README unless a
+row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The buffers did not limit at ss_cold: pins at 1.35 V of 1.62 V with 40 % duty, and the
+       tank's f/4 left them 21 dB stronger against 3f/4 than it came in. Output rejection fell
+       to 36.6 dB while the tanks gave 55.8 dB.
+     - thins isrr, misleads the model
+     - A pseudo-differential first stage from both tank sides with the common mode on its
+       footers, a second stage whose footer is bypassed at 3f/4, an AC-coupled slicer
+       self-biased at its switching point, and a taper of inverters that settles every node to a
+       rail each half period. The model applies the buffer bench's f/4 gain to the tank's f/4.
+     - buffer bench (``f4_gain_db``, ``fold_dbc``, ``duty_pct``, pin levels) at the four corners
+       and both band edges, with f/4 at -55 dBc beside 3f/4 and 5f/4; gen's isrr_db beside
+       isrr_tank_db; rows isrr and tone.
+   * - D2
+     - The Gm pairs ran at the edge of triode at ss_cold (drain 0.38 V mean, 0.30 V least,
+       tails near 0.26 V), and the tanks came out 2.9 degrees apart: main 31.7 dB.
+     - thins main
+     - Each LO line is AC-coupled inside the core (0.8 pF) and the quad gates are biased at VDD
+       through 5 kOhm, so the quad sources and the Gm drains sit about 0.3 V higher. The replica
+       stays at 50 uA/um because at the Gm devices' density the tt tank fell below 500 mV.
+     - own row gm_headroom (Gilbert bench, least V_DS - V_dsat at least 50 mV) at every
+       corner; gen prints ``gm_vds_min_mv``; fault gm_replica_resistor_length; row main.
+   * - D3
+     - The core bench read 20 to 40 ns of a run whose VBP settles with a 40 ns time constant,
+       so core_main gave 38.9 dB where gen's settled tanks gave 31.7 dB.
+     - hides a figure
+     - The core bench starts with EN high, so its bias lines start at their operating point, and
+       reads the last 20 ns of 80 ns. It prints its tank drift, and gen prints its tanks'
+       quadrature (``quad_tank_db``).
+     - own row core_drift (at most 0.2 dB) in the core's configuration; README sets core_main
+       beside gen's quad_tank_db at every corner.
+   * - D4
+     - No bench fed an LO with duty, offset or common-mode error.
+     - can take main below 30 dB
+     - ``benches/parts/lo2.sp`` takes the LO's duty, P/N offset and common-mode shift as
+       parameters. The datasheet states the tolerance that holds every row.
+     - ``make tolerances`` (doc/tolerances.md).
+   * - D5
+     - Nothing bounded the coupling between the I and Q inductors.
+     - can take main below 30 dB
+     - The bench gen_coupled adds a coupling K between the inductors' halves to a copy of gen's
+       deck. The datasheet states the largest K that holds every row.
+     - ``make tolerances`` with K of plus and minus 0.1, 0.3 and 1 % (doc/tolerances.md).
+   * - D6
+     - The pair's overdrive grows with supply and its mobility at cold, so the large kick rings
+       at the two cold crossings at 1.98 V.
+     - blocks kick at two crossings
+     - Not mended here: the load's bias is the next piece of work.
+     - pending row crossing-kick.
+   * - D7
+     - The load is negative from rest; the reference's four-device load has not been tried.
+     - blocks the technique
+     - Not mended here: the next piece of work.
+     - pending row pnr-small-swing.
+   * - D8
+     - The clean-clone CI used 304 CPU minutes, about 150 minutes on two cores.
+     - can stop every landing
+     - gen, kick, start and the core bench run trapezoidal with KLU at 6 to 10 ps, within 0.3 dB
+       of runs at 2 ps where gear at 4 ps was 0.5 dB off, and gen records 100 ns at tt and ff.
+     - CPU minutes of the clean-clone run in the README.
+   * - D9
+     - Comments and documents that the figures contradicted.
+     - misleads
+     - Corrected with the design: the quad sources, the replica's density, the outputs' shape and
+       the tanks' share of the rejection.
+     - reading.
+   * - D10
+     - At ss, 85 C, 1.62 V the generator stopped: tank 156 mV, tone 33 mV, rejection 24 dB.
+     - blocks tone, isrr and wake at a crossing
+     - The corner ss_hot is locked. The buffers limit from the smallest tank, and the LO
+       coupling raises the Gm's drive there.
+     - every row at ss_hot; ``make gen-crossings`` (doc/gen-crossings.md).
+   * - D11
+     - Mismatch at ss_cold, 2.48 GHz gave quadrature of 17 to 29 dB through buffers that did
+       not limit and the triode Gm.
+     - can take main far below 30 dB
+     - D1 and D2.
+     - ``make tolerances``: 20 mismatch seeds at ss_cold, 2.48 GHz (doc/tolerances.md).

@@ -21,6 +21,7 @@ def ideal_parameters(**changes):
         "lo_i": {1: 1 + 0j, 3: 0j, 5: 0j},
         "lo_q": {1: -1j, 3: 0j, 5: 0j},
         "load_law": [[1e-4, 0.02], [1e-3, 0.3], [5e-3, 1.4]],
+        "load_quality": [[0.02, 10.0], [0.3, 10.0], [1.4, 10.0]],
     }
     parameters.update(changes)
     return parameters
@@ -90,6 +91,27 @@ def test_tank_selectivity_at_f4_and_5f4():
     assert abs(model.tank_response(1, 1.0, quality)) == pytest.approx(1 / math.sqrt(1 + (quality * 8 / 3) ** 2), rel=1e-9)
     assert abs(model.tank_response(5, 1.0, quality)) == pytest.approx(1 / math.sqrt(1 + (quality * 16 / 15) ** 2), rel=1e-9)
     assert model.tank_response(1, 1.0, quality).imag > 0 > model.tank_response(5, 1.0, quality).imag
+
+
+def test_small_lines_see_the_incremental_q():
+    # Q falling as A^-0.4 (epsilon -0.4) gives the small lines Q / 1.2, and a flat table Q itself
+    swings = [0.1, 0.3, 0.6, 1.0]
+    table = [[swing, 10.0 * (swing / 0.6) ** -0.4] for swing in swings]
+    assert model.line_quality(table, 0.6, 10.0) == pytest.approx(10.0 / 1.2, rel=1e-6)
+    assert model.line_quality([[swing, 10.0] for swing in swings], 0.6, 10.0) == pytest.approx(10.0)
+
+
+def test_falling_q_raises_the_tank_image():
+    flat = model.predict(ideal_parameters(divider_i={1: 0.28 + 0j, 3: 0.01 + 0j, 5: 0j, 7: 0j}))
+    table = [[swing, 10.0 * swing ** -0.4] for swing in (0.02, 0.3, 1.4)]
+    falling = model.predict(ideal_parameters(divider_i={1: 0.28 + 0j, 3: 0.01 + 0j, 5: 0j, 7: 0j},
+                                             load_quality=table))
+    assert flat["isrr_tank_db"] - falling["isrr_tank_db"] == pytest.approx(20 * math.log10(1.2), abs=0.2)
+
+
+def test_short_q_table_fails():
+    with pytest.raises(ModelError):
+        model.line_quality([[0.3, 10.0], [0.6, 9.0]], 0.5, 9.5)
 
 
 def test_ideal_generator_rejects_by_the_tank_alone():
