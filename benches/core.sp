@@ -9,7 +9,12 @@ Catsy drawn mixer core driven as in catsy_top: LO2, the divider's f/4, bias, ind
 * SETTINGS
 .param fvco=3.25333e9 proc=0 vdd=1.8
 .include parts/code.sp
-.param tstop=80n tmax=8p
+.param tmax=8p
+* RECORD LENGTH BY PROCESS
+* At ss the tanks meet the drift row near the end of 80 ns (0.086 dB at ss_cold, 2.48 GHz). At tt
+* and ff they have settled by 60 ns: tt at band centre reads 47.73 dB at 60 ns against 47.78 dB at
+* 80 ns, while 50 ns reads 48.25 dB.
+.param tstop={proc < -0.5 ? 80e-9 : 60e-9}
 
 * SUPPLY THROUGH 1 OHM, DECOUPLED AS IN catsy_top
 VSUP vsup 0 {vdd}

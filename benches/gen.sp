@@ -25,10 +25,12 @@ RTEN ten_v 0 1meg
 
 * The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_sp) v(xtop.xcore.xga_sn) v(xtop.xcore.xgb_dp) v(xtop.xcore.xgb_dn) v(xtop.xcore.xgb_sp) v(xtop.xcore.xgb_sn) v(xtop.xcore.xgc_dp) v(xtop.xcore.xgc_dn) v(xtop.xcore.xgc_sp) v(xtop.xcore.xgc_sn) v(xtop.xcore.xgd_dp) v(xtop.xcore.xgd_dn) v(xtop.xcore.xgd_sp) v(xtop.xcore.xgd_sn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) v(xtop.xcore.lip) v(xtop.xcore.lin) i(vsup) v(fvco_v) v(ten_v)
-* Trapezoidal steps of at most 6 ps give the output rejection within 0.3 dB of a run at 2 ps, where
-* gear at 4 ps reads it 0.5 dB high. KLU is set here, not in the configuration, because it breaks
+* Trapezoidal steps of at most 6 ps give the output rejection within 0.3 dB of runs at 2 and 3 ps,
+* where gear at 4 ps read it 0.5 dB high and 8 ps reads it 0.55 dB low at ff_hot. KLU is set here, not in the configuration, because it breaks
 * .noise in the other benches.
-.option method=trap klu
+* Newton's tolerances at vntol 10 uV and abstol 0.1 nA leave every figure within 0.01 dB at tt,
+* band centre, and took 190 against 213 s of CPU in one pair of runs.
+.option method=trap klu vntol=1e-5 abstol=1e-10
 .tran 2p {tstop} 0 {tmax}
 
 .control

@@ -37,10 +37,13 @@ IKLI xtop.tin xtop.tip pulse(0 {ilarge} 60n 5p 5p {width-5p} 1)
 IKLQ xtop.tqn xtop.tqp pulse(0 {ilarge} 60n 5p 5p {width-5p} 1)
 
 .save v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn)
-* Trapezoidal steps of at most 10 ps read the residuals within 10 % of a run at 2.5 ps, and high.
+* Trapezoidal steps of at most 20 ps, twenty to the tank's period, read the residuals high: 1.02
+* against 0.855 mV at 2.5 ps on an earlier design, and at ss_cold, code 0, 0.44 against 0.35 uV
+* at 10 ps on this one, in 38 % less time.
 * Gear damps the ringing it should measure, and KLU is set here because it breaks .noise elsewhere.
 .option method=trap klu
-.tran 2p 90n 0 10p
+.param tmax=20p
+.tran 2p 90n 0 {tmax}
 
 .control
 set num_threads=1

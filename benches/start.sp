@@ -17,10 +17,11 @@ VTR tramp_v 0 {tramp}
 RTR tramp_v 0 1meg
 
 .save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(fvco_v) v(tramp_v)
-* gen's method and solver. The tone needs no finer step than 8 ps: gen's tone reads 1038 mV at
-* 8 ps and 1040 mV at 2 ps.
+* gen's method and solver. The tone needs no finer step than 12 ps: at ss_cold it reads 931.7 mV
+* at 12 ps and 932.9 mV at 8 ps, in 23 % less time.
 .option method=trap klu
-.tran 2p 100n 0 8p
+.param tmax=12p
+.tran 2p 100n 0 {tmax}
 
 .control
 set num_threads=1

@@ -43,7 +43,10 @@ VFV fvco_v 0 {fvco}
 RFV fvco_v 0 1meg
 
 .save v(tip) v(tin) v(cti) i(vswing) v(fvco_v)
-.tran 2p 26n 0 4p
+* Trapezoidal steps of 6 ps with KLU give the same net conductance and single branch as gear at
+* 4 ps at tt, in 23 % less time. KLU is set here because it breaks .noise elsewhere.
+.option method=trap klu
+.tran 2p 26n 0 6p
 
 .control
 set num_threads=1
