@@ -36,7 +36,7 @@ The replica at the Gm devices' 25 uA/um (W=6) gave -44 and -81 mV, and a tail se
 
 We first took the replica to 25 uA/um together with the LO coupling. The Gm tails then sank by
 60 to 75 mV, the chip drew about 0.2 mA less at tt, and the tank fell to 494 mV at tt at band centre
-(gen, run /tmp/gm/gen3), under the 500 mV of tank_swing. The core bench at tt put 0.55 dB of the
+(gen through `signoff sim` on the design of 540a543), under the 500 mV of tank_swing. The core bench at tt put 0.55 dB of the
 loss on the replica alone (337 mV with the old design, 316 mV with the new replica, 295 mV with
 both changes, 40 ns runs). The replica therefore stays at 50 uA/um, and its comment now says so.
 
@@ -47,8 +47,8 @@ some 10 ns to settle from their DC state at the LO's start, which gen sees becau
 
 ## Results
 
-Gilbert bench (schematic cell, band centre, `signoff sim signoff/catsy.toml gilbert`, run
-/tmp/gm/gilbert), least V_DS - V_dsat of the Gm devices over the last eight f/4 periods. The
+Gilbert bench (schematic cell, band centre, `signoff sim signoff/catsy.toml gilbert` on the
+design of d87eafe), least V_DS - V_dsat of the Gm devices over the last eight f/4 periods. The
 "before" column is the same bench on the design of ff5e03c.
 
 | corner | before | after |
@@ -58,7 +58,7 @@ Gilbert bench (schematic cell, band centre, `signoff sim signoff/catsy.toml gilb
 | ss_hot | -128 mV | 85 mV |
 | ff_hot | 252 mV | 548 mV |
 
-Gen with the extracted core at band centre, final design (run /tmp/gm/gen4):
+Gen with the extracted core at band centre, final design (`signoff sim` on the design of d87eafe):
 
 | figure | tt | ss_cold |
 |---|---|---|
@@ -74,8 +74,8 @@ Gen with the extracted core at band centre, final design (run /tmp/gm/gen4):
 | wake_ns, wake_isrr_db | 12.3 ns, 33.0 dB | 19.4 ns, 31.5 dB |
 | idd_ma | 17.07 mA | 14.69 mA |
 
-At 2.48 GHz, gen ran only with the replica at 25 uA/um (run /tmp/gm/gen2). Against the design of
-ff5e03c (run /tmp/gm/gen_base_ssc) ss_cold went from 31.7 to 46.6 dB of quad_db, the tanks from
+At 2.48 GHz, gen ran only with the replica at 25 uA/um (`signoff sim` on the design of 540a543). Against the design of
+ff5e03c (`signoff sim` on that design) ss_cold went from 31.7 to 46.6 dB of quad_db, the tanks from
 31.7 to 45.5 dB of quadrature and the Gm drains from 0.38 to 0.65 V mean. At ss_hot that run gave
 quad_db 40.6 dB, quad_tank_db 44.8 dB, isrr_tank_db 45.7 dB, 277 mV of tank and a wake of 79 ns.
 
