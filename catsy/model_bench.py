@@ -19,7 +19,7 @@ from catsy.spectrum import RecordError
 ROOT = Path(__file__).resolve().parent.parent
 BAND_CENTRE = 3.25333e9
 COVER_ISRR_DB = 30.0
-COVER_SWING_MV = 300.0
+COVER_SWING_MV = 150.0
 BAND_POINTS = [2.40e9 + 0.01e9 * k for k in range(9)]
 
 
@@ -146,8 +146,8 @@ def sweep(folder, parameters):
     """Every code across the band: rejection, swing and whether the code covers each frequency.
 
     A code covers an output frequency where the model's output rejection is at least 30 dB and
-    the tank swings at least 300 mV, twice the 0.15 V a pin at which the buffers still reach the
-    rails. Q at swing is the table code's for every code.
+    the tank swings at least 150 mV peak differential, the smallest tank from which the buffer
+    bench shows the pins reaching both rails. Q at swing is the table code's for every code.
     """
     rows = []
     for code in range(8):

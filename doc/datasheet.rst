@@ -6,8 +6,8 @@ the VCO frequency. A CML divider turns the f/2 input into f/4, two single-sideba
 Gilbert cells add f/2 and f/4, and LC tanks select the sum at 3f/4. Each tank's loss is partly
 cancelled by a cross-coupled PMOS pair whose gates are biased into triode, the passive negative
 resistance (PNR) load of "A Quadrature Single Side-Band Mixer with Passive Negative Resistance in
-Software-Defined Frequency Synthesizer" (Liu, Hu and Zhang, 2018). Four self-biased inverter
-buffers drive the outputs. The image of the mixers falls at f/4, which is the divider's own
+Software-Defined Frequency Synthesizer" (Liu, Hu and Zhang, 2018). Four self-biased buffers, each
+taking both sides of its tank, drive the outputs rail to rail. The image of the mixers falls at f/4, which is the divider's own
 frequency, so the tanks' selectivity and the buffers' folding of 5f/4 onto f/4 set the image
 rejection. There is no I/Q trim.
 
@@ -17,7 +17,7 @@ extraction. The divider, bias, buffers, control and the inductor model are schem
 
 .. code-block:: text
 
-    LO2_I, LO2_Q (f/2) ──┬──────────────────────────── switching quads
+    LO2_I, LO2_Q (f/2) ──┬──── 0.8 pF, 580 ohm ─────── switching quads, gates biased at VDD
                          └─ catsy_div (CML /2) ── I4, Q4 (f/4) ── Gm pairs
     SSB-I: GC(LO2_I, I4) - GC(LO2_Q, Q4) ── tank I ── 2 buffers ── OUT_IP, OUT_IN
     SSB-Q: GC(LO2_Q, I4) + GC(LO2_I, Q4) ── tank Q ── 2 buffers ── OUT_QP, OUT_QN
@@ -420,7 +420,9 @@ follows the signal chain:
   its I inputs alone and its tanks held);
 - the two SSB sums, the I tank taking the difference of its two cells and the Q tank the sum;
 - each tank as a parallel resonance with f0 from the tune bench's AC run and the loaded Q at the
-  swing that the load bench's amplitude law gives for the mixer's 3f/4 current;
+  swing that the load bench's amplitude law gives for the mixer's 3f/4 current. Every other line
+  sees the Q of a small tone beside that swing, Q / (1 - epsilon / 2), because it meets the load's
+  incremental conductance averaged over the 3f/4 cycle;
 - each buffer as a limiter of its own pin, whose knee is set so that it folds 5f/4 onto f/4 as
   much as the buffer bench measures, and which passes the tank's f/4 at the buffer's own gain
   relative to 3f/4 (``f4_gain_db`` of the buffer bench).
@@ -633,10 +635,10 @@ The real delay is in every transistor run of the generator, whose wake is at mos
 Layout
 ------
 
-The mixer core is drawn by ``layout/catsy_core.tcl`` in Magic (217.5 by 182.4 um): Gilbert quads
+The mixer core is drawn by ``layout/catsy_core.tcl`` in Magic (217.5 by 204.7 um): Gilbert quads
 and Gm pairs split ABBA, tails in a 2 by 2 common centroid, each PNR pair ABBA with mirrored
-coupling caps, each cap array a 4 by 4 grid of unit caps in a ring of dummies, and the I half the
-mirror image of the Q half. It has no DRC error in Magic or in the kit's KLayout deck and matches
+coupling caps, each cap array a 4 by 4 grid of unit caps in a ring of dummies, the four LO
+coupling caps in a mirrored row under the core, and the I half the mirror image of the Q half. It has no DRC error in Magic or in the kit's KLayout deck and matches
 its schematic in netgen. The extraction is capacitance only, so the script keeps every tank route
 at 0.03 to 0.29 ohm a side and the supply strap in front of the pairs at 0.03 ohm
 (``doc/layout.md``).

@@ -147,7 +147,9 @@ Two commands do everything on a fresh machine with the tools below:
 `make gen` takes about three CPU minutes. It runs one gen at the corner's own supply and
 temperature, so that the idd row's 1.8 V, 27 C point falls on the same run, and leaves its run in
 `build/gen/CORNER/`. Another corner or band point is chosen with `CORNER` and `FVCO`, for example
-`make gen CORNER=ss_cold FVCO=3.30667e9`. `make test` is what CI runs. Block benches run one at
+`make gen CORNER=ss_cold FVCO=3.30667e9`. signoff judges every row that the run carries and
+`make gen` ends with its status, so it stops with an error where a row misses at that point: at
+tt, band centre, our own row tank_swing (490 mV against 500 mV), which stands in the pending list. `make test` is what CI runs. Block benches run one at
 a time through signoff, for example `make bench-load CORNER=ss_cold`; `make bench-ind` runs the
 inductor model alone. Every target that simulates the core builds the control netlist, the
 core's layout and its merged extraction first.
@@ -194,17 +196,18 @@ The ports, the sequencing of EN, IBIAS and CODE, and the code table are in the d
 
 ## Layout and planted faults
 
-`layout/catsy_core.tcl` draws the mixer core (217.5 by 182.4 um) with the kit's device
+`layout/catsy_core.tcl` draws the mixer core (217.5 by 204.7 um) with the kit's device
 generators and explicit wires: quads and Gm pairs split ABBA, tails in a 2 by 2 common
 centroid, each PNR pair ABBA with mirrored coupling caps, each cap array a 4 by 4 unit grid in
-a ring of dummies, and the I half the mirror image of the Q half. It is clean in Magic's rules
+a ring of dummies, the four LO coupling caps in a mirrored row under the core, and the I half
+the mirror image of the Q half. It is clean in Magic's rules
 and the kit's KLayout deck, and it matches its schematic in netgen. The computed tank routes
 are 0.03 to 0.29 ohm a side against a budget of 0.3 ohm; doc/layout.md gives each route and
 the extracted tank capacitance.
 
 ![catsy_core](doc/catsy_core.png)
 
-Four faults are planted, each a patch under `tests/faults/` that signoff applies to a copy:
+Five faults are planted, each a patch under `tests/faults/` that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
