@@ -91,11 +91,15 @@ def read_figures(path):
 
 
 def case_runs(folder, bench):
-    """The post.log figures of every run of one case, by run folder name."""
+    """The figures of every run of one case, by run folder name.
+
+    A deck's figures are in its post.log, a command bench's (gen_coupled) in its command.log.
+    """
     runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
     if not runs:
         raise CaseError(f"{folder} holds no run of {bench}")
-    return {run.name: read_figures(run / "post.log") for run in runs}
+    return {run.name: read_figures(run / "post.log" if (run / "post.log").exists() else run / "command.log")
+            for run in runs}
 
 
 def single_run(folder, bench):

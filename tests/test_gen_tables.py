@@ -124,3 +124,17 @@ def test_mismatch_sample_without_figure_fails(tmp_path):
 def test_tolerance_case_name_must_parse():
     with pytest.raises(gen_runs.CaseError):
         tolerances_table.parse_case("lo_duty_low")
+
+
+def test_command_bench_figures_come_from_its_command_log(tmp_path):
+    target = tmp_path / "spec" / "gen_coupled" / "ss_cold_coupling_0.003"
+    target.mkdir(parents=True)
+    shutil.copy(CASES / "settled.txt", target / "command.log")
+    figures = gen_runs.single_run(tmp_path, "gen_coupled")
+    assert figures == gen_runs.read_figures(CASES / "settled.txt")
+
+
+def test_run_without_a_log_fails(tmp_path):
+    (tmp_path / "spec" / "gen_coupled" / "ss_cold_coupling_0.003").mkdir(parents=True)
+    with pytest.raises(gen_runs.CaseError):
+        gen_runs.single_run(tmp_path, "gen_coupled")
