@@ -99,66 +99,78 @@ centre is nearest 2.44 GHz) or from a MIM monitor on the wafer.
    :header-rows: 1
 
    * - MIM corner
-     - Signoff corner
+     - Signoff corners
      - CODE
      - Tank centre
    * - high
-     - ss, 1.62 V, -40 C
+     - ss_cold and ss_hot (ss, 1.62 V, -40 C and 85 C)
      - 2
-     - 2.458 GHz
+     - 2.470 and 2.469 GHz
    * - typical
      - tt, 1.8 V, 27 C
      - 4
-     - 2.442 GHz
+     - 2.460 GHz
    * - low
-     - ff, 1.98 V, 85 C
+     - ff_hot, 1.98 V, 85 C
      - 6
-     - 2.456 GHz
+     - 2.490 GHz
 
 The centres come from the tune bench, an AC run of the whole generator with the input held and
-a test current into the I tank (``make datasheet-runs`` at commit aeac78c, extracted core). The
-table below gives the tank centre of every code, and the plot of f0 against code shows it with
-the band.
+a test current into the I tank (``make datasheet-runs`` at commit 00584cf, extracted core). They
+lie 0.7 to 1.4 % above those of the design before the LO coupling and the differential buffers,
+so at ff_hot code 7 (2.455 GHz) now lies nearer the band's centre than the table's code 6. The
+table was kept for the runs below, which meet every row with it, and a trim at test should take
+the code nearest 2.44 GHz. The table below gives the tank centre of every code, and the plot of
+f0 against code shows it with the band.
 
-.. list-table:: Tank centre (GHz) against code (tune bench, aeac78c, extracted core)
+.. list-table:: Tank centre (GHz) against code (tune bench, 00584cf, extracted core)
    :header-rows: 1
 
    * - CODE
      - tt
      - ss_cold
+     - ss_hot
      - ff_hot
    * - 0
-     - 2.685
-     - 2.591
-     - 2.785
+     - 2.708
+     - 2.604
+     - 2.602
+     - 2.830
    * - 1
-     - 2.624
-     - 2.527
-     - 2.727
+     - 2.646
+     - 2.540
+     - 2.538
+     - 2.769
    * - 2
-     - 2.557
-     - **2.458**
-     - 2.662
+     - 2.577
+     - **2.470**
+     - **2.469**
+     - 2.702
    * - 3
-     - 2.511
-     - 2.411
-     - 2.619
+     - 2.531
+     - 2.422
+     - 2.420
+     - 2.657
    * - 4
-     - **2.442**
-     - 2.341
-     - 2.549
+     - **2.460**
+     - 2.352
+     - 2.351
+     - 2.586
    * - 5
-     - 2.396
-     - 2.295
-     - 2.505
+     - 2.414
+     - 2.305
+     - 2.303
+     - 2.540
    * - 6
-     - 2.346
-     - 2.244
-     - **2.456**
+     - 2.363
+     - 2.254
+     - 2.252
+     - **2.490**
    * - 7
-     - 2.311
-     - 2.208
-     - 2.423
+     - 2.327
+     - 2.218
+     - 2.216
+     - 2.455
 
 Performance
 -----------
@@ -368,20 +380,59 @@ Plots
 -----
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the runs of
-``make datasheet-runs`` at commit aeac78c: gen at five band points and the tune bench at each
-corner, with the core extracted. The model's curves come from ``make model-codes`` at commit 5ad98f7.
+``make datasheet-runs`` at commit 00584cf: gen at five band points and the tune bench at each
+corner, with the core extracted. The model's curves come from ``make model-codes`` at the same
+commit.
 
 .. image:: plot_isrr_band.png
    :width: 640
 
-Output image rejection across the band. The transistors fall toward 2.48 GHz at every corner,
-most at ss_cold (36.6 dB). The f/4 that sets it is made after the tanks: at ss_cold the tanks'
-own rejection is 55 to 58 dB and their 5f/4 is -40 to -41 dBc across the band, while the outputs'
-f/4 rises from -47 to -37.5 dBc between 2.40 and 2.48 GHz, more than the buffers' fold of the
-tanks' 5f/4 can give. The path was not found. The tanks' common-mode f/2, which a single-ended
-buffer could mix with 3f/4, is below 1.3 mV. The model takes each buffer as a limiter of its tank
-pin and has no such path, so away from band centre it is optimistic, by up to 9 dB at ss_cold and
-2.48 GHz. Its agreement row holds at tt, band centre.
+Output image rejection across the band. The transistors give 40.6 to 50.0 dB, least at ff_hot
+and ss_hot, where the tanks' own rejection is 44 to 47 dB and the buffers take about 3.5 dB off
+it. At tt and ss_cold the rejection falls toward 2.48 GHz, where the tanks' 5f/4 is largest
+against 3f/4. The model's table below sets it beside the transistors at every corner and band
+point.
+
+.. list-table:: Output image rejection, model against transistors (make datasheet-runs and make model-codes, 00584cf, extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - 2.40 GHz
+     - 2.42 GHz
+     - 2.44 GHz
+     - 2.46 GHz
+     - 2.48 GHz
+   * - tt
+     - 45.3 / 45.9
+     - 45.0 / 46.0
+     - 44.3 / 45.9
+     - 43.8 / 45.7
+     - 42.9 / 44.9
+   * - ss_cold
+     - 50.0 / 45.4
+     - 47.8 / 45.8
+     - 46.8 / 46.1
+     - 45.4 / 45.6
+     - 42.7 / 44.7
+   * - ss_hot
+     - 41.1 / 47.1
+     - 40.9 / 46.3
+     - 41.0 / 45.5
+     - 41.1 / 45.0
+     - 41.2 / 44.6
+   * - ff_hot
+     - 40.6 / 48.5
+     - 40.8 / 48.2
+     - 40.6 / 47.9
+     - 40.7 / 47.6
+     - 40.8 / 47.2
+
+Each cell gives the transistors, then the model, in dB. The model lies within 3 dB of the
+transistors at tt and at ss_cold from 2.42 to 2.48 GHz. It reads 4.6 dB low at ss_cold and
+2.40 GHz, and 3.4 to 7.9 dB high at ss_hot and ff_hot, where the inductor's Q is lowest. There
+the tanks' own rejection agrees better (ff_hot, 2.44 GHz: 44.3 dB in gen), so most of the gap
+lies in the buffer term, whose f/4 gain and fold come from the buffer bench with a sinusoidal
+tank at a fixed swing.
 
 .. image:: plot_f0_code.png
    :width: 640
@@ -393,18 +444,18 @@ circled.
    :width: 640
 
 The I tank and I output after EN at tt, band centre. The outputs limit, so they are within 1 dB
-of their final level 12.3 ns after EN, while the tank grows with the loaded tank's time constant
-and comes within 1 dB of its final swing after 58 ns (ss_cold 73 ns, ff_hot 42 ns). In the first
-10 ns the outputs show bursts of 3f/4 while the tank is below 170 mV, as the bias lines and the
-buffers' self-bias come up. A receiver should use the LO only after the wake time, at most
-20.3 ns at the signoff corners.
+of their final level 5.8 ns after EN, while the tank grows with the loaded tank's time constant
+and is still rising slowly at 80 ns, which is why the gen record runs to 100 ns at tt and 120 ns
+at ss. In the first 6 ns the outputs show a burst of 3f/4 as the bias lines and the buffers'
+self-bias come up. A receiver should use the LO only after the wake time, at most 16.3 ns at the
+signoff corners.
 
 .. image:: plot_spectrum_tt.png
    :width: 640
 
 Lines at multiples of f/4 over gen's final 19.7 ns at tt, band centre, at the I tank and the I
-output. The tank's largest spur is 5f/4 at -37 dBc, which the buffers fold onto f/4 (-45 dBc at
-the output against -55 dBc at the tank).
+output. The tank's largest spur is 5f/4 at -35 dBc, which the buffers fold onto f/4, so the
+output's image is -44.3 dBc against -48.9 dBc at the tank.
 
 The model
 ---------
@@ -469,46 +520,54 @@ Code sweeps
 
 ``make model-codes`` fits the model at each corner and sweeps every code across the band. A code
 covers an output frequency when the model's output rejection there is at least 30 dB and the tank
-swings at least 300 mV, twice the 0.15 V a pin at which the buffers still reach the rails. Q is the
-loaded Q at the table code's swing, used for every code.
+swings at least 150 mV peak differential, the smallest tank from which the buffer bench shows the
+pins reaching both rails. Q is the loaded Q at the table code's swing, used for every code.
 
-The model's code sweep at each corner (``make model-codes`` at commit 5ad98f7, block runs on the
+The model's code sweep at each corner (``make model-codes`` at commit 454fce5, block runs on the
 extracted core). The table's code is marked with an asterisk.
 
 ======= ==== ======== ====== ============ ============= ==================
 corner  code f0 (GHz) Q      worst isrr   least swing   covers (GHz)
 ======= ==== ======== ====== ============ ============= ==================
-tt      0       2.685  11.18      34.8 dB        229 mV none
-tt      1       2.624  11.18      37.2 dB        268 mV 2.44 to 2.48
-tt      2       2.557  11.18      40.4 dB        332 mV 2.40 to 2.48
-tt      3       2.511  11.18      42.4 dB        394 mV 2.40 to 2.48
-tt      4*      2.442  11.18      44.7 dB        489 mV 2.40 to 2.48
-tt      5       2.396  11.18      42.7 dB        432 mV 2.40 to 2.48
-tt      6       2.346  11.18      40.6 dB        357 mV 2.40 to 2.48
-tt      7       2.311  11.18      39.3 dB        312 mV 2.40 to 2.48
-ss_cold 0       2.591  16.38      39.1 dB        186 mV none
-ss_cold 1       2.527  16.38      42.2 dB        255 mV 2.43 to 2.48
-ss_cold 2*      2.458  16.38      45.7 dB        393 mV 2.40 to 2.48
-ss_cold 3       2.411  16.38      45.7 dB        367 mV 2.40 to 2.48
-ss_cold 4       2.341  16.38      43.7 dB        235 mV 2.40 to 2.43
-ss_cold 5       2.295  16.38      42.1 dB        183 mV none
-ss_cold 6       2.244  16.38      40.7 dB        146 mV none
-ss_cold 7       2.208  16.38      39.8 dB        127 mV none
-ff_hot  0       2.785   7.94      38.6 dB        142 mV none
-ff_hot  1       2.727   7.94      39.6 dB        161 mV none
-ff_hot  2       2.662   7.94      40.9 dB        190 mV none
-ff_hot  3       2.619   7.94      42.2 dB        211 mV none
-ff_hot  4       2.549   7.94      44.8 dB        252 mV 2.47 to 2.48
-ff_hot  5       2.505   7.94      45.2 dB        284 mV 2.43 to 2.48
-ff_hot  6*      2.456   7.94      44.8 dB        318 mV 2.40 to 2.48
-ff_hot  7       2.423   7.94      43.8 dB        317 mV 2.40 to 2.48
+tt      0       2.708  10.17      45.4 dB        204 mV 2.40 to 2.48
+tt      1       2.646  10.17      45.8 dB        235 mV 2.40 to 2.48
+tt      2       2.577  10.17      45.7 dB        284 mV 2.40 to 2.48
+tt      3       2.531  10.17      45.7 dB        331 mV 2.40 to 2.48
+tt      4*      2.460  10.17      44.9 dB        417 mV 2.40 to 2.48
+tt      5       2.414  10.17      43.6 dB        411 mV 2.40 to 2.48
+tt      6       2.363  10.17      42.9 dB        345 mV 2.40 to 2.48
+tt      7       2.327  10.17      42.6 dB        303 mV 2.40 to 2.48
+ss_cold 0       2.604  14.35      42.7 dB        273 mV 2.40 to 2.48
+ss_cold 1       2.540  14.35      43.7 dB        362 mV 2.40 to 2.48
+ss_cold 2*      2.470  14.35      44.7 dB        507 mV 2.40 to 2.48
+ss_cold 3       2.422  14.35      43.3 dB        536 mV 2.40 to 2.48
+ss_cold 4       2.352  14.35      41.5 dB        380 mV 2.40 to 2.48
+ss_cold 5       2.305  14.35      40.6 dB        298 mV 2.40 to 2.48
+ss_cold 6       2.254  14.35      40.1 dB        239 mV 2.40 to 2.48
+ss_cold 7       2.218  14.35      39.7 dB        208 mV 2.40 to 2.48
+ss_hot  0       2.602   8.09      49.9 dB        160 mV 2.40 to 2.48
+ss_hot  1       2.538   8.09      46.6 dB        195 mV 2.40 to 2.48
+ss_hot  2*      2.469   8.09      44.6 dB        237 mV 2.40 to 2.48
+ss_hot  3       2.420   8.09      44.1 dB        242 mV 2.40 to 2.48
+ss_hot  4       2.351   8.09      43.9 dB        199 mV 2.40 to 2.48
+ss_hot  5       2.303   8.09      43.7 dB        169 mV 2.40 to 2.48
+ss_hot  6       2.252   8.09      43.1 dB        142 mV 2.40 to 2.46
+ss_hot  7       2.216   8.09      42.6 dB        126 mV 2.40 to 2.42
+ff_hot  0       2.830   6.71      47.4 dB        116 mV none
+ff_hot  1       2.769   6.71      48.3 dB        130 mV 2.46 to 2.48
+ff_hot  2       2.702   6.71      49.5 dB        150 mV 2.40 to 2.48
+ff_hot  3       2.657   6.71      49.3 dB        167 mV 2.40 to 2.48
+ff_hot  4       2.586   6.71      48.6 dB        199 mV 2.40 to 2.48
+ff_hot  5       2.540   6.71      48.1 dB        220 mV 2.40 to 2.48
+ff_hot  6*      2.490   6.71      47.2 dB        244 mV 2.40 to 2.48
+ff_hot  7       2.455   6.71      46.4 dB        258 mV 2.40 to 2.48
 ======= ==== ======== ====== ============ ============= ==================
 
-Q is the loaded Q at the table code's swing. Every code that covers part of the band keeps at
-least 37 dB of rejection in the model, so the swing sets which codes cover, not the rejection
-(the model is optimistic at the top of the band, see the plot above). The table's code covers the
-whole band at every corner, and the next code up or down covers most of it, which leaves room for
-a part whose MIM lies between corners.
+Every code keeps at least 39.7 dB of rejection in the model, so the swing sets which codes cover,
+not the rejection. The model's swing reads low against gen (417 against 490 mV at tt, 244 against
+296 mV at ff_hot), so the coverage is a cautious one. The table's code covers the whole band at
+every corner, and so do most of its neighbours, which leaves room for a part whose MIM lies
+between corners.
 
 Mismatch statistics
 ~~~~~~~~~~~~~~~~~~~
