@@ -98,7 +98,7 @@ def case_runs(folder, bench):
     runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
     if not runs:
         raise CaseError(f"{folder} holds no run of {bench}")
-    return {run.name: read_figures(run / "post.log" if (run / "post.log").exists() else run / "command.log")
+    return {run.name: read_figures(run / "command.log" if (run / "command.log").exists() else run / "post.log")
             for run in runs}
 
 

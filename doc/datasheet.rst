@@ -72,11 +72,12 @@ Sequencing
   block is combinational, so the code reaches the cap arrays from power-up on, also when EN is
   tied high.
 - EN rising wakes the generator. A 3 ns pulse pulls every bias line up, and the outputs are
-  within 1 dB of their final level 10.6 to 20.3 ns after EN, with at least 30.5 dB of image
+  within 1 dB of their final level 4.3 to 16.3 ns after EN, with at least 31.5 dB of image
   rejection over the 20 ns that follow.
 - EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
-  bias at VSS, so the tanks cannot ring in sleep. The sleep current is at most 1.87 uA at
-  ff, 1.98 V and 85 C.
+  bias at VSS, so the tanks cannot ring in sleep. The sleep current is at most 2.41 uA at
+  ff, 1.98 V and 85 C. The LO may keep running in sleep: the quad gates stay biased at VDD
+  through their own resistors, so their coupling caps need no recharge at the wake.
 
 Output phase after a wake
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -85,6 +86,23 @@ The divider's state is reset in sleep, but EN is not synchronous to LO2, so the 
 on either LO2 edge. From one wake to the next, I and Q can therefore both turn by 180 degrees.
 Their quadrature and sense (I leads Q) do not change. A receiver that needs an absolute LO phase
 must take it after each wake.
+
+LO and inductor tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows hold at ss_cold, both band edges, with the LO's duty cycle at 49 or 51 %, a 10 mV
+offset between its P and N sides either way, or its common mode 50 mV up or down
+(``make tolerances`` at commit 00584cf, extracted core, ``doc/tolerances.md``). The duty
+cycle is the one that counts: at 49 % the quadrature falls from 53.2 to 37.4 dB at 2.40 GHz and
+from 46.8 to 39.9 dB at 2.48 GHz, while the offset and the common mode move it by less than
+0.4 dB. The LO must therefore hold its duty within 49 to 51 %, its P/N offset within 10 mV and
+its common mode within 50 mV of VDD - 0.35 V.
+
+The I and Q inductors must couple by no more than 0.3 % (K between the two differential
+inductances, either sign). At 0.3 % the quadrature is at least 35.2 dB, while at 1 % it falls to
+25.5 dB at 2.40 GHz, below the 30 dB of the main row. Coupling turns one tank's current into the
+other's voltage and rotates the I/Q phase directly, so the inductors should be placed apart or
+with their fields crossed.
 
 Code table
 ~~~~~~~~~~
@@ -175,12 +193,12 @@ f0 against code shows it with the band.
 Performance
 -----------
 
-Each figure is the worst over the signoff corners (tt 1.8 V 27 C, ss 1.62 V -40 C, ff 1.98 V
-85 C), the band's edges and centre and, for kicks, every code. The source column says whether
-the figure comes from the generator with the drawn core extracted, a schematic bench, the model
-or the logic's own tools.
+Each figure is the worst over the four signoff corners (tt 1.8 V 27 C, ss_cold 1.62 V -40 C,
+ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C), the band's edges and centre and, for kicks, every code.
+The source column says whether the figure comes from the generator with the drawn core extracted,
+a schematic bench, the model or the logic's own tools.
 
-.. list-table:: Rows of the specification (clean-clone CI of commit 601445d, 2026-12-21)
+.. list-table:: Rows of the specification (clean-clone CI of commit 00584cf, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -193,97 +211,97 @@ or the logic's own tools.
    * - main_tt
      - quadrature of the outputs at 3f/4, tt
      - at least 30 dB
-     - 44.4 dB
+     - 49.3 dB
      - tt, 2.48 GHz
      - extracted
    * - main
      - quadrature of the outputs at 3f/4
      - at least 30 dB
-     - 31.7 dB
-     - ss_cold, 2.48 GHz
+     - 45.7 dB
+     - ss_hot, 2.48 GHz
      - extracted
    * - isrr
      - image rejection at the outputs
      - at least 30 dB
-     - 36.6 dB
-     - ss_cold, 2.48 GHz
+     - 40.6 dB
+     - ff_hot, 2.40 GHz
      - extracted
    * - isrr_mismatch
      - rejection on 20 mismatch seeds, tt
      - at least 26 dB
-     - 43.7 dB
-     - tt, 2.44 GHz, seed 19
+     - 43.4 dB
+     - tt, 2.44 GHz, seed 11
      - extracted
    * - isrr_40
      - stretch: rejection at tt
      - at least 40 dB
-     - 41.1 dB, met
+     - 42.9 dB, met
      - tt, 2.48 GHz
      - extracted
    * - tone
      - 3f/4 on each output pin
      - at least 250 mV
-     - 739 mV
+     - 930 mV
      - ss_cold, 2.48 GHz
      - extracted
    * - wake
      - EN to within 1 dB of the final tone
      - at most 40 ns
-     - 20.3 ns
-     - ss_cold, 2.48 GHz
+     - 16.3 ns
+     - ss_hot, 2.48 GHz
      - extracted
    * - wake_isrr
      - rejection over the 20 ns after the wake
      - at least 30 dB
-     - 30.5 dB
-     - ss_cold, 2.48 GHz
+     - 31.5 dB
+     - ff_hot, 2.40 GHz
      - extracted
    * - idd
      - supply current at 1.8 V, 27 C
      - at most 24 mA
-     - 17.1 mA
+     - 19.5 mA
      - ff process, 2.48 GHz
      - extracted
    * - pd
      - sleep current after running
      - at most 10 uA
-     - 1.87 uA
+     - 2.41 uA
      - ff_hot
      - extracted
    * - kick_small
-     - 50 mV kick, residual after 20 ns
+     - residual of a 50 mV kick
      - at most 10 mV
-     - 0.006 mV
-     - ss_cold, code 1
-     - extracted
-   * - kick_large
-     - 1.2 V kick, residual after 20 ns
-     - at most 10 mV
-     - 0.89 mV
+     - 0.0004 mV
      - tt, code 0
      - extracted
+   * - kick_large
+     - residual of a 1.2 V kick
+     - at most 10 mV
+     - 0.001 mV
+     - ss_hot, code 7
+     - extracted
    * - loop_pm
-     - phase margin of the buffers' self-bias
+     - phase margin of the buffers' self-bias loops
      - at least 45 deg
-     - 81.0 deg
-     - ss_cold
+     - 88.5 deg
+     - tt
      - schematic
    * - startup
      - tone 100 ns after a supply ramp, EN tied high
      - at least 250 mV
-     - 761 mV
-     - ss_cold
+     - 931 mV
+     - ss_hot
      - extracted
    * - model_agree
-     - model against transistors on rejection
+     - model against gen on rejection
      - at most 3 dB
-     - 1.48 dB
+     - 1.66 dB
      - tt, 2.44 GHz
      - model and extracted
    * - pn_added
      - stretch: added phase noise at 1 MHz
      - 2.52 to 4.52 dB
-     - 3.53 dB, met
+     - 4.46 dB, met
      - tt
      - model, estimate
    * - logic_bench
@@ -291,13 +309,13 @@ or the logic's own tools.
      - 0
      - 0
      - RTL and netlist
-     - logic
+     - Icarus
    * - logic_reset
      - unknown outputs after power-up
      - 0
      - 0
      - RTL and netlist
-     - logic
+     - Icarus
    * - flow_slack_slow
      - worst slack, slow corner, 5 % derate
      - at least 0 ns
@@ -311,19 +329,19 @@ or the logic's own tools.
      - ff, 100 C, 1.95 V
      - routed block
    * - flow_violations
-     - routing DRC violations and unrouted nets
+     - routing violations and unrouted nets
      - 0
      - 0
-     - 
+     -
      - routed block
    * - core_main
      - quadrature of the extracted core's tanks
      - at least 30 dB
-     - 38.9 dB
-     - ss_cold, 2.48 GHz
+     - 44.1 dB
+     - ss_hot, 2.44 GHz
      - extracted
 
-.. list-table:: Rows of our own (clean-clone CI of commit 601445d, 2026-12-21)
+.. list-table:: Rows of our own (clean-clone CI of commit 00584cf, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -333,14 +351,20 @@ or the logic's own tools.
      - Worst
      - Where
      - Source
+   * - gm_headroom
+     - least V_DS - V_dsat of the Gm devices, Gilbert bench
+     - at least 50 mV
+     - 85.5 mV
+     - ss_hot
+     - schematic cell
    * - load_passive
      - least net conductance of a load up to 1.4 V
      - at least 0 mS
-     - 1.27 mS
+     - 1.32 mS
      - ss_cold
      - extracted
    * - load_single_branch
-     - drive rises with swing
+     - the load's drive rises with its swing
      - 1
      - 1
      - every corner
@@ -348,27 +372,33 @@ or the logic's own tools.
    * - quad_headroom
      - least V_DS of a quad device
      - at least 0 mV
-     - 313 mV
-     - tt, 2.44 GHz
+     - 38 mV
+     - ss_cold, 2.44 GHz
      - extracted
    * - tank_swing
      - tank swing at band centre
      - at least 500 mV
-     - 380 mV, missed
-     - ff_hot
+     - 285 mV, missed
+     - ss_hot
      - extracted
    * - tank_drift
      - tank drift across gen's final window
      - at most 0.2 dB
-     - 0.155 dB
-     - ss_cold, 2.44 GHz
+     - 0.12 dB
+     - ss_hot, 2.44 GHz
      - extracted
    * - model_q
      - loaded Q at the model's swing
      - at least 9
-     - 11.2
+     - 10.2
      - tt
      - model
+   * - core_drift
+     - tank drift across the core bench's final window
+     - at most 0.2 dB
+     - 0.086 dB
+     - ss_cold, 2.48 GHz
+     - extracted
 
 Extracted means the generator with its core drawn and extracted and its other blocks as
 schematics. The loop bench runs on the buffer's schematic. The model's rows come from the model
@@ -483,37 +513,37 @@ quadrature. The model bench (``signoff/catsy.toml``, bench ``model``) runs the b
 through the netlist that signoff gives it, with the core extracted, fits the model, runs one gen
 of its own at band centre and compares. At tt it gives:
 
-.. list-table:: Model against transistors, tt, 2.44 GHz (model bench, 2026-12-21, extracted core)
+.. list-table:: Model against transistors, tt, 2.44 GHz (model bench in the clean-clone CI of 00584cf, extracted core)
    :header-rows: 1
 
    * - Figure
      - Model
      - Transistors (gen)
    * - Tank swing, peak differential
-     - 515 mV
-     - 576 mV
+     - 449 mV
+     - 490 mV
    * - Image rejection at the tank
-     - 49.2 dB
-     - 49.5 dB
+     - 48.7 dB
+     - 48.9 dB
    * - Image rejection at the output
-     - 46.1 dB
-     - 44.6 dB
+     - 45.9 dB
+     - 44.3 dB
    * - 5f/4 at the tank
-     - -40.0 dBc
-     - -37.0 dBc
+     - -36.4 dBc
+     - -35.0 dBc
    * - 5f/4 at the output
-     - -46.1 dBc
-     - -46.1 dBc
+     - -39.6 dBc
+     - -45.5 dBc
    * - Loaded Q at the swing
-     - 11.2
+     - 10.2
      -
 
-
-The model leaves out the sources of quadrature error that the transistors show (45 dB against
-61 dB), so its quadrature is not a figure to use. Its tank swing is 1 dB low. The rejection
-error, 1.5 dB, is the figure of the model_agree row (at most 3 dB). The bench also prints the
-buffer bench's fold beside the limiter's: at tt the buffer folds 5f/4 onto f/4 at -5.92 dB and
-the fitted limiter at -6.19 dB, the most that a memoryless limiter gives.
+The model leaves out the sources of quadrature error that the transistors show (50.7 dB against
+57.7 dB), so its quadrature is not a figure to use. Its tank swing is 0.8 dB low. The rejection
+error, 1.66 dB, is the figure of the model_agree row (at most 3 dB). The buffer bench gives the
+tank's f/4 6.5 dB less gain than 3f/4 at tt and folds 5f/4 onto f/4 at -8.35 dB, which the fitted
+limiter matches. The model's 5f/4 at the output reads 6 dB above gen's. It does not enter the
+rejection, and its cause was not looked into.
 
 Code sweeps
 ~~~~~~~~~~~
@@ -572,50 +602,34 @@ between corners.
 Mismatch statistics
 ~~~~~~~~~~~~~~~~~~~
 
+The transistors were run with 20 mismatch samples at tt, band centre (the isrr_mismatch row) and at
+ss_cold, 2.48 GHz (``make tolerances``), each sample a whole gen run with the core extracted and
+signoff's fixed seeds.
+
+.. list-table:: Rejection and quadrature of the outputs under mismatch, 20 samples (extracted core)
+   :header-rows: 1
+
+   * - Corner, run
+     - Rejection, least / median / greatest
+     - Quadrature, least / median / greatest
+   * - tt, 2.44 GHz (clean-clone CI of 00584cf)
+     - 43.4 / 44.1 / 45.1 dB
+     - 37.7 / 45.9 / 58.5 dB
+   * - ss_cold, 2.48 GHz (``make tolerances`` at 00584cf)
+     - 41.5 / 42.6 / 43.7 dB
+     - 29.8 / 37.0 / 57.3 dB
+
+No sample falls below the specification's 26 dB of rejection, and the rejection hardly moves under
+mismatch, because the tanks reject the image current by 46 to 56 dB and the buffers' fold of
+5f/4 does not depend on I/Q balance. The quadrature moves more: at ss_cold one sample of the 20
+gives 29.8 dB, 0.2 dB short of 30 dB, while the others give 33.1 dB or more. On the design before
+the LO coupling and the differential buffers the same corner gave 17 to 29 dB.
+
 ``make model-mismatch`` runs the divider, Gilbert and tune benches with 20 mismatch samples each at
-tt, takes the standard deviations below from them, and draws every mismatch at once 10,000 times
-in the model with a fixed seed. The divider's Q output takes its gain and phase error, each of the
-four Gilbert cells its own gain, and each tank its own f0.
-
-.. list-table:: Sigmas from block runs with 20 mismatch samples at tt (make model-mismatch, block runs at commit b0297c8, extracted core)
-   :header-rows: 1
-
-   * - Quantity
-     - Sigma
-   * - Divider I/Q phase at the Gm gates (mean -92.6 deg, 2.6 deg from the drawn f/4 lines)
-     - 0.45 deg
-   * - Divider I/Q gain
-     - 1.4 %
-   * - Gilbert cell gain (Gm current at 0.2 V)
-     - 1.6 %
-   * - Tank f0
-     - 0.035 %
-
-.. list-table:: Output image rejection at tt, 2.44 GHz, under mismatch
-   :header-rows: 1
-
-   * - Source
-     - Least
-     - Median
-     - 0.1 % quantile
-   * - Model, 10,000 draws (commit 84b5f70, seed 20261221)
-     - 44.7 dB
-     - 46.0 dB
-     - 45.1 dB
-   * - Transistors, 20 seeds of isrr_mismatch (clean-clone CI of commit 601445d, 2026-12-21)
-     - 43.7 dB
-     - 44.8 dB
-     -
-
-No draw falls below the specification's 26 dB. Over 10,000 draws the model's least lies 1.4 dB
-below its median, and the 20 transistor seeds span 1.1 dB below theirs (a standard deviation of
-0.57 dB). The model sits 1.5 dB higher, its error at the nominal point. Mismatch hardly moves
-the rejection because the tanks take 29 dB off any image current and the buffers' fold of 5f/4
-does not depend on I/Q balance. The buffers of that run gave the tank's f/4 12 dB more gain than
-its 3f/4 at tt, and up to 21 dB at ss_cold. The present buffers give f/4 less gain than 3f/4 (see
-the buffer design note). The model's quadrature under mismatch falls
-to 33.6 dB at its least. The transistors' quadrature under mismatch was not run, and the model's
-quadrature is not calibrated (see above).
+tt, takes their standard deviations, and draws every mismatch at once 10,000 times in the model
+with a fixed seed. Its last run was on the design before the LO coupling and the differential
+buffers (block runs at commit b0297c8, draws at 84b5f70: least 44.7 dB, median 46.0 dB), and it was
+not rerun on this design.
 
 Phase noise
 ~~~~~~~~~~~
@@ -627,7 +641,7 @@ and noise at the divider latch and buffer outputs becomes jitter through the slo
 crossings in a short transient. These terms are added to 1.5^2 times the input's phase noise,
 which is a stated figure, -120 dBc/Hz at 1 MHz at f/2, for a bench VCO and divider.
 
-.. list-table:: Phase noise at 1 MHz offset, tt (model bench, 2026-12-21, estimate)
+.. list-table:: Phase noise at 1 MHz offset, tt (model bench in the clean-clone CI of 00584cf, estimate)
    :header-rows: 1
 
    * - Term
@@ -635,20 +649,23 @@ which is a stated figure, -120 dBc/Hz at 1 MHz at f/2, for a bench VCO and divid
    * - Input, 1.5^2 times -120 dBc/Hz
      - -116.5 dBc/Hz
    * - Divider latches
-     - -161.2 dBc/Hz
+     - -157.6 dBc/Hz
    * - Gm inputs folded by the quads
-     - -157.5 dBc/Hz
+     - -145.4 dBc/Hz
    * - Tank and load
-     - -147.0 dBc/Hz
+     - -151.8 dBc/Hz
    * - Buffers
-     - -171.7 dBc/Hz
+     - -122.7 dBc/Hz
    * - Added, output over input (pn_added, stretch)
-     - 3.53 dB, against 3.52 dB ideal
+     - 4.46 dB, against 3.52 dB ideal
 
-The blocks lie about 30 dB under the input, so the added figure is the ideal one. The estimate is
-only as good as its at-rest linearisation: the tank term is taken with the load's loss at rest,
-which is higher than at swing, and flicker noise is not carried. With an input cleaner than about
--145 dBc/Hz at f/2 the blocks' own terms begin to count.
+The buffers' term is 49 dB above that of the single-ended buffers before them, and it takes the
+added figure to 4.46 dB, 0.06 dB inside the stretch row's band. At rest the new buffers' slicer
+and taper sit at their own switching point, where the noise bench sees the whole chain's gain, so
+this term is the estimate's weakest; it was not checked against a transient with noise. The
+other blocks lie 25 dB or more under the input. The estimate is only as good as its at-rest
+linearisation: the tank term is taken with the load's loss at rest, which is higher than at
+swing, and flicker noise is not carried.
 
 
 
@@ -687,7 +704,7 @@ with a 5 % derate.
 The flow times EN and CODE against a virtual clock of 2.2 ns, that is 2 ns for the block and 0.1 ns
 for each port. The wake budget gives the enables 1 ns, but the kit's slow Liberty view is 1.5 to
 1.7 times slower than ngspice for a 16x driver into 1 pF, so no kit cell meets 1 ns in that view.
-The real delay is in every transistor run of the generator, whose wake is at most 20.3 ns against
+The real delay is in every transistor run of the generator, whose wake is at most 16.3 ns against
 40 ns.
 
 
@@ -712,32 +729,32 @@ Caveats
 - Every generator figure comes from a C-only extraction of the core. Magic extracts no
   inductance and no resistance here, so the tank routes' resistance (at most 0.29 ohm a side) is
   computed by the layout script, not simulated. The divider, bias, buffers and control are
-  schematics with estimated wire loads.
+  schematics with estimated wire loads, and each buffer input's two MIM bottom plates on the tank
+  are not in the MIM model.
 - The inductors are a model of lumped parts outside the core, Q 8.0 at 27 C. With a lower Q the
-  tank swing, and the margins that depend on it, fall.
+  tank swing, and the margins that depend on it, fall. They must couple by no more than 0.3 %.
 - The load is negative from rest at every corner and its negative part shrinks as the swing grows.
   It enhances Q from rest and limits its own swing, but it is not the specification's load that
-  turns negative only at large swing. This stays on the pending list.
-- The tank swing at ff_hot is 380 mV at band centre, short of our own 500 mV target, because the
-  drawn core loads the divider to 140 mV of f/4 at the Gm gates against a planned 0.2 V. The
-  outputs still reach 1.15 V peak there.
-- The tanks settle over 40 to 75 ns after EN while the outputs, which limit, settle within 21 ns.
-  At ss_cold the tank is still creeping at the end of gen's 120 ns record (0.155 dB across its
-  final window, 0.53 dB more by 250 ns).
-- At ss_cold the rejection falls to 36.6 dB at 2.48 GHz and the quadrature to 31.7 dB, 1.7 dB
-  above its limit. Neither cause was found. The model does not follow either.
+  turns negative only at large swing. At ff_hot its Q at 0.6 V (5.4) lies below the inductor's
+  own. This stays on the pending list.
+- The tank swing at band centre is 285 mV at ss_hot and 296 mV at ff_hot, short of our own 500 mV
+  target, and 490 mV at tt. The buffers limit from 150 mV, so the outputs still reach both rails.
+- The tanks settle over 60 to 120 ns after EN while the outputs, which limit, settle within
+  16.3 ns. gen records 100 ns at tt and ff and 120 ns at ss, where its tank drift is at most
+  0.12 dB across the final window.
+- At ss_cold the quads keep only about 40 mV of V_DS at the tank's troughs at band centre, because
+  the quad gates sit at VDD, which the Gm pairs' headroom needs at ss. The tank's troughs there
+  see the quads near triode.
+- At ff_hot the table's code 6 centres the tank at 2.490 GHz, and code 7 (2.455 GHz) lies nearer
+  the band's centre. Every row holds with code 6.
 - The phase-noise figure is an estimate from ``.noise`` at rest with an assumed input of
-  -120 dBc/Hz at f/2.
+  -120 dBc/Hz at f/2, and its buffer term is the least certain.
 - The control block is timed in the flow to 2 ns from EN to the enables, not to the 1 ns of the
   wake budget, because the kit's slow Liberty view cannot meet 1 ns into 1 pF. The transistor
   runs, which include the real delay, meet the wake row.
-- At the crossings of the ranges (``doc/crossings.md``, block benches on the schematic netlists)
-  every block meets its criterion except the large kick at -40 C and 1.98 V, where a tank kicked
-  to 1.2 V still rings at 340 mV (ss) and 279 mV (ff) after 20 ns. Whether that ringing dies
-  out later was not run, so at those crossings a large disturbance with the input static may
-  start an oscillation that lasts until EN falls.
+- At the crossings of the ranges (``doc/crossings.md``, block benches on the schematic netlists
+  of an earlier design) the large kick at -40 C and 1.98 V still rang at 340 mV (ss) and 279 mV
+  (ff) after 20 ns. The whole generator at the crossings is in ``doc/gen-crossings.md``.
 - The VBP replica of the load lies in the bias block, which is not drawn. The bias block must take
   its VDD from the core's supply strap, so that the replica sees the pairs' supply within 1 mV.
   Every mV between them moves each pair's conductance by about 0.075 mS.
-- Not run: gen at codes other than the table's (the model's code sweep stands in), mismatch on
-  the transistors beyond 20 seeds at tt, and gen at corners other than the three signoff corners.

@@ -265,8 +265,10 @@ row names another.
        self-biased at its switching point, and a taper of inverters that settles every node to a
        rail each half period. The model applies the buffer bench's f/4 gain to the tank's f/4.
      - buffer bench (``f4_gain_db``, ``fold_dbc``, ``duty_pct``, pin levels) at the four corners
-       and both band edges, with f/4 at -55 dBc beside 3f/4 and 5f/4; gen's isrr_db beside
-       isrr_tank_db; rows isrr and tone.
+       and both band edges, with f/4 at -55 dBc beside 3f/4 and 5f/4: f/4 gain -6.4 to -7.5 dB
+       at tt and ff_hot, -3.5 to -4.0 dB at ss_hot and -2.3 to -2.9 dB at ss_cold (pending
+       buf-f4-gain); duty 48.9 to 53.0 %. Rows isrr (40.6 dB at worst, ss_cold 42.7 dB against
+       36.6 dB before) and tone (930 mV).
    * - D2
      - The Gm pairs ran at the edge of triode at ss_cold (drain 0.38 V mean, 0.30 V least,
        tails near 0.26 V), and the tanks came out 2.9 degrees apart: main 31.7 dB.
@@ -274,8 +276,10 @@ row names another.
      - Each LO line is AC-coupled inside the core (0.8 pF) and the quad gates are biased at VDD
        through 5 kOhm, so the quad sources and the Gm drains sit about 0.3 V higher. The replica
        stays at 50 uA/um because at the Gm devices' density the tt tank fell below 500 mV.
-     - own row gm_headroom (Gilbert bench, least V_DS - V_dsat at least 50 mV) at every
-       corner; gen prints ``gm_vds_min_mv``; fault gm_replica_resistor_length; row main.
+     - own row gm_headroom (Gilbert bench, least V_DS - V_dsat at least 50 mV): 85 mV at ss_hot,
+       140 mV at ss_cold; gen prints ``gm_vds_min_mv`` (243 mV at ss_hot); fault
+       gm_replica_resistor_length (-58 mV at ss_hot); row main, 45.7 dB at worst (46.8 dB at
+       ss_cold, 2.48 GHz).
    * - D3
      - The core bench read 20 to 40 ns of a run whose VBP settles with a 40 ns time constant,
        so core_main gave 38.9 dB where gen's settled tanks gave 31.7 dB.
@@ -283,20 +287,23 @@ row names another.
      - The core bench starts with EN high, so its bias lines start at their operating point, and
        reads the last 20 ns of 80 ns. It prints its tank drift, and gen prints its tanks'
        quadrature (``quad_tank_db``).
-     - own row core_drift (at most 0.2 dB) in the core's configuration; README sets core_main
-       beside gen's quad_tank_db at every corner.
+     - own row core_drift (at most 0.2 dB, 0.086 dB at worst) in the core's configuration; the
+       README sets core_main beside gen's quad_tank_db at every corner and band point: within
+       0.17 dB but for ss_cold at 2.40 GHz (0.63 dB, pending core-gen-agreement).
    * - D4
      - No bench fed an LO with duty, offset or common-mode error.
      - can take main below 30 dB
      - ``benches/parts/lo2.sp`` takes the LO's duty, P/N offset and common-mode shift as
        parameters. The datasheet states the tolerance that holds every row.
-     - ``make tolerances`` (doc/tolerances.md).
+     - ``make tolerances`` (doc/tolerances.md): every row holds with 49 and 51 % duty, 10 mV
+       of offset and 50 mV of common mode; the least quadrature is 37.4 dB at 49 %.
    * - D5
      - Nothing bounded the coupling between the I and Q inductors.
      - can take main below 30 dB
      - The bench gen_coupled adds a coupling K between the inductors' halves to a copy of gen's
        deck. The datasheet states the largest K that holds every row.
-     - ``make tolerances`` with K of plus and minus 0.1, 0.3 and 1 % (doc/tolerances.md).
+     - ``make tolerances`` with K of plus and minus 0.1, 0.3 and 1 % (doc/tolerances.md): main
+       at least 35.2 dB up to 0.3 %, 25.5 dB at 1 % (pending coupling-1pc).
    * - D6
      - The pair's overdrive grows with supply and its mobility at cold, so the large kick rings
        at the two cold crossings at 1.98 V.
@@ -313,7 +320,8 @@ row names another.
      - can stop every landing
      - gen, kick, start and the core bench run trapezoidal with KLU at 6 to 10 ps, within 0.3 dB
        of runs at 2 ps where gear at 4 ps was 0.5 dB off, and gen records 100 ns at tt and ff.
-     - CPU minutes of the clean-clone run in the README.
+     - CPU minutes of the clean-clone run in the README: 239, still above 200 (pending ci-cpu,
+       doc/notes/ci-cpu-time.md).
    * - D9
      - Comments and documents that the figures contradicted.
      - misleads
@@ -325,10 +333,12 @@ row names another.
      - blocks tone, isrr and wake at a crossing
      - The corner ss_hot is locked. The buffers limit from the smallest tank, and the LO
        coupling raises the Gm's drive there.
-     - every row at ss_hot; ``make gen-crossings`` (doc/gen-crossings.md).
+     - every row at ss_hot: tank 285 mV, tone 931 mV, isrr 41.0 dB, main 45.7 dB, wake 16.3 ns,
+       wake_isrr 31.6 dB; ``make gen-crossings`` (doc/gen-crossings.md).
    * - D11
      - Mismatch at ss_cold, 2.48 GHz gave quadrature of 17 to 29 dB through buffers that did
        not limit and the triode Gm.
      - can take main far below 30 dB
      - D1 and D2.
-     - ``make tolerances``: 20 mismatch seeds at ss_cold, 2.48 GHz (doc/tolerances.md).
+     - ``make tolerances``: 20 mismatch seeds at ss_cold, 2.48 GHz (doc/tolerances.md):
+       quadrature 29.8 to 57.3 dB, rejection 41.5 to 43.7 dB (pending cold-mismatch-quad).

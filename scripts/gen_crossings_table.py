@@ -56,7 +56,7 @@ def main(argv):
     source = commit.read_text().strip() if commit.exists() else "an unrecorded commit"
     text = ["# gen at the crossings", "",
             f"The whole generator with the core extracted, at each crossing corner of `{config}` and at "
-            f"both band edges, from `make gen-crossings` on {source}. Each case is one run of 120 ns at the "
+            f"both band edges, from `make gen-crossings` on {source}, written by scripts/gen_crossings_table.py. Each case is one run of 120 ns at the "
             "corner's own supply and temperature. A cell gives the figure and whether the locked row holds "
             "it there.", ""] + lines
     if failures:

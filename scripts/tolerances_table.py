@@ -102,7 +102,7 @@ def main(argv):
     commit = Path(runs, "commit")
     source = commit.read_text().strip() if commit.exists() else "an unrecorded commit"
     text = ["# LO and coupling tolerances at ss_cold", "",
-            f"The whole generator with the core extracted at ss_cold, from `make tolerances` on {source}. Each "
+            f"The whole generator with the core extracted at ss_cold, from `make tolerances` on {source}, written by scripts/tolerances_table.py. Each "
             "change is one run at one band edge with everything else as in gen. The coupling runs use "
             "the bench gen_coupled, which adds to a copy of gen's deck a coupling of each half of the I inductor to the "
             "same half of the Q inductor. A cell gives the figure and whether the locked row holds it.", ""]

@@ -28,97 +28,112 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 601445d on 2026-12-21, which runs
+Every figure below comes from the clean-clone `.ci/run` of commit 00584cf on 2026-12-21, which runs
 `signoff run` on both configurations. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
-figure is the worst over the corners (tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 85 C), the
-three band points and, for kicks, the eight codes. The generator ends SIGNOFF OPEN, with everything
-that fails in `signoff/pending`, and the core ends SIGNOFF PASS.
+figure is the worst over the four locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot
+1.62 V 85 C; ff_hot 1.98 V 85 C), the three band points and, for kicks, the eight codes. The
+generator ends SIGNOFF OPEN, with everything that fails in `signoff/pending`, and the core ends
+SIGNOFF PASS.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 44.4 dB | tt, 2.48 GHz | extracted |
-| main | at least 30 dB | 31.7 dB | ss_cold, 2.48 GHz | extracted |
-| isrr, image rejection at the outputs | at least 30 dB | 36.6 dB | ss_cold, 2.48 GHz | extracted |
-| isrr_mismatch, 20 seeds | at least 26 dB | 43.7 dB (43.7 to 45.9) | tt, 2.44 GHz | extracted |
-| isrr_40, stretch | at least 40 dB | 41.1 dB, met | tt, 2.48 GHz | extracted |
-| tone, 3f/4 on each pin | at least 250 mV | 739 mV | ss_cold, 2.48 GHz | extracted |
-| wake, EN to within 1 dB | at most 40 ns | 20.3 ns | ss_cold, 2.48 GHz | extracted |
-| wake_isrr, 20 ns after wake | at least 30 dB | 30.5 dB | ss_cold, 2.48 GHz | extracted |
-| idd, 1.8 V and 27 C | at most 24 mA | 17.1 mA | ff process, 2.48 GHz | extracted |
-| pd, after running | at most 10 uA | 1.87 uA | ff_hot | extracted |
-| kick_small, 50 mV kick | at most 10 mV | 0.006 mV | ss_cold, code 1 | extracted |
-| kick_large, 1.2 V kick | at most 10 mV | 0.89 mV | tt, code 0 | extracted |
-| loop_pm, buffer self-bias | at least 45 deg | 81.0 deg | ss_cold | schematic |
-| startup, supply ramp | at least 250 mV | 761 mV | ss_cold | extracted |
-| model_agree, model against gen on rejection | at most 3 dB | 1.48 dB | tt, 2.44 GHz | model and extracted |
-| pn_added, stretch, added phase noise at 1 MHz | 2.52 to 4.52 dB | 3.53 dB, met | tt | model, estimate from .noise |
+| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 49.3 dB | tt, 2.48 GHz | extracted |
+| main | at least 30 dB | 45.7 dB | ss_hot, 2.48 GHz | extracted |
+| isrr, image rejection at the outputs | at least 30 dB | 40.6 dB | ff_hot, 2.40 GHz | extracted |
+| isrr_mismatch, 20 seeds | at least 26 dB | 43.4 dB (43.4 to 45.1) | tt, 2.44 GHz | extracted |
+| isrr_40, stretch | at least 40 dB | 42.9 dB, met | tt, 2.48 GHz | extracted |
+| tone, 3f/4 on each pin | at least 250 mV | 930 mV | ss_cold, 2.48 GHz | extracted |
+| wake, EN to within 1 dB | at most 40 ns | 16.3 ns | ss_hot, 2.48 GHz | extracted |
+| wake_isrr, 20 ns after wake | at least 30 dB | 31.5 dB | ff_hot, 2.40 GHz | extracted |
+| idd, 1.8 V and 27 C | at most 24 mA | 19.5 mA | ff process, 2.48 GHz | extracted |
+| pd, after running | at most 10 uA | 2.41 uA | ff_hot | extracted |
+| kick_small, 50 mV kick | at most 10 mV | 0.0004 mV | tt, code 0 | extracted |
+| kick_large, 1.2 V kick | at most 10 mV | 0.001 mV | ss_hot, code 7 | extracted |
+| loop_pm, buffer self-bias | at least 45 deg | 88.5 deg | tt | schematic |
+| startup, supply ramp | at least 250 mV | 931 mV | ss_hot | extracted |
+| model_agree, model against gen on rejection | at most 3 dB | 1.66 dB | tt, 2.44 GHz | model and extracted |
+| pn_added, stretch, added phase noise at 1 MHz | 2.52 to 4.52 dB | 4.46 dB, met | tt | model, estimate from .noise |
 | logic_bench, testbench failures | 0 | 0 | RTL and netlist | Icarus |
 | logic_reset, unknown outputs after power-up | 0 | 0 | RTL and netlist | Icarus |
 | flow_slack_slow, 5 % derate | at least 0 ns | 0.19 ns | ss, -40 C, 1.60 V | routed block |
 | flow_slack_fast, 5 % derate | at least 0 ns | 0.25 ns | ff, 100 C, 1.95 V | routed block |
 | flow_violations | 0 | 0 | | routed block |
-| core_main, quadrature of the extracted core's tanks | at least 30 dB | 38.9 dB | ss_cold, 2.48 GHz | extracted |
+| core_main, quadrature of the extracted core's tanks | at least 30 dB | 44.1 dB | ss_hot, 2.44 GHz | extracted |
 
 Rows of our own:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.27 mS | ss_cold | extracted |
+| gm_headroom, least V_DS - V_dsat of the Gm devices (Gilbert bench) | at least 50 mV | 85.5 mV | ss_hot | schematic cell, LO through the core's network |
+| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.32 mS | ss_cold | extracted |
 | load_single_branch | 1 | 1 | every corner | extracted |
-| quad_headroom | at least 0 mV | 313 mV | tt, 2.44 GHz | extracted |
-| tank_swing, band centre | at least 500 mV | 380 mV, missed (576 mV at tt) | ff_hot | extracted |
-| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.155 dB | ss_cold, 2.44 GHz | extracted |
-| model_q, loaded Q at the model's swing | at least 9 | 11.2 | tt | model |
+| quad_headroom | at least 0 mV | 38 mV | ss_cold, 2.44 GHz | extracted |
+| tank_swing, band centre | at least 500 mV | 285 mV, missed (490 mV at tt) | ss_hot | extracted |
+| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.12 dB | ss_hot, 2.44 GHz | extracted |
+| model_q, loaded Q at the model's swing | at least 9 | 10.2 | tt | model |
+| core_drift, the core bench's tank drift | at most 0.2 dB | 0.086 dB | ss_cold, 2.48 GHz | extracted |
 
-The thin margins are at ss_cold: main (1.7 dB) and wake_isrr (0.5 dB).
+Against the aims of this design step, isrr and main are at least 40.6 dB at every corner and band
+point, wake_isrr reaches 33 dB only at ss_cold (31.5 dB at ff_hot, 31.6 dB at ss_hot and 31.9 dB
+at tt, all at 2.40 GHz), and isrr_40 has 2.9 dB of margin at tt, 0.1 dB short of 3 dB. These stand
+in the pending list as aims.
 
-`make gen-long` ran the same deck for 250 ns at every corner and band point on 2026-12-21, on
-the design of c2bebd6, which is the design of 601445d. Against the 120 ns record, isrr,
-quadrature, tone, wake and wake_isrr agree within 0.25 dB (or 0.01 ns) everywhere. The tank
-swing agrees within 0.12 dB at tt and ff_hot, but at ss_cold at band centre it is 610 mV at
-250 ns against 573 mV at 120 ns, 0.53 dB apart, because the ss_cold tank still creeps (the drift
-row's 0.155 dB).
+gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 452,
+247, 243 and 662 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench reads
+482, 266, 263 and 702 mV with the same LO network, 20 to 40 mV above gen, and the devices' own
+V_dsat there is 147, 129, 181 and 160 mV, so gen's margin at ss_hot is about 62 mV.
 
-`make gen-epsilon` stepped the mixers' drive by plus and minus 1 dB in gen at band centre (a bench
-current on the divider's tail line moves the f/4 at the Gm gates by 0.97 dB) at commit b057935 (the
-design of 601445d). The bench `gen_step` adds that current to a copy of gen's deck, so the deck of
-the rows carries no such source. A rerun of the upward step at tt through that bench gave the same
-619.3 mV of tank and 168.7 mV at the gates. The tank's epsilon, 1 - d ln(drive) / d ln(swing),
-is -0.46 and -0.54 at tt, -0.31 and -0.41 at ss_cold and -0.28 and -0.33 at ff_hot for the step
-down and up, against -0.40, -0.34 and -0.30 from the load bench at 0.6 V, so the load bench, with
-the quads and buffers in it, sees the load as gen does.
+The core bench reads the tanks' quadrature as gen does. core_main against gen's `quad_tank_db`,
+2.40 / 2.44 / 2.48 GHz, in dB:
+
+| corner | core_main | gen's quad_tank_db | largest difference |
+|---|---|---|---|
+| tt | 48.45 / 47.73 / 47.11 | 48.28 / 47.69 / 47.05 | 0.17 |
+| ss_cold | 46.41 / 46.13 / 45.00 | 47.04 / 46.55 / 45.10 | 0.63 |
+| ss_hot | 44.08 / 44.06 / 44.14 | 44.17 / 44.06 / 44.26 | 0.12 |
+| ff_hot | 49.35 / 49.10 / 48.76 | 49.29 / 49.06 / 48.75 | 0.06 |
+
+They agree within 0.5 dB everywhere but at ss_cold and 2.40 GHz, where the core bench reads
+0.63 dB low. The core bench starts with EN high and records 80 ns at ss and 60 ns at tt and ff,
+while gen wakes at 2 ns and records 120 and 100 ns, and at ss_cold gen's own quadrature still
+moves by about 1 dB between 100 and 120 ns at 2.40 GHz.
 
 ### Block benches
 
-These are not part of CI. They ran on 2026-12-21 through `signoff sim` at each corner, with the
-core extracted, except the inductor (its own model) and the buffer, Gilbert and bias rows, which
-are the first cut's runs of 2026-12-20 on the schematic.
+These are not part of CI except the load and Gilbert benches, which carry our own rows. The load,
+Gilbert and tune figures come from the clean-clone run of 00584cf and `make datasheet-runs` at the
+same commit, with the core extracted; the buffer's from its bench on the schematic (the buffer
+design note, design of 9988066, the buffer of 00584cf); the inductor's from its own model. The
+divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 
-| bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ind: inductor Q at 2.44 GHz (27, -40, 85 C) | 8.00 | 10.83 | 6.52 |
-| load: net conductance per side at rest | 1.45 mS | 1.37 mS | 2.42 mS |
-| load: inductor's own loss per side | 2.67 mS | 1.99 mS | 3.24 mS |
-| load: net conductance at 0.6 V, and at 1.4 V | 2.06, 4.28 mS | 1.42, 3.17 mS | 3.16, 5.78 mS |
-| load: loaded Q at 0.6 V (inductor alone 8.1, 10.9, 6.7) | 10.5 | 15.4 | 6.9 |
-| load: epsilon, d ln Q / d ln A at 0.6 V | -0.40 | -0.34 | -0.30 |
-| load: single branch | yes | yes | yes |
-| tune: tank centre at the table's code | 2.442 GHz (4) | 2.458 GHz (2) | 2.456 GHz (6) |
-| buf: f/4 folded from a 5f/4 tone at -32 dBc | -37.9 dBc | -33.2 dBc | -39.0 dBc |
-| gilbert: tail-node minimum, Gm HD3 | | 264 mV, -33.1 dBc | |
-| bias: slowest line to 1 % after EN | 27.4 ns | 27.4 ns | 25.6 ns |
-| div: f/4 at the core's Gm gates, HD3, I/Q error | 140 mV, -27.6 dBc, 2.6 deg | | |
+| bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ind: inductor Q at 2.44 GHz | 8.00 | 10.83 | 6.52 | 6.52 |
+| load: net conductance per side at rest | 1.68 mS | 1.40 mS | 2.68 mS | 3.00 mS |
+| load: inductor's own loss per side | 2.68 mS | 1.99 mS | 3.26 mS | 3.26 mS |
+| load: loaded Q at 0.6 V, against the inductor's | 8.98 (8.12) | 14.3 (10.9) | 7.06 (6.68) | 5.44 (6.68) |
+| load: epsilon, d ln Q / d ln A at 0.6 V | -0.60 | -0.45 | -0.50 | -0.54 |
+| load: single branch | yes | yes | yes | yes |
+| tune: tank centre at the table's code | 2.460 GHz (4) | 2.470 GHz (2) | 2.469 GHz (2) | 2.490 GHz (6) |
+| buf: f/4 gain against 3f/4, 550 mV tank, 2.40 and 2.48 GHz | -6.4, -6.6 dB | -2.3, -2.9 dB | -3.5, -4.0 dB | -7.4, -7.5 dB |
+| gilbert: V_DS - V_dsat of the Gm devices, least | 341 mV | 140 mV | 85 mV | 548 mV |
+| gilbert: tail-node minimum, Gm HD3 | 281 mV, -39.0 dBc | 263 mV, -33.0 dBc | 288 mV, -36.3 dBc | 284 mV, -42.5 dBc |
+| div: f/4 at the core's Gm gates (gen) | 152 mV | 138 mV | 145 mV | 160 mV |
 
-The divider bench now drives the extracted core itself. With the schematic Gm inputs it had as a
-load before, it gave 279 mV at the gates; the drawn core's f/4 lines load it far more (see the
-note on the divider's load in the core).
+The buffer bench folds 5f/4 onto f/4 at -38.9 to -40.4 dBc from a -32 dBc tone, and its pins
+reach both rails with a duty cycle of 48.9 to 51.4 % from a 550 mV tank and 49.8 to 53.0 % from a
+150 mV tank. The bias bench was not rerun on this design.
 
 At every corner the pair is negative from rest and its negative part shrinks as the swing
 grows, so the load is a Q-enhanced load that limits its own swing and stays passive up to
 1.4 V, not one that turns negative only at large swing (see the notes on the centre-tap feed
-and on wake_isrr, and the pending list).
+and on wake_isrr, and the pending list). At ff_hot its Q at 0.6 V is below the inductor's own.
+
+`make gen-long` and `make gen-epsilon` were not rerun on this design. On the design of 601445d the
+250 ns runs agreed with the 120 ns record within 0.25 dB on every locked figure, and the ss_cold
+tank swing was 0.53 dB higher at 250 ns (the pending row gen-long-agreement).
 
 ## Model
 
@@ -127,15 +142,18 @@ harmonics and I/Q error, the Gm pair's g1 and g3, the quads' switching series wi
 harmonics at the gates, the two SSB sums, each tank's f0 and loaded Q from the load's amplitude
 law, and each buffer as a limiter that folds 5f/4 onto f/4 and passes the tank's f/4 at its own gain, as
 the buffer bench measures both.
-`catsy/fit.py` takes its parameters from the divider, Gilbert, switching, tune, load and buffer
-benches, and `catsy/model_bench.py` is the signoff bench that runs them, fits the model, runs gen
-once and compares. At tt, band centre, the model gives 46.1 dB of output rejection against gen's
-44.6 dB (model_agree, at most 3 dB), a tank of 515 mV against 576 mV and a loaded Q of 11.2. The
+Every line but 3f/4 sees the tank with the Q of a small tone beside the swing,
+Q / (1 - epsilon / 2), since it meets the load's incremental conductance averaged over the 3f/4
+cycle (`doc/notes/model-line-quality.md`). `catsy/fit.py` takes its parameters from the divider,
+Gilbert, switching, tune, load and buffer benches, and `catsy/model_bench.py` is the signoff bench
+that runs them, fits the model, runs gen once and compares. At tt, band centre, the model gives
+45.9 dB of output rejection against gen's 44.3 dB (model_agree, 1.66 dB against at most 3 dB),
+48.7 dB at the tank against 48.9 dB, a tank of 449 mV against 490 mV and a loaded Q of 10.2. The
 phase-noise estimate (`catsy/noise.py`) comes from `.noise` at rest and is labelled as such. The
-code sweeps (`make model-codes`) and the mismatch statistics (`make model-mismatch`, 10,000
-draws) are recorded in the datasheet. Away from tt, band centre, the model is optimistic: it
-does not follow the transistors' fall of the output rejection toward 2.48 GHz (36.6 dB at ss_cold
-against the model's 45.8 dB).
+code sweeps (`make model-codes`) are recorded in the datasheet with a table of the model beside
+the transistors at every corner and band point: within 3 dB at tt and at ss_cold from 2.42 GHz
+up, 4.6 dB low at ss_cold and 2.40 GHz, and 3.4 to 7.9 dB high at ss_hot and ff_hot. The model's
+mismatch statistics (`make model-mismatch`) were not rerun on this design.
 
 ## Using it
 
@@ -211,15 +229,13 @@ Five faults are planted, each a patch under `tests/faults/` that signoff applies
 
 | fault | slip | caught by |
 |---|---|---|
-| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 495.6 uA at ff_hot |
-| replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: 4.79 at tt |
-| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 17.5 to 19.2 dB |
+| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 496.2 uA at ff_hot |
+| replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: 4.52 at tt |
+| gm_replica_resistor_length | the Gm replica's tail resistor drawn 19 um long, twice its 9.5 um | gm_headroom: -58 mV at ss_hot (2 of 4 corners outside) |
+| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 10.8 to 17.9 dB, all 12 points |
 | ctrl_code_bit_order | CODE0 and CODE2 swapped on their way to the cap switches | logic_bench: 9280 failures |
 
-The catches are from the clean-clone run above. In a patched copy's run of the model bench
-(2026-12-21) the overdrive slip took the loaded Q to 4.8 while gen at tt, band centre, still gave
-35.8 dB of rejection against the isrr row's 30 dB, with a 260 mV tank. The other rows were not run
-on that copy.
+The catches are from the clean-clone run above.
 
 ## Repository
 
@@ -239,59 +255,39 @@ on that copy.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 601445d took 46 minutes of wall time on 8 cores (304 CPU
-minutes) with three corners. CI must stay within 200 CPU minutes, so that a machine with two
-cores finishes within CI's 120 minutes, and the fourth corner (ss_hot) alone would have taken it
-to about 330. Most of the time is gen, whose runs are the whole generator on the extracted core.
+The clean-clone `.ci/run` of commit 00584cf used 239 CPU minutes (14,201 s user and 120 s system,
+`/usr/bin/time` on `.ci/run`) and took 79 minutes of wall time on 8 cores, while make targets
+outside CI ran beside it at a lower priority. CI must stay within 200 CPU minutes, so that a
+machine with two cores finishes within CI's 120 minutes, and it does not yet: the pending list
+holds this. The last clean-clone run with three corners (601445d) used 304 CPU minutes, and the
+fourth corner alone would have taken it to about 330 minutes.
 
-We made the runs faster, with no corner, seed, band point or row left out:
+We made the runs faster, with no corner, seed, band point or row left out, and held each change
+against a finer run (`doc/notes/gen-time-step.md`, `doc/notes/ci-cpu-time.md`):
 
-- gen runs trapezoidal integration with steps of at most 6 ps, in place of gear at 4 ps, and KLU.
-  Its figures stay within 0.3 dB of runs at 2 ps at tt, ss_cold and ss_hot, where gear at 4 ps
-  read the output rejection up to 0.66 dB off (`doc/notes/gen-time-step.md`).
-- gen's record is 100 ns at tt and ff and 120 ns at ss, where VBP settles slowest. At tt and
-  ff_hot every figure of a 100 ns run is within 0.05 dB of a 120 ns run, except the tank swing at
-  tt (0.17 dB), and the drift row holds (0.12 dB at tt).
-- The kick bench runs trapezoidal at 10 ps, the start bench at 8 ps and the core bench at 8 ps,
-  each with KLU. KLU is set in the decks, because it breaks `.noise` in the other benches.
-- The core bench starts with EN high, so its bias lines start from their operating point, and
-  reads 60 to 80 ns. Its tank quadrature agrees with gen's within 0.1 dB at every corner.
+- gen runs trapezoidal integration with steps of at most 6 ps and KLU, in place of gear at 4 ps.
+  Its output rejection stays within 0.3 dB of runs at 2 and 3 ps at tt, ss_cold, ss_hot and
+  ff_hot, where gear at 4 ps read it up to 0.66 dB off. Newton's tolerances at vntol 10 uV and
+  abstol 0.1 nA move no figure by more than 0.01 dB.
+- gen's record is 100 ns at tt and ff and 120 ns at ss. Cut to 100 ns, the ss records' drift
+  reaches 0.19 to 0.25 dB and their quadrature moves by up to 1.3 dB, so ss keeps 120 ns.
+- kick runs trapezoidal at 20 ps, start at 12 ps and the load bench at 6 ps, each with KLU, and
+  the core bench records 60 ns at tt and ff.
 
-Single runs on the shared 8-core machine, one thread each, gave these CPU seconds:
+The whole `signoff run` of both configurations before the last three changes (design of 855a8c9)
+took these CPU minutes, from the run folders' times on a loaded machine:
 
-| run | before | after |
+| bench | runs | CPU minutes |
 |---|---|---|
-| gen, 120 ns (ss), plain ngspice | 267 to 322 (gear 4 ps) | 162 to 191 |
-| gen, 100 ns (tt, ff) | | about 145, scaled from the 120 ns runs |
-| `make gen` on a fresh clone, with the build (100 ns at tt) | | 142 |
-| kick, one code, plain ngspice and through signoff | 128 | 39 to 54 |
-| core bench, through signoff | 61 (40 ns, gear 4 ps) | 55 (80 ns, 8 ps) |
-| core configuration, whole `signoff run` with its fault | | 1289 |
-| start, through signoff (tt, ss_cold) | 202 | 109 to 119 |
-| load, through signoff | 187 | 187 |
-| pd, through signoff | 101 | 101 |
-| model bench at tt, with its gen | 750 | 413 |
-| flow | 110 | 110 |
-| logic, loop | 6, 2.4 | 6, 2.4 |
+| gen: rows at 4 corners and 3 band points, idd at each corner, 20 mismatch samples at tt | 36 | 130 |
+| kick: 8 codes at 4 corners | 32 | 35 (about 21 at 20 ps) |
+| load at 4 corners | 4 | 20 (about 16 at 6 ps) |
+| start at 4 corners | 4 | 14 (about 11 at 12 ps) |
+| model bench with its gen and block runs | 1 | 8 |
+| pd, loop, gilbert, logic, flow | 11 | 6 |
+| faults: pd, model, gilbert, logic | | 10 |
+| core configuration: 12 core runs, DRC, LVS and its fault's 12 runs | 24 | 42 |
 
-A whole `.ci/run` with four corners, from those runs:
-
-| bench and row | runs | before, CPU min | after, CPU min |
-|---|---|---|---|
-| gen: main, isrr, tone, wake, wake_isrr and our rows, 4 corners by 3 band points | 12 | 60 | 31 |
-| gen: idd, 1.8 V and 27 C at each corner | 4 | 20 | 10 |
-| gen: isrr_mismatch, 20 samples at tt | 20 | 100 | 48 |
-| kick: 8 codes at 4 corners | 32 | 68 | 24 |
-| start, load, loop at 4 corners | 12 | 26 | 21 |
-| pd | 1 | 2 | 2 |
-| model bench | 1 | 12.5 | 7 |
-| logic, flow | 2 | 2 | 2 |
-| faults: pd, model, logic | 3 | 14 | 9 |
-| core configuration: DRC, LVS, 12 core runs, its fault (make extract, 12 runs) | 24 | 26 | 21.5 |
-| build and unit tests | | 1 | 1 |
-| total | | 332 | 176 |
-
-The same sum for three corners gives 282 minutes against the 304 measured, so we read the
-estimate as about 8 % low, which puts the run near 190 CPU minutes, close to the limit. The
-clean-clone figure of this commit will be recorded here. The load bench (10 swings at gear 4 ps,
-six runs with the model's) is the largest cost left untouched.
+Rejected on their measured errors: gen at 8 ps (0.55 dB off the 3 ps run at ff_hot), ngspice's
+device bypass (0.4 dB), the core bench at 12 ps (0.3 dB) and shorter ss records. What remains
+is mostly gen: 36 runs of about 3.6 CPU minutes, 20 of them for the mismatch row.
