@@ -754,7 +754,10 @@ Caveats
   runs, which include the real delay, meet the wake row.
 - At the crossings of the ranges (``doc/crossings.md``, block benches on the schematic netlists
   of an earlier design) the large kick at -40 C and 1.98 V still rang at 340 mV (ss) and 279 mV
-  (ff) after 20 ns. The whole generator at the crossings is in ``doc/gen-crossings.md``.
+  (ff) after 20 ns. The whole generator at the eight crossings and both band edges
+  (``make gen-crossings`` at 00584cf, ``doc/gen-crossings.md``) meets every binding row but the
+  wake window's rejection at ff and 1.98 V, 2.40 GHz: 29.7 dB at -40 C and 29.3 dB at 85 C. At
+  -40 C and 1.98 V the quads see up to 26 mV of reversed V_DS at the tank's troughs.
 - The VBP replica of the load lies in the bias block, which is not drawn. The bias block must take
   its VDD from the core's supply strap, so that the replica sees the pairs' supply within 1 mV.
   Every mV between them moves each pair's conductance by about 0.075 mS.

@@ -334,7 +334,9 @@ row names another.
      - The corner ss_hot is locked. The buffers limit from the smallest tank, and the LO
        coupling raises the Gm's drive there.
      - every row at ss_hot: tank 285 mV, tone 931 mV, isrr 41.0 dB, main 45.7 dB, wake 16.3 ns,
-       wake_isrr 31.6 dB; ``make gen-crossings`` (doc/gen-crossings.md).
+       wake_isrr 31.6 dB; ``make gen-crossings`` (doc/gen-crossings.md): every binding row met
+       at the eight crossings but wake_isrr at ff and 1.98 V, 2.40 GHz (29.7 and 29.3 dB,
+       pending gen-crossings).
    * - D11
      - Mismatch at ss_cold, 2.48 GHz gave quadrature of 17 to 29 dB through buffers that did
        not limit and the triode Gm.

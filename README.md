@@ -187,18 +187,16 @@ core's layout and its merged extraction first.
 | `make layout`, `make extract`, `make layout-png` | the core's layout, its merged extraction and its picture |
 
 `make gen-crossings` and `make tolerances` run three simulations at a time, each on one core, and
-take about 45 and 135 CPU minutes (16 and 49 runs of about 165 s). The tolerance runs change one thing each against gen at
-ss_cold: the LO's duty to 49 and 51 % (`lo_duty`), an offset of plus and minus 10 mV between its P
-and N sides (`lo_offset`), its common mode up and down by 50 mV (`lo_shift`), all parameters of
-`benches/parts/lo2.sp` whose defaults give the LO of every other bench, and a coupling K of 0 and
-of plus and minus 0.1, 0.3 and 1 % between the two tank inductors (`coupling` in the
-bench gen_coupled, which adds it to a copy of gen's deck). The nominal and K = 0 runs must agree, and at
-ss_cold, 2.48 GHz, K = 0 gives gen's figures to the last digit printed. Both signs are run because the outputs do
-not follow the tanks: K = +0.3 % took the tanks' quadrature from 31.7 to 26.4 dB and the outputs'
-from 31.7 to 35.9 dB (`make tolerances` cases coupling_0_high and coupling_0.003_high at 0f26ad1,
-extracted core). A duty of 49 % at ss_cold, 2.48 GHz (case lo_duty_0.49_high at ddc4768) takes main
-to 29.1 dB, below its 30 dB, so the LO's duty tolerance is tighter than 1 % there. The mismatch samples come from signoff's own seeds
-(`--samples 20` at ss_cold, which puts the isrr_mismatch row's samples there).
+take about 55 and 165 CPU minutes (16 and 49 runs of 120 ns). The tolerance runs change one thing
+each against gen at ss_cold: the LO's duty to 49 and 51 % (`lo_duty`), an offset of plus and
+minus 10 mV between its P and N sides (`lo_offset`), its common mode up and down by 50 mV
+(`lo_shift`), all parameters of `benches/parts/lo2.sp` whose defaults give the LO of every other
+bench, and a coupling K of 0 and of plus and minus 0.1, 0.3 and 1 % between the two tank
+inductors (`coupling` in the bench gen_coupled, which adds it to a copy of gen's deck). K = 0
+gives gen's figures to the last digit printed. On 00584cf every row holds with the LO changes and
+up to 0.3 % of coupling, while 1 % takes main to 25.5 dB (`doc/tolerances.md`). The mismatch
+samples come from signoff's own seeds (`--samples 20` at ss_cold, which puts the isrr_mismatch
+row's samples there).
 
 ### Tools
 
@@ -250,7 +248,7 @@ The catches are from the clean-clone run above.
 | `catsy/` | the rejection extractor, the benches' post scripts, the model, its fit and its bench, the phase-noise estimate, and the logic and flow benches |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
-| `doc/` | the datasheet and its plots, the design review table, the layout note, the crossing table, the notes on each design failure and the core's picture |
+| `doc/` | the datasheet and its plots, the design review table, the layout note, the crossing, gen crossing and tolerance tables, the notes on each design failure and the core's picture |
 | `tests/` | unit tests; `tests/cases/` holds the inputs they write themselves; `tests/faults/` the planted faults |
 
 ## Run time
