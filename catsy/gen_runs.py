@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -120,3 +121,42 @@ def figure(figures, name, where):
 
 def cell(value, row):
     return f"{value:.4g} {'met' if row.holds(value) else 'missed'}"
+
+
+def source_commit(runs):
+    """The commit that a target recorded beside its runs."""
+    commit = Path(runs, "commit")
+    return commit.read_text().strip() if commit.exists() else "an unrecorded commit"
+
+
+def write_table(output, title, intro, lines, failures, name):
+    """The Markdown table with its cases that gave no figure; exit status 1 when any did."""
+    text = [f"# {title}", "", intro, ""] + lines
+    if failures:
+        text += ["## Cases without a figure", ""] + [f"- {failure}" for failure in failures] + [""]
+    Path(output).write_text("\n".join(text) + "\n")
+    for failure in failures:
+        print(f"{name}: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def row_cells(figures, rows, case, failures, shown=()):
+    """One table line's cells: each row's figure judged, then the figures shown as they are.
+
+    A missing figure gives the cell "no figure" and adds its error to failures.
+    """
+    cells = []
+    for row in rows:
+        try:
+            cells.append(cell(figure(figures, row.figure, case), row))
+        except CaseError as error:
+            failures.append(str(error))
+            cells.append("no figure")
+    for name in shown:
+        try:
+            cells.append(f"{figure(figures, name, case):.4g}")
+        except CaseError as error:
+            failures.append(str(error))
+            cells.append("no figure")
+    return cells
+

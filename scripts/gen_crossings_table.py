@@ -3,7 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from catsy.gen_runs import ROOT, CaseError, binding_rows, cell, figure, read_rows, single_run
+from catsy.gen_runs import (ROOT, CaseError, binding_rows, read_rows, row_cells, single_run, source_commit,
+                             write_table)
 
 EDGES = {"low": 3.2e9, "high": 3.30667e9}
 
@@ -28,14 +29,7 @@ def table(config, runs, corners):
                 failures.append(f"{case}: {error}")
                 lines.append(f"| {corner} | " + " | ".join("no figure" for _ in rows) + " |")
                 continue
-            cells = []
-            for row in rows:
-                try:
-                    cells.append(cell(figure(figures, row.figure, case), row))
-                except CaseError as error:
-                    failures.append(str(error))
-                    cells.append("no figure")
-            lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+            lines.append(f"| {corner} | " + " | ".join(row_cells(figures, rows, case, failures)) + " |")
         lines.append("")
     return lines, failures
 
@@ -52,20 +46,11 @@ def main(argv):
     except (CaseError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"gen_crossings_table: {error}", file=sys.stderr)
         return 1
-    commit = Path(runs, "commit")
-    source = commit.read_text().strip() if commit.exists() else "an unrecorded commit"
-    text = ["# gen at the crossings", "",
-            f"The whole generator with the core extracted, at each crossing corner of `{config}` and at "
-            f"both band edges, from `make gen-crossings` on {source}, written by scripts/gen_crossings_table.py. Each case is one run of 120 ns at the "
-            "corner's own supply and temperature. A cell gives the figure and whether the locked row holds "
-            "it there.", ""] + lines
-    if failures:
-        text += ["## Cases without a figure", ""] + [f"- {failure}" for failure in failures] + [""]
-    Path(output).write_text("\n".join(text) + "\n")
-    for failure in failures:
-        print(f"gen_crossings_table: {failure}", file=sys.stderr)
-    return 1 if failures else 0
-
+    intro = (f"The whole generator with the core extracted, at each crossing corner of `{config}` and at "
+             f"both band edges, from `make gen-crossings` on {source_commit(runs)}, written by "
+             "scripts/gen_crossings_table.py. Each case is one run of 120 ns at the corner's own supply and "
+             "temperature. A cell gives the figure and whether the locked row holds it there.")
+    return write_table(output, "gen at the crossings", intro, lines, failures, "gen_crossings_table")
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

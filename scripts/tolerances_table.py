@@ -3,7 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from catsy.gen_runs import CaseError, binding_rows, case_runs, cell, figure, read_rows, single_run
+from catsy.gen_runs import (CaseError, binding_rows, case_runs, cell, figure, read_rows, row_cells, single_run, source_commit,
+                             write_table)
 
 EDGES = {"low": 3.2e9, "high": 3.30667e9}
 # what each swept parameter is, and the unit in which its value is shown
@@ -47,20 +48,7 @@ def case_table(config, runs, cases):
                 failures.append(f"{case}: {error}")
                 lines.append(f"| {label} | " + " | ".join("no figure" for _ in rows + list(SHOWN)) + " |")
                 continue
-            cells = []
-            for row in rows:
-                try:
-                    cells.append(cell(figure(figures, row.figure, case), row))
-                except CaseError as error:
-                    failures.append(str(error))
-                    cells.append("no figure")
-            for name in SHOWN:
-                try:
-                    cells.append(f"{figure(figures, name, case):.4g}")
-                except CaseError as error:
-                    failures.append(str(error))
-                    cells.append("no figure")
-            lines.append(f"| {label} | " + " | ".join(cells) + " |")
+            lines.append(f"| {label} | " + " | ".join(row_cells(figures, rows, case, failures, SHOWN)) + " |")
         lines.append("")
     return lines, failures
 
@@ -99,21 +87,12 @@ def main(argv):
     except (CaseError, OSError) as error:
         print(f"tolerances_table: {error}", file=sys.stderr)
         return 1
-    commit = Path(runs, "commit")
-    source = commit.read_text().strip() if commit.exists() else "an unrecorded commit"
-    text = ["# LO and coupling tolerances at ss_cold", "",
-            f"The whole generator with the core extracted at ss_cold, from `make tolerances` on {source}, written by scripts/tolerances_table.py. Each "
-            "change is one run at one band edge with everything else as in gen. The coupling runs use "
-            "the bench gen_coupled, which adds to a copy of gen's deck a coupling of each half of the I inductor to the "
-            "same half of the Q inductor. A cell gives the figure and whether the locked row holds it.", ""]
-    text += lines
-    if failures:
-        text += ["## Cases without a figure", ""] + [f"- {failure}" for failure in failures] + [""]
-    Path(output).write_text("\n".join(text) + "\n")
-    for failure in failures:
-        print(f"tolerances_table: {failure}", file=sys.stderr)
-    return 1 if failures else 0
-
+    intro = (f"The whole generator with the core extracted at ss_cold, from `make tolerances` on "
+             f"{source_commit(runs)}, written by scripts/tolerances_table.py. Each change is one run at one "
+             "band edge with everything else as in gen. The coupling runs use the bench gen_coupled, which adds "
+             "to a copy of gen's deck a coupling of each half of the I inductor to the same half of the Q "
+             "inductor. A cell gives the figure and whether the locked row holds it.")
+    return write_table(output, "LO and coupling tolerances at ss_cold", intro, lines, failures, "tolerances_table")
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
