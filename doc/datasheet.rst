@@ -504,7 +504,7 @@ follows the signal chain:
   swing that the load bench's amplitude law gives for the mixer's 3f/4 current. Every other line
   sees the Q of a small tone beside that swing, Q / (1 - epsilon / 2), because it meets the load's
   incremental conductance averaged over the 3f/4 cycle;
-- each buffer as a limiter of its own pin, whose knee is set so that it folds 5f/4 onto f/4 as
+- each buffer as a limiter of its tank, whose knee is set so that it folds 5f/4 onto f/4 as
   much as the buffer bench measures, and which passes the tank's f/4 at the buffer's own gain
   relative to 3f/4 (``f4_gain_db`` of the buffer bench).
 
