@@ -80,6 +80,10 @@ point, wake_isrr reaches 33 dB only at ss_cold (31.5 dB at ff_hot, 31.6 dB at ss
 at tt, all at 2.40 GHz), and isrr_40 has 2.9 dB of margin at tt, 0.1 dB short of 3 dB. These stand
 in the pending list as aims.
 
+In gen's final window the pins swing from about -0.05 V to 0.06 V above VDD with a duty cycle of
+48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz, tt at band centre, ff_hot at 2.40 GHz),
+so every output figure comes from buffers that limit.
+
 gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 452,
 247, 243 and 662 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench reads
 482, 266, 263 and 702 mV with the same LO network, 20 to 40 mV above gen, and the devices' own
