@@ -80,7 +80,7 @@ point, wake_isrr reaches 33 dB only at ss_cold (31.5 dB at ff_hot, 31.6 dB at ss
 at tt, all at 2.40 GHz), and isrr_40 has 2.9 dB of margin at tt, 0.1 dB short of 3 dB. These stand
 in the pending list as aims.
 
-In gen's final window the pins swing from about -0.05 V to 0.06 V above VDD with a duty cycle of
+In gen's final window the pins swing from about -0.05 V to 0.06 or 0.07 V above VDD with a duty cycle of
 48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz, tt at band centre, ff_hot at 2.40 GHz),
 so every output figure comes from buffers that limit.
 
