@@ -76,9 +76,9 @@ Rows of our own:
 | core_drift, the core bench's tank drift | at most 0.2 dB | 0.086 dB | ss_cold, 2.48 GHz | extracted |
 
 Against the aims of this design step, isrr and main are at least 40.6 dB at every corner and band
-point, wake_isrr reaches 33 dB only at ss_cold (31.5 dB at ff_hot, 31.6 dB at ss_hot and 31.9 dB
-at tt, all at 2.40 GHz), and isrr_40 has 2.9 dB of margin at tt, 0.1 dB short of 3 dB. These stand
-in the pending list as aims.
+point. wake_isrr holds 33 dB at ss_cold and at tt above 2.40 GHz, but not at ff_hot and ss_hot
+(31.5 to 33.0 dB across the band) or at tt, 2.40 GHz (31.9 dB). isrr_40 has 2.9 dB of margin at
+tt, 0.1 dB short of 3 dB. These stand in the pending list as aims.
 
 In gen's final window the pins swing from about -0.05 V to 0.06 or 0.07 V above VDD with a duty cycle of
 48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz, tt at band centre, ff_hot at 2.40 GHz),
