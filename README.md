@@ -259,7 +259,9 @@ The catches are from the clean-clone run above.
 
 The clean-clone `.ci/run` of commit 00584cf used 239 CPU minutes (14,201 s user and 120 s system,
 `/usr/bin/time` on `.ci/run`) and took 79 minutes of wall time on 8 cores, while make targets
-outside CI ran beside it at a lower priority. CI must stay within 200 CPU minutes, so that a
+outside CI ran beside it at a lower priority. A second clean-clone run of 1527240, the same design,
+alone on the machine, used 246 CPU minutes (14,620 s user and 118 s system) in 42 minutes of wall
+time, with the same verdicts. CI must stay within 200 CPU minutes, so that a
 machine with two cores finishes within CI's 120 minutes, and it does not yet: the pending list
 holds this. The last clean-clone run with three corners (601445d) used 304 CPU minutes, and the
 fourth corner alone would have taken it to about 330 minutes.
