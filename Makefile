@@ -77,13 +77,15 @@ gen: $(CORE_BUILT)
 
 # The same deck over 250 ns at every corner and band point, to show that CI's record (120 ns at
 # ss, 100 ns at tt and ff) ends on a settled tank. Figures land in build/long/CORNER/.
+# A corner where a row misses still leaves its figures, so every corner runs and the target fails
+# at the end.
 gen-long: $(CORE_BUILT)
 	mkdir -p build/long
-	for corner in tt ss_cold ss_hot ff_hot; do \
+	status=0; for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIGNOFF) sim signoff/catsy.toml gen --corner $$corner --samples 0 --at tstop=250n -j 4 \
-	    --out build/long/$$corner > build/long/$$corner.log || { tail -5 build/long/$$corner.log; exit 1; }; \
+	    --out build/long/$$corner > build/long/$$corner.log || { status=1; tail -3 build/long/$$corner.log; }; \
 	  grep '^gen ' build/long/$$corner.log; \
-	done
+	done; exit $$status
 
 # MODEL
 # The model bench at tt, as CI runs it: block runs, the fit, one gen run, and the comparison.

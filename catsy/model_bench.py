@@ -174,7 +174,8 @@ def main(argv):
     environment = dict(os.environ)
     folder = Path(environment["SIGNOFF_DIR"])
     fvco = float(environment.get("SIGNOFF_FVCO", BAND_CENTRE))
-    code = codes.code_table()(float(environment.get("SIGNOFF_MIM", environment.get("SIGNOFF_PROC", "0"))))
+    process = float(environment.get("SIGNOFF_PROC", "0"))
+    code = codes.code_table()(float(environment.get("SIGNOFF_MIM", process)), process)
     # gen is the longest run, so it starts first and runs beside the block runs
     gen = None if argv[1:] == ["codes"] else start_gen(environment, fvco)
     try:

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from catsy.codes import CodeTableError, code_table, mim_index
+from catsy.codes import CodeTableError, code_table, corner_code
 
 ROOT = Path(__file__).resolve().parents[1]
 BAND_HZ = (2.40e9, 2.48e9)
@@ -21,7 +21,8 @@ COLUMNS = {
     "div": ["div_amp_mv", "div_hd3_dbc", "div_iq_deg", "div_fund_share", "idd_ma", "wake_ns"],
     "gilbert": ["gm_ma", "gm_hd3_dbc", "tail_min_mv"],
     "load": ["g_net_rest_ms", "g_net_min_ms", "onset_mv", "q_op", "eps_op", "drive_op_ma", "single_branch"],
-    "buf": ["tone_mv", "drive_tone_mv", "fold_dbc", "idd_ma", "pd_ua", "wake_ns", "wake_tone_ns"],
+    "buf": ["tone_mv", "tone_small_mv", "duty_pct", "duty_small_pct", "f4_gain_db", "fold_dbc", "idd_ma", "pd_ua",
+            "wake_ns", "wake_tone_ns"],
     "ctrl": ["fails", "worst_delay_ps", "leak_low_ua", "leak_high_ua"],
     "loop": ["pm_deg", "ugf_hz", "dc_gain_db"],
     "tune": [f"f0_code{code}" for code in range(8)],
@@ -89,7 +90,8 @@ def criteria(rows):
                           "current at 117 to 149 mV over these corners")],
         "load": [row("load_passive"), row("load_single_branch")],
         "buf": [Check("tone_mv", tone, None, "the tone row's limit"),
-                Check("drive_tone_mv", tone, None, "the tone row's limit, at the weakest tank swing"),
+                Check("tone_small_mv", tone, None, "the tone row's limit, from a 150 mV tank"),
+                Check("duty_pct", 47, 53, "the buffer's own duty-cycle target at the operating swing"),
                 Check("pd_ua", None, 0.75, "the buffer's own sleep target"),
                 Check("wake_ns", None, 5, "the buffer's own wake target")],
         "ctrl": [Check("fails", None, 0, "every output at its level"),
@@ -180,7 +182,7 @@ def read_case(folder, bench, corner):
 
 
 # JUDGEMENT
-def judge(case, checks, bench, mim, table):
+def judge(case, checks, bench, code):
     """Figures that could not be judged, and those that miss, for one run."""
     unjudged = [f"printed no {name}" for name in COLUMNS.get(bench, []) if name not in case.figures]
     if not checks and bench != "tune":
@@ -205,7 +207,6 @@ def judge(case, checks, bench, mim, table):
             unjudged.append(f"signoff judged row {check.row} {case.rows[check.row]}, this table did not")
         misses += found
     if bench == "tune":
-        code = table(mim)
         values = case.figures.get(f"f0_code{code}", [])
         if len(values) != 1 or not math.isfinite(values[0]):
             unjudged.append(f"f0_code{code} is not one number")
@@ -240,11 +241,11 @@ def write(config_path, folder, output, benches):
              for bench in benches for corner in corners}
     verdicts = {}
     for (bench, name), case in cases.items():
-        mim = mim_index(next(corner for corner in corners if corner["name"] == name))
+        code = corner_code(next(corner for corner in corners if corner["name"] == name), table)
         if case.failure:
             verdicts[bench, name] = ("FAILED", case.failure)
             continue
-        unjudged, misses = judge(case, checks.get(bench, []), bench, mim, table)
+        unjudged, misses = judge(case, checks.get(bench, []), bench, code)
         if unjudged:
             verdicts[bench, name] = ("FAILED", "; ".join(unjudged + misses))
         elif misses:
@@ -264,16 +265,16 @@ def write(config_path, folder, output, benches):
         "",
         "Each block's shortest bench runs once at every crossing of the specification's ranges: slow and "
         "fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low "
-        "with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) selects the cap code from the "
-        "code table, as it does at the locked corners.",
+        "with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) with the transistor corner "
+        "selects the cap code from the code table, as they do at the locked corners.",
         "",
         "| corner | process | VDD (V) | temperature (C) | res and cap | mim | table code |",
         "|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
-        mim = mim_index(corner)
+        mim = corner.get("params", {}).get("mim", corner.get("params", {}).get("proc", 0))
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
-                     f"{corner.get('res', 'typical')} | {mim} | {table(mim)} |")
+                     f"{corner.get('res', 'typical')} | {mim} | {corner_code(corner, table)} |")
 
     lines += ["", "## Results", ""]
     bad = [(bench, name, verdict) for (bench, name), verdict in verdicts.items() if verdict[0] != "meets"]

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from catsy import spectrum  # noqa: E402
-from catsy.codes import code_table, mim_index  # noqa: E402
+from catsy.codes import code_table, corner_code  # noqa: E402
 from catsy.post import FINAL_NS, OUT_PAIRS, TANK_PAIRS, constant  # noqa: E402
 from datasheet_data import find_point, point_folders  # noqa: E402
 
@@ -64,7 +64,7 @@ def limit(row, bound):
 def table_codes():
     """The cap code that the code table sets at each locked corner."""
     table = code_table()
-    return {corner["name"]: table(mim_index(corner)) for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    return {corner["name"]: corner_code(corner, table) for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
 def by_corner(rows, path, every=True):

@@ -40,7 +40,7 @@ def verdict(folder, bench, corner=CORNER):
     case = table.read_case(folder, bench, corner)
     if case.failure:
         return "FAILED", case.failure
-    unjudged, misses = table.judge(case, checks[bench], bench, -1, table.code_table())
+    unjudged, misses = table.judge(case, checks[bench], bench, table.code_table()(-1, -1))
     if unjudged:
         return "FAILED", "; ".join(unjudged)
     return ("misses", misses) if misses else ("meets", [])
@@ -119,7 +119,7 @@ def test_no_onset_is_not_a_failure(tmp_path):
 
 
 def test_tune_judges_the_table_code(tmp_path):
-    code = table.code_table()(-1)
+    code = table.code_table()(-1, -1)
     run(tmp_path, "tune", CORNER, tune_log([2.44e9 + 0.04e9 * (code - k) for k in range(8)]))
     assert verdict(tmp_path, "tune") == ("meets", [])
     run(tmp_path, "tune", CORNER, tune_log([2.51e9 + 0.04e9 * (code - k) for k in range(8)]))

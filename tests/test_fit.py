@@ -26,7 +26,11 @@ def test_buffer_image_gain_from_the_bench():
 
 
 def test_code_table_from_the_decks(tmp_path):
-    assert [codes.code_table()(mim) for mim in (-1, 0, 1)] == [2, 4, 6]
+    assert [codes.code_table()(mim, 0) for mim in (-1, 0, 1)] == [2, 4, 6]
+    assert [codes.code_table()(mim, 1) for mim in (-1, 0, 1)] == [3, 5, 7]
+    assert codes.code_table()(1, -1) == 6
+    assert codes.corner_code({"params": {"proc": 1}}, codes.code_table()) == 7
+    assert codes.corner_code({"params": {"proc": 1, "mim": -1}}, codes.code_table()) == 3
     garbled = tmp_path / "code.sp"
     garbled.write_text(".param code={mim < 0 ? 2 : 4}\n")
     with pytest.raises(codes.CodeTableError):
