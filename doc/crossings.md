@@ -2,9 +2,9 @@
 
 This file is written by `make crossings` (scripts/crossings_table.py) and is not edited by hand.
 
-The runs started on 2026-12-21 at commit 86c2bba, on the schematic netlists. The 72 runs took 23 minutes, three at a time on one core each.
+The runs started on 2026-12-21 at commit 9815290, on the schematic netlists. The 72 runs took 12 minutes, three at a time on one core each.
 
-Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) selects the cap code from the code table, as it does at the locked corners.
+Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) with the transistor corner selects the cap code from the code table, as they do at the locked corners.
 
 | corner | process | VDD (V) | temperature (C) | res and cap | mim | table code |
 |---|---|---|---|---|---|---|
@@ -12,17 +12,14 @@ Each block's shortest bench runs once at every crossing of the specification's r
 | ss_cold_1v98_low_rc | ss | 1.98 | -40 | low | 1 | 6 |
 | ss_hot_1v62_low_rc | ss | 1.62 | 85 | low | 1 | 6 |
 | ss_hot_1v98_low_rc | ss | 1.98 | 85 | low | 1 | 6 |
-| ff_cold_1v62_high_rc | ff | 1.62 | -40 | high | -1 | 2 |
-| ff_cold_1v98_high_rc | ff | 1.98 | -40 | high | -1 | 2 |
-| ff_hot_1v62_high_rc | ff | 1.62 | 85 | high | -1 | 2 |
-| ff_hot_1v98_high_rc | ff | 1.98 | 85 | high | -1 | 2 |
+| ff_cold_1v62_high_rc | ff | 1.62 | -40 | high | -1 | 3 |
+| ff_cold_1v98_high_rc | ff | 1.98 | -40 | high | -1 | 3 |
+| ff_hot_1v62_high_rc | ff | 1.62 | 85 | high | -1 | 3 |
+| ff_hot_1v98_high_rc | ff | 1.98 | 85 | high | -1 | 3 |
 
 ## Results
 
-These cases miss their criterion or failed to run:
-
-- kick at ss_cold_1v98_low_rc: misses, large_mv 339.8 over 10
-- kick at ff_cold_1v98_high_rc: misses, large_mv 279.4 over 10
+Every bench meets its criterion at every crossing.
 
 ## Criteria
 
@@ -37,7 +34,8 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 | load | g_net_min_ms at least 0 | row load_passive |
 | load | single_branch at least 1 | row load_single_branch |
 | buf | tone_mv at least 250 | the tone row's limit |
-| buf | drive_tone_mv at least 250 | the tone row's limit, at the weakest tank swing |
+| buf | tone_small_mv at least 250 | the tone row's limit, from a 150 mV tank |
+| buf | duty_pct at least 47 and duty_pct at most 53 | the buffer's own duty-cycle target at the operating swing |
 | buf | pd_ua at most 0.75 | the buffer's own sleep target |
 | buf | wake_ns at most 5 | the buffer's own wake target |
 | ctrl | fails at most 0 | every output at its level |
@@ -65,53 +63,53 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | div_amp_mv | div_hd3_dbc | div_iq_deg | div_fund_share | idd_ma | wake_ns | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 137.1 | -26.02 | 2.506 | 0.9965 | 1.94 | 1.227 | meets |
-| ss_cold_1v98_low_rc | 145.1 | -26.85 | 2.546 | 0.997 | 2.024 | 1.227 | meets |
-| ss_hot_1v62_low_rc | 138.3 | -26.41 | 2.549 | 0.9968 | 1.953 | 1.227 | meets |
-| ss_hot_1v98_low_rc | 146.6 | -26.79 | 2.601 | 0.997 | 2.029 | 1.227 | meets |
-| ff_cold_1v62_high_rc | 127.8 | -28.47 | 2.642 | 0.9977 | 1.89 | 1.534 | meets |
-| ff_cold_1v98_high_rc | 135.3 | -29.33 | 2.656 | 0.998 | 1.984 | 1.534 | meets |
-| ff_hot_1v62_high_rc | 127.9 | -28.39 | 2.646 | 0.9977 | 1.916 | 1.84 | meets |
-| ff_hot_1v98_high_rc | 136.1 | -28.89 | 2.693 | 0.9979 | 1.999 | 1.534 | meets |
+| ss_cold_1v62_low_rc | 140 | -25.66 | 2.591 | 0.9963 | 1.94 | 1.227 | meets |
+| ss_cold_1v98_low_rc | 145.1 | -26.89 | 2.595 | 0.997 | 2.025 | 1.227 | meets |
+| ss_hot_1v62_low_rc | 142.3 | -26.04 | 2.643 | 0.9966 | 1.954 | 1.227 | meets |
+| ss_hot_1v98_low_rc | 146.7 | -26.87 | 2.648 | 0.997 | 2.03 | 1.227 | meets |
+| ff_cold_1v62_high_rc | 129.3 | -28.48 | 2.693 | 0.9977 | 1.89 | 1.534 | meets |
+| ff_cold_1v98_high_rc | 135.4 | -29.38 | 2.704 | 0.998 | 1.984 | 1.534 | meets |
+| ff_hot_1v62_high_rc | 130.9 | -28.28 | 2.734 | 0.9977 | 1.916 | 1.534 | meets |
+| ff_hot_1v98_high_rc | 136.4 | -28.98 | 2.745 | 0.9979 | 2 | 1.534 | meets |
 
 ## gilbert
 
 | corner | gm_ma | gm_hd3_dbc | tail_min_mv | verdict |
 |---|---|---|---|---|
-| ss_cold_1v62_low_rc | 1.078 | -35.65 | 218.5 | meets |
-| ss_cold_1v98_low_rc | 1.218 | -38.13 | 250.8 | meets |
-| ss_hot_1v62_low_rc | 0.8753 | -34.73 | 243 | meets |
-| ss_hot_1v98_low_rc | 1.068 | -39.76 | 279.9 | meets |
-| ff_cold_1v62_high_rc | 1.03 | -39.61 | 280.5 | meets |
-| ff_cold_1v98_high_rc | 1.205 | -38.96 | 333.9 | meets |
-| ff_hot_1v62_high_rc | 0.8165 | -37.35 | 284.5 | meets |
-| ff_hot_1v98_high_rc | 0.9549 | -42.87 | 341.9 | meets |
+| ss_cold_1v62_low_rc | 1.072 | -35.65 | 217.7 | meets |
+| ss_cold_1v98_low_rc | 1.21 | -38.23 | 249.5 | meets |
+| ss_hot_1v62_low_rc | 0.8697 | -34.71 | 242.3 | meets |
+| ss_hot_1v98_low_rc | 1.059 | -39.8 | 278.7 | meets |
+| ff_cold_1v62_high_rc | 1.068 | -39.84 | 286.1 | meets |
+| ff_cold_1v98_high_rc | 1.215 | -38.92 | 334.8 | meets |
+| ff_hot_1v62_high_rc | 0.8633 | -41.6 | 292.4 | meets |
+| ff_hot_1v98_high_rc | 0.9619 | -43.58 | 343 | meets |
 
 ## load
 
 | corner | g_net_rest_ms | g_net_min_ms | onset_mv | q_op | eps_op | drive_op_ma | single_branch | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 1.723 | 1.525 | none | 13.37 | -0.2695 | 0.9991 | 1 | meets |
-| ss_cold_1v98_low_rc | 0.3884 | 0.3884 | none | 21.23 | -0.8281 | 0.6693 | 1 | meets |
-| ss_hot_1v62_low_rc | 2.935 | 2.861 | none | 7.286 | -0.15 | 1.791 | 1 | meets |
-| ss_hot_1v98_low_rc | 2.027 | 2.027 | none | 8.741 | -0.2846 | 1.496 | 1 | meets |
-| ff_cold_1v62_high_rc | 0.78 | 0.78 | none | 12.77 | -0.6371 | 1.063 | 1 | meets |
-| ff_cold_1v98_high_rc | 0.03406 | 0.03406 | none | 17.61 | -1.11 | 0.8148 | 1 | meets |
-| ff_hot_1v62_high_rc | 2.769 | 2.769 | none | 6.456 | -0.2586 | 2.026 | 1 | meets |
-| ff_hot_1v98_high_rc | 2.245 | 2.245 | none | 7.14 | -0.3408 | 1.836 | 1 | meets |
+| ss_cold_1v62_low_rc | 1.815 | 1.648 | none | 12.27 | -0.3275 | 1.08 | 1 | meets |
+| ss_cold_1v98_low_rc | 0.5714 | 0.5714 | none | 17.45 | -0.8011 | 0.7831 | 1 | meets |
+| ss_hot_1v62_low_rc | 3.04 | 2.986 | none | 6.646 | -0.3615 | 1.963 | 1 | meets |
+| ss_hot_1v98_low_rc | 2.258 | 2.258 | none | 7.524 | -0.5025 | 1.735 | 1 | meets |
+| ff_cold_1v62_high_rc | 1.116 | 1.116 | none | 10.07 | -0.7057 | 1.329 | 1 | meets |
+| ff_cold_1v98_high_rc | 0.472 | 0.472 | none | 12.22 | -1.055 | 1.099 | 1 | meets |
+| ff_hot_1v62_high_rc | 3.271 | 3.271 | none | 5.2 | -0.5579 | 2.545 | 1 | meets |
+| ff_hot_1v98_high_rc | 2.867 | 2.867 | none | 5.418 | -0.6593 | 2.439 | 1 | meets |
 
 ## buf
 
-| corner | tone_mv | drive_tone_mv | fold_dbc | idd_ma | pd_ua | wake_ns | wake_tone_ns | verdict |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 823.9 | 860.5 | -33.04 | 1.069 | 0.01974 | 2.254 | 2.459 | meets |
-| ss_cold_1v98_low_rc | 1188 | 1184 | -38.36 | 1.625 | 0.01608 | 2.049 | 1.23 | meets |
-| ss_hot_1v62_low_rc | 888 | 798.1 | -35.39 | 1.195 | 0.02477 | 2.254 | 2.459 | meets |
-| ss_hot_1v98_low_rc | 1161 | 1145 | -38.4 | 1.672 | 0.02314 | 2.254 | 1.639 | meets |
-| ff_cold_1v62_high_rc | 935.7 | 952 | -37.19 | 1.268 | 0.1146 | 4.098 | 2.049 | meets |
-| ff_cold_1v98_high_rc | 1204 | 1207 | -38.88 | 1.721 | 0.1237 | 3.893 | 2.049 | meets |
-| ff_hot_1v62_high_rc | 938.9 | 934.1 | -37.42 | 1.327 | 0.1774 | 4.303 | 2.459 | meets |
-| ff_hot_1v98_high_rc | 1182 | 1178 | -38.92 | 1.794 | 0.2458 | 4.098 | 2.459 | meets |
+| corner | tone_mv | tone_small_mv | duty_pct | duty_small_pct | f4_gain_db | fold_dbc | idd_ma | pd_ua | wake_ns | wake_tone_ns | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v62_low_rc | 962.6 | 954.3 | 48.23 | 46.18 | -3.732 | -39.28 | 1.597 | 0.03196 | 1.639 | 2.459 | meets |
+| ss_cold_1v98_low_rc | 1218 | 1213 | 51.08 | 53.5 | -6.725 | -40.35 | 2.235 | 0.02726 | 1.639 | 1.844 | meets |
+| ss_hot_1v62_low_rc | 960.6 | 960.4 | 51.69 | 51.18 | -5.06 | -40.4 | 1.699 | 0.04171 | 1.844 | 1.844 | meets |
+| ss_hot_1v98_low_rc | 1201 | 1199 | 52.37 | 53.12 | -7.483 | -41.07 | 2.3 | 0.0395 | 2.049 | 1.844 | meets |
+| ff_cold_1v62_high_rc | 994.7 | 993.4 | 50.23 | 52.35 | -5.737 | -39.7 | 1.738 | 0.183 | 3.074 | 2.459 | meets |
+| ff_cold_1v98_high_rc | 1233 | 1229 | 50.67 | 52.9 | -6.234 | -39.39 | 2.332 | 0.2077 | 3.279 | 2.459 | meets |
+| ff_hot_1v62_high_rc | 981.6 | 980.4 | 50.63 | 52.03 | -6.004 | -40.17 | 1.827 | 0.3334 | 3.484 | 2.152 | meets |
+| ff_hot_1v98_high_rc | 1216 | 1214 | 50.62 | 52.15 | -6.761 | -39.97 | 2.438 | 0.5135 | 3.689 | 2.459 | meets |
 
 ## ctrl
 
@@ -130,27 +128,27 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | pm_deg | ugf_mhz | dc_gain_db | verdict |
 |---|---|---|---|---|
-| ss_cold_1v62_low_rc | 77.82 | 447.1 | 18.25 | meets |
-| ss_cold_1v98_low_rc | 83.05 | 461.8 | 16.99 | meets |
-| ss_hot_1v62_low_rc | 91.43 | 314.6 | 13.67 | meets |
-| ss_hot_1v98_low_rc | 93.74 | 319.1 | 13.29 | meets |
-| ff_cold_1v62_high_rc | 88.3 | 277 | 16.86 | meets |
-| ff_cold_1v98_high_rc | 91.22 | 269.8 | 16.19 | meets |
-| ff_hot_1v62_high_rc | 96.93 | 187.7 | 13.41 | meets |
-| ff_hot_1v98_high_rc | 97.56 | 191.6 | 13.41 | meets |
+| ss_cold_1v62_low_rc | 90.21 | 342.1 | 15.07 | meets |
+| ss_cold_1v98_low_rc | 81.11 | 2040 | 23.94 | meets |
+| ss_hot_1v62_low_rc | 90.12 | 1322 | 23.9 | meets |
+| ss_hot_1v98_low_rc | 84.08 | 2082 | 23.11 | meets |
+| ff_cold_1v62_high_rc | 95.82 | 203.7 | 14.24 | meets |
+| ff_cold_1v98_high_rc | 96.85 | 1616 | 19.16 | meets |
+| ff_hot_1v62_high_rc | 97.66 | 1265 | 19.39 | meets |
+| ff_hot_1v98_high_rc | 100.3 | 1460 | 18.86 | meets |
 
 ## tune
 
 | corner | f0_code0_ghz | f0_code1_ghz | f0_code2_ghz | f0_code3_ghz | f0_code4_ghz | f0_code5_ghz | f0_code6_ghz | f0_code7_ghz | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 2.78 | 2.723 | 2.659 | 2.617 | 2.549 | 2.506 | 2.458 | 2.425 | meets |
-| ss_cold_1v98_low_rc | 2.784 | 2.727 | 2.663 | 2.62 | 2.551 | 2.508 | 2.459 | 2.426 | meets |
-| ss_hot_1v62_low_rc | 2.779 | 2.723 | 2.659 | 2.617 | 2.549 | 2.506 | 2.457 | 2.424 | meets |
-| ss_hot_1v98_low_rc | 2.78 | 2.723 | 2.659 | 2.616 | 2.547 | 2.504 | 2.455 | 2.422 | meets |
-| ff_cold_1v62_high_rc | 2.597 | 2.532 | 2.462 | 2.414 | 2.344 | 2.297 | 2.245 | 2.209 | meets |
-| ff_cold_1v98_high_rc | 2.597 | 2.532 | 2.461 | 2.413 | 2.342 | 2.295 | 2.244 | 2.207 | meets |
-| ff_hot_1v62_high_rc | 2.592 | 2.528 | 2.458 | 2.41 | 2.341 | 2.293 | 2.242 | 2.206 | meets |
-| ff_hot_1v98_high_rc | 2.591 | 2.526 | 2.456 | 2.408 | 2.338 | 2.291 | 2.239 | 2.203 | meets |
+| ss_cold_1v62_low_rc | 2.796 | 2.739 | 2.674 | 2.632 | 2.563 | 2.519 | 2.47 | 2.437 | meets |
+| ss_cold_1v98_low_rc | 2.802 | 2.744 | 2.679 | 2.636 | 2.566 | 2.522 | 2.472 | 2.439 | meets |
+| ss_hot_1v62_low_rc | 2.796 | 2.738 | 2.674 | 2.631 | 2.562 | 2.518 | 2.469 | 2.436 | meets |
+| ss_hot_1v98_low_rc | 2.799 | 2.741 | 2.675 | 2.632 | 2.563 | 2.518 | 2.469 | 2.436 | meets |
+| ff_cold_1v62_high_rc | 2.627 | 2.56 | 2.488 | 2.439 | 2.367 | 2.319 | 2.267 | 2.229 | meets |
+| ff_cold_1v98_high_rc | 2.63 | 2.563 | 2.491 | 2.441 | 2.369 | 2.32 | 2.268 | 2.23 | meets |
+| ff_hot_1v62_high_rc | 2.629 | 2.562 | 2.49 | 2.44 | 2.369 | 2.32 | 2.268 | 2.231 | meets |
+| ff_hot_1v98_high_rc | 2.631 | 2.564 | 2.492 | 2.442 | 2.37 | 2.321 | 2.268 | 2.231 | meets |
 
 ## kick
 
@@ -158,11 +156,11 @@ Run at code=0.0.
 
 | corner | small_mv | large_mv | verdict |
 |---|---|---|---|
-| ss_cold_1v62_low_rc | 0.005888 | 0.1723 | meets |
-| ss_cold_1v98_low_rc | 0.004014 | 339.8 | misses: large_mv 339.8 over 10 |
-| ss_hot_1v62_low_rc | 0.00808 | 5.042e-04 | meets |
-| ss_hot_1v98_low_rc | 0.001063 | 0.04256 | meets |
-| ff_cold_1v62_high_rc | 0.005548 | 4.961 | meets |
-| ff_cold_1v98_high_rc | 0.001531 | 279.4 | misses: large_mv 279.4 over 10 |
-| ff_hot_1v62_high_rc | 0.01112 | 0.001631 | meets |
-| ff_hot_1v98_high_rc | 0.004761 | 0.00219 | meets |
+| ss_cold_1v62_low_rc | 5.680e-05 | 7.970e-05 | meets |
+| ss_cold_1v98_low_rc | 3.996e-05 | 0.2143 | meets |
+| ss_hot_1v62_low_rc | 1.043e-04 | 2.072e-04 | meets |
+| ss_hot_1v98_low_rc | 1.075e-04 | 2.619e-04 | meets |
+| ff_cold_1v62_high_rc | 7.749e-05 | 3.141e-04 | meets |
+| ff_cold_1v98_high_rc | 0.04535 | 0.04524 | meets |
+| ff_hot_1v62_high_rc | 1.745e-04 | 8.208e-04 | meets |
+| ff_hot_1v98_high_rc | 2.532e-04 | 8.937e-04 | meets |
