@@ -107,39 +107,42 @@ with their fields crossed.
 Code table
 ~~~~~~~~~~
 
-The tank's centre follows the MIM corner and hardly the transistors (about 12 MHz from the
-transistor corner at the crossings of the supply and temperature ranges), so the code is chosen
-by the part's MIM corner. At the signoff corners the MIM corner goes with the process. A part's
-MIM corner is not known in use, so the code must come from a trim at test (the code whose tank
-centre is nearest 2.44 GHz) or from a MIM monitor on the wafer.
+The MIM corner moves the tank's centre by about 250 MHz between its high and low corners, and the
+transistors move it by another 20 to 35 MHz, higher with fast devices, which is most of one
+code's step. The code is therefore chosen by the part's MIM corner, with one code more for fast
+transistors. At the signoff corners the MIM corner goes with the process. A part's corners are
+not known in use, so the code must come from a trim at test (the code whose tank centre is
+nearest 2.44 GHz) or from a MIM monitor on the wafer.
 
 .. list-table:: Code table
    :header-rows: 1
 
    * - MIM corner
-     - Signoff corners
-     - CODE
-     - Tank centre
+     - CODE, ss or tt transistors
+     - CODE, ff transistors
+     - Signoff corners and their tank centre
    * - high
-     - ss_cold and ss_hot (ss, 1.62 V, -40 C and 85 C)
      - 2
-     - 2.470 and 2.469 GHz
+     - 3
+     - ss_cold and ss_hot (ss, 1.62 V, -40 C and 85 C), code 2: 2.470 and 2.469 GHz
    * - typical
-     - tt, 1.8 V, 27 C
      - 4
-     - 2.460 GHz
+     - 5
+     - tt, 1.8 V, 27 C, code 4: 2.460 GHz
    * - low
-     - ff_hot, 1.98 V, 85 C
      - 6
-     - 2.490 GHz
+     - 7
+     - ff_hot, 1.98 V, 85 C, code 7: 2.455 GHz
 
 The centres come from the tune bench, an AC run of the whole generator with the input held and
-a test current into the I tank (``make datasheet-runs`` at commit 00584cf, extracted core). They
-lie 0.7 to 1.4 % above those of the design before the LO coupling and the differential buffers,
-so at ff_hot code 7 (2.455 GHz) now lies nearer the band's centre than the table's code 6. The
-table was kept for the runs below, which meet every row with it, and a trim at test should take
-the code nearest 2.44 GHz. The table below gives the tank centre of every code, and the plot of
-f0 against code shows it with the band.
+a test current into the I tank (``make datasheet-runs`` at commit 00584cf, extracted core, and
+``make crossings`` for the crossings, on the schematic netlists). The design of 00584cf, with the
+LO coupling and the differential buffers, put the centres 0.7 to 1.4 % above those of the design
+before it, and at ff_hot the code of the MIM corner alone (6) centred the tank at 2.490 GHz,
+outside the band, as it did at the four crossings of fast transistors with high MIM (2.488 to
+2.492 GHz at code 2). One code more for fast transistors puts the centre back inside the band.
+The table below gives the tank centre of every code, and the plot of f0 against code shows it
+with the band.
 
 .. list-table:: Tank centre (GHz) against code (tune bench, 00584cf, extracted core)
    :header-rows: 1
@@ -183,12 +186,12 @@ f0 against code shows it with the band.
      - 2.363
      - 2.254
      - 2.252
-     - **2.490**
+     - 2.490
    * - 7
      - 2.327
      - 2.218
      - 2.216
-     - 2.455
+     - **2.455**
 
 Performance
 -----------
@@ -410,9 +413,10 @@ Plots
 -----
 
 The plots are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the runs of
-``make datasheet-runs`` at commit 00584cf: gen at five band points and the tune bench at each
+``make datasheet-runs`` at commit 4adc662: gen at five band points and the tune bench at each
 corner, with the core extracted. The model's curves come from ``make model-codes`` at the same
-commit.
+commit. The design is that of 00584cf, with the code table's step for fast transistors, which
+moves ff_hot from code 6 to code 7; the other corners gave the same figures as at 00584cf.
 
 .. image:: plot_isrr_band.png
    :width: 640
@@ -423,7 +427,7 @@ it. At tt and ss_cold the rejection falls toward 2.48 GHz, where the tanks' 5f/4
 against 3f/4. The model's table below sets it beside the transistors at every corner and band
 point.
 
-.. list-table:: Output image rejection, model against transistors (make datasheet-runs and make model-codes, 00584cf, extracted core)
+.. list-table:: Output image rejection, model against transistors (make datasheet-runs and make model-codes, 4adc662, extracted core)
    :header-rows: 1
 
    * - Corner
@@ -451,15 +455,15 @@ point.
      - 41.1 / 45.0
      - 41.2 / 44.6
    * - ff_hot
-     - 40.6 / 48.5
-     - 40.8 / 48.2
-     - 40.6 / 47.9
-     - 40.7 / 47.6
-     - 40.8 / 47.2
+     - 40.7 / 48.4
+     - 40.5 / 48.0
+     - 40.6 / 47.6
+     - 40.7 / 47.2
+     - 40.4 / 46.7
 
 Each cell gives the transistors, then the model, in dB. The model lies within 3 dB of the
 transistors at tt and at ss_cold from 2.42 to 2.48 GHz. It reads 4.6 dB low at ss_cold and
-2.40 GHz, and 3.4 to 7.9 dB high at ss_hot and ff_hot, where the inductor's Q is lowest. There
+2.40 GHz, and 3.4 to 7.7 dB high at ss_hot and ff_hot, where the inductor's Q is lowest. There
 the tanks' own rejection agrees better (ff_hot, 2.44 GHz: 44.3 dB in gen), so most of the gap
 lies in the buffer term, whose f/4 gain and fold come from the buffer bench with a sinusoidal
 tank at a fixed swing.
@@ -553,7 +557,7 @@ covers an output frequency when the model's output rejection there is at least 3
 swings at least 150 mV peak differential, the smallest tank from which the buffer bench shows the
 pins reaching both rails. Q is the loaded Q at the table code's swing, used for every code.
 
-The model's code sweep at each corner (``make model-codes`` at commit 454fce5, block runs on the
+The model's code sweep at each corner (``make model-codes`` at commit 4adc662, block runs on the
 extracted core). The table's code is marked with an asterisk.
 
 ======= ==== ======== ====== ============ ============= ==================
@@ -583,19 +587,19 @@ ss_hot  4       2.351   8.09      43.9 dB        199 mV 2.40 to 2.48
 ss_hot  5       2.303   8.09      43.7 dB        169 mV 2.40 to 2.48
 ss_hot  6       2.252   8.09      43.1 dB        142 mV 2.40 to 2.46
 ss_hot  7       2.216   8.09      42.6 dB        126 mV 2.40 to 2.42
-ff_hot  0       2.830   6.71      47.4 dB        116 mV none
-ff_hot  1       2.769   6.71      48.3 dB        130 mV 2.46 to 2.48
-ff_hot  2       2.702   6.71      49.5 dB        150 mV 2.40 to 2.48
-ff_hot  3       2.657   6.71      49.3 dB        167 mV 2.40 to 2.48
-ff_hot  4       2.586   6.71      48.6 dB        199 mV 2.40 to 2.48
-ff_hot  5       2.540   6.71      48.1 dB        220 mV 2.40 to 2.48
-ff_hot  6*      2.490   6.71      47.2 dB        244 mV 2.40 to 2.48
-ff_hot  7       2.455   6.71      46.4 dB        258 mV 2.40 to 2.48
+ff_hot  0       2.830   6.75      47.6 dB        113 mV none
+ff_hot  1       2.769   6.75      48.6 dB        126 mV 2.48 to 2.48
+ff_hot  2       2.702   6.75      49.8 dB        146 mV 2.42 to 2.48
+ff_hot  3       2.657   6.75      49.8 dB        162 mV 2.40 to 2.48
+ff_hot  4       2.586   6.75      49.1 dB        194 mV 2.40 to 2.48
+ff_hot  5       2.540   6.75      48.5 dB        215 mV 2.40 to 2.48
+ff_hot  6       2.490   6.75      47.5 dB        238 mV 2.40 to 2.48
+ff_hot  7*      2.455   6.75      46.7 dB        252 mV 2.40 to 2.48
 ======= ==== ======== ====== ============ ============= ==================
 
 Every code keeps at least 39.7 dB of rejection in the model, so the swing sets which codes cover,
-not the rejection. The model's swing reads low against gen (417 against 490 mV at tt, 244 against
-296 mV at ff_hot), so the coverage is a cautious one. The table's code covers the whole band at
+not the rejection. The model's swing reads low against gen (417 against 490 mV at tt, 252 against
+294 mV at ff_hot), so the coverage is a cautious one. The table's code covers the whole band at
 every corner, and so do most of its neighbours, which leaves room for a part whose MIM lies
 between corners.
 
@@ -745,19 +749,17 @@ Caveats
 - At ss_cold the quads keep only about 40 mV of V_DS at the tank's troughs at band centre, because
   the quad gates sit at VDD, which the Gm pairs' headroom needs at ss. The tank's troughs there
   see the quads near triode.
-- At ff_hot the table's code 6 centres the tank at 2.490 GHz, and code 7 (2.455 GHz) lies nearer
-  the band's centre. Every row holds with code 6.
 - The phase-noise figure is an estimate from ``.noise`` at rest with an assumed input of
   -120 dBc/Hz at f/2, and its buffer term is the least certain.
 - The control block is timed in the flow to 2 ns from EN to the enables, not to the 1 ns of the
   wake budget, because the kit's slow Liberty view cannot meet 1 ns into 1 pF. The transistor
   runs, which include the real delay, meet the wake row.
-- At the crossings of the ranges (``doc/crossings.md``, block benches on the schematic netlists
-  of an earlier design) the large kick at -40 C and 1.98 V still rang at 340 mV (ss) and 279 mV
-  (ff) after 20 ns. The whole generator at the eight crossings and both band edges
-  (``make gen-crossings`` at 00584cf, ``doc/gen-crossings.md``) meets every binding row but the
-  wake window's rejection at ff and 1.98 V, 2.40 GHz: 29.7 dB at -40 C and 29.3 dB at 85 C. At
-  -40 C and 1.98 V the quads see up to 26 mV of reversed V_DS at the tank's troughs.
+- At the crossings of the ranges every block bench meets its criterion (``make crossings`` at
+  9815290, ``doc/crossings.md``, on the schematic netlists). The whole generator at the eight
+  crossings and both band edges (``make gen-crossings`` at 9815290, ``doc/gen-crossings.md``)
+  meets every binding row but the wake window's rejection at ff and 1.98 V, 2.40 GHz: 29.9 dB at
+  -40 C and 29.5 dB at 85 C. At -40 C and 1.98 V the quads see up to 26 mV of reversed V_DS at
+  the tank's troughs.
 - The VBP replica of the load lies in the bias block, which is not drawn. The bias block must take
   its VDD from the core's supply strap, so that the replica sees the pairs' supply within 1 mV.
   Every mV between them moves each pair's conductance by about 0.075 mS.

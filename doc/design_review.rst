@@ -52,15 +52,16 @@ First review
        fixed voltage above its V_SD, so its strength does not grow with mobility at cold. The
        load's net conductance stays positive at every swing up to 1.4 V at every corner.
      - kick_large at every corner and code; load_passive. At the crossings (``make crossings``
-       at commit 86c2bba, doc/crossings.md) the load stays passive everywhere, by 0.034 mS at
-       ff, -40 C, 1.98 V, but the large kick still rings at the two cold crossings at 1.98 V
-       (340 and 279 mV), which stay listed as pending.
+       at commit 9815290, doc/crossings.md) the load stays passive everywhere, by 0.47 mS at
+       ff, -40 C, 1.98 V, and the large kick at code 0 leaves at most 0.21 mV (ss, -40 C,
+       1.98 V).
    * - R6
      - The MIM corners and wiring move f0 by more than a 20 % array covers.
      - costs margin at ff_hot
      - The array covers 2.69 to 2.31 GHz at tt on the extracted core. The code table comes from
-       the tune bench on the extracted core and is keyed by the MIM corner, which sets the
-       tank's centre; the transistor corner moves it by about 12 MHz (doc/crossings.md).
+       the tune bench on the extracted core and is keyed by the MIM corner, which sets most of
+       the tank's centre, with one code more for fast transistors, which raise it by 20 to
+       35 MHz (doc/crossings.md, doc/notes/tank-code-crossings.md).
      - tune bench at each corner and crossing; gen at the band edges (isrr at 2.40 and 2.48 GHz
        at every corner).
    * - R7
@@ -308,8 +309,11 @@ row names another.
      - The pair's overdrive grows with supply and its mobility at cold, so the large kick rings
        at the two cold crossings at 1.98 V.
      - blocks kick at two crossings
-     - Not mended here: the load's bias is the next piece of work.
-     - pending row crossing-kick.
+     - Not mended in the load's bias, which is the next piece of work. With the LO coupling and
+       the differential buffers of the cold-margin step the load is passive by 0.47 to 0.57 mS
+       at the cold crossings at 1.98 V (0.034 mS before), and the kick no longer rings there.
+     - ``make crossings`` at 9815290 (doc/crossings.md): the large kick at code 0 leaves 0.21 mV
+       (ss) and 0.045 mV (ff) at -40 C, 1.98 V, against 340 and 279 mV at 86c2bba.
    * - D7
      - The load is negative from rest; the reference's four-device load has not been tried.
      - blocks the technique

@@ -108,7 +108,8 @@ moves by about 1 dB between 100 and 120 ns at 2.40 GHz.
 
 These are not part of CI except the load and Gilbert benches, which carry our own rows. The load,
 Gilbert and tune figures come from the clean-clone run of 00584cf and `make datasheet-runs` at the
-same commit, with the core extracted; the buffer's from its bench on the schematic (the buffer
+same commit (ff_hot's tune at the code of the present table from `make datasheet-runs` at 4adc662),
+with the core extracted; the buffer's from its bench on the schematic (the buffer
 design note, design of 9988066, the buffer of 00584cf); the inductor's from its own model. The
 divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 
@@ -120,7 +121,7 @@ divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 | load: loaded Q at 0.6 V, against the inductor's | 8.98 (8.12) | 14.3 (10.9) | 7.06 (6.68) | 5.44 (6.68) |
 | load: epsilon, d ln Q / d ln A at 0.6 V | -0.60 | -0.45 | -0.50 | -0.54 |
 | load: single branch | yes | yes | yes | yes |
-| tune: tank centre at the table's code | 2.460 GHz (4) | 2.470 GHz (2) | 2.469 GHz (2) | 2.490 GHz (6) |
+| tune: tank centre at the table's code | 2.460 GHz (4) | 2.470 GHz (2) | 2.469 GHz (2) | 2.455 GHz (7) |
 | buf: f/4 gain against 3f/4, 550 mV tank, 2.40 and 2.48 GHz | -6.4, -6.6 dB | -2.3, -2.9 dB | -3.5, -4.0 dB | -7.4, -7.5 dB |
 | gilbert: V_DS - V_dsat of the Gm devices, least | 341 mV | 140 mV | 85 mV | 548 mV |
 | gilbert: tail-node minimum, Gm HD3 | 281 mV, -39.0 dBc | 263 mV, -33.0 dBc | 288 mV, -36.3 dBc | 284 mV, -42.5 dBc |
@@ -128,16 +129,26 @@ divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 
 The buffer bench folds 5f/4 onto f/4 at -38.9 to -40.4 dBc from a -32 dBc tone, and its pins
 reach both rails with a duty cycle of 48.9 to 51.4 % from a 550 mV tank and 49.8 to 53.0 % from a
-150 mV tank. The bias bench was not rerun on this design.
+150 mV tank. The bias bench was not rerun at the locked corners on this design.
+
+`make crossings` at 9815290 ran every block bench once at the eight crossings of the ranges (on the
+schematic netlists) and every one meets its criterion (`doc/crossings.md`). The large kick at
+-40 C and 1.98 V, which rang at 340 and 279 mV on an earlier design, now leaves at most 0.21 mV.
+The buffer's duty cycle there is 48.2 to 52.4 % from a 550 mV tank.
 
 At every corner the pair is negative from rest and its negative part shrinks as the swing
 grows, so the load is a Q-enhanced load that limits its own swing and stays passive up to
 1.4 V, not one that turns negative only at large swing (see the notes on the centre-tap feed
 and on wake_isrr, and the pending list). At ff_hot its Q at 0.6 V is below the inductor's own.
 
-`make gen-long` and `make gen-epsilon` were not rerun on this design. On the design of 601445d the
-250 ns runs agreed with the 120 ns record within 0.25 dB on every locked figure, and the ss_cold
-tank swing was 0.53 dB higher at 250 ns (the pending row gen-long-agreement).
+`make gen-long` ran on this design (d48e8d8 at tt, ss_cold and ss_hot, and 4adc662 at ff_hot, whose
+code changed). Against CI's records of the same design, every locked figure of the 250 ns runs
+agrees within 0.35 dB but main at 2.40 GHz, which reads 1.76 dB higher at ss_cold (54.9 against
+53.2 dB) and 0.63 dB higher at tt. The tank swing is up to 0.35 dB higher at 250 ns, and at tt,
+band centre, it reaches 502.5 mV against 490.3 mV at 100 ns, so our tank_swing row is missed there
+in CI's record and met once the tank has settled. At ss_cold VBP and the centre tap still move
+after 100 ns. The pending row gen-long-agreement holds this. `make gen-epsilon` was not rerun on
+this design.
 
 ## Model
 

@@ -21,3 +21,13 @@ narrower switch helps here, but at 12 um the ss_cold tank grew too slowly for wa
 Not fixed. The two cold crossings at 1.98 V stay listed. What they need is a pair overdrive that
 falls at cold and does not grow with supply, which the replica does not give and which has not
 been tried.
+
+## After the cold-margin step
+
+The crossing sweep at 9815290 (`make crossings`, same 18 um switch, with the LO coupling and the
+differential buffers) meets at every crossing: the 1.2 V kick at code 0 leaves 0.21 mV at ss and
+0.045 mV at ff, -40 C, 1.98 V, and the load's least net conductance there is 0.57 and 0.47 mS a
+side against 0.034 mS before. Nothing in the replica changed, so the load took the damping from
+its new neighbours: the quads now switch with their gates at VDD and the buffers load both tank
+sides. Which of the two gives it was not separated. The pair's strength still does not follow
+the inductor's loss, which stays the load's next piece of work.

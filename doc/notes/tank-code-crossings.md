@@ -35,3 +35,19 @@ low, from the tune bench on the extracted core. The crossing sweep at commit 2c7
 the band at the table's code at all eight crossings (2.454 to 2.459 GHz with low MIM and 2.456 to
 2.462 GHz with high MIM). A part's MIM corner is not known in use, so the code must come from a
 trim at test or a MIM monitor on the wafer.
+
+## Fast transistors after the LO coupling and the differential buffers
+
+With the LO coupling and the differential buffers (design of 00584cf) the transistor corner moves
+the tank's centre by more than before. At ff_hot the MIM corner's code 6 centred the tank at
+2.490 GHz (tune bench, `make datasheet-runs` at 00584cf), and `make crossings` at d48e8d8 put the
+four crossings of fast transistors with high MIM at 2.488 to 2.492 GHz with code 2, all outside
+the band. The ss crossings with low MIM stayed inside it with code 6. Set beside each other at
+the same MIM corner, fast transistors sit 20 to 35 MHz above slow ones, most of a step.
+
+The table now takes one code more for fast transistors (`benches/parts/code.sp`). The crossing
+sweep at 9815290 then centres the tank at 2.439 to 2.442 GHz at the fast, high-MIM crossings
+(code 3) and at 2.469 to 2.472 GHz at the slow, low-MIM ones (code 6), and ff_hot takes code 7
+(2.455 GHz). At ff_hot the rows barely move with the code: gen at code 7 gives 40.4 to 40.7 dB of
+output rejection over the three band points against 40.6 to 40.8 dB at code 6, because the
+tank's Q there is near 5 and the buffers' fold of 5f/4 sets the figure.
