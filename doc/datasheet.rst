@@ -72,7 +72,7 @@ Sequencing
   block is combinational, so the code reaches the cap arrays from power-up on, also when EN is
   tied high.
 - EN rising wakes the generator. A 3 ns pulse pulls every bias line up, and the outputs are
-  within 1 dB of their final level 4.3 to 16.3 ns after EN, with at least 31.5 dB of image
+  within 1 dB of their final level 4.3 to 16.3 ns after EN, with at least 31.6 dB of image
   rejection over the 20 ns that follow.
 - EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
   bias at VSS, so the tanks cannot ring in sleep. The sleep current is at most 2.41 uA at
@@ -201,7 +201,7 @@ ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C), the band's edges and centre and, for ki
 The source column says whether the figure comes from the generator with the drawn core extracted,
 a schematic bench, the model or the logic's own tools.
 
-.. list-table:: Rows of the specification (clean-clone CI of commit 00584cf, 2026-12-21)
+.. list-table:: Rows of the specification (clean-clone CI of commit 1b30814, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -226,8 +226,8 @@ a schematic bench, the model or the logic's own tools.
    * - isrr
      - image rejection at the outputs
      - at least 30 dB
-     - 40.6 dB
-     - ff_hot, 2.40 GHz
+     - 40.4 dB
+     - ff_hot, 2.48 GHz
      - extracted
    * - isrr_mismatch
      - rejection on 20 mismatch seeds, tt
@@ -256,8 +256,8 @@ a schematic bench, the model or the logic's own tools.
    * - wake_isrr
      - rejection over the 20 ns after the wake
      - at least 30 dB
-     - 31.5 dB
-     - ff_hot, 2.40 GHz
+     - 31.6 dB
+     - ss_hot, 2.40 GHz
      - extracted
    * - idd
      - supply current at 1.8 V, 27 C
@@ -268,7 +268,7 @@ a schematic bench, the model or the logic's own tools.
    * - pd
      - sleep current after running
      - at most 10 uA
-     - 2.41 uA
+     - 2.43 uA
      - ff_hot
      - extracted
    * - kick_small
@@ -344,7 +344,7 @@ a schematic bench, the model or the logic's own tools.
      - ss_hot, 2.44 GHz
      - extracted
 
-.. list-table:: Rows of our own (clean-clone CI of commit 00584cf, 2026-12-21)
+.. list-table:: Rows of our own (clean-clone CI of commit 1b30814, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -421,7 +421,7 @@ moves ff_hot from code 6 to code 7; the other corners gave the same figures as a
 .. image:: plot_isrr_band.png
    :width: 640
 
-Output image rejection across the band. The transistors give 40.6 to 50.0 dB, least at ff_hot
+Output image rejection across the band. The transistors give 40.4 to 50.0 dB, least at ff_hot
 and ss_hot, where the tanks' own rejection is 44 to 47 dB and the buffers take about 3.5 dB off
 it. At tt and ss_cold the rejection falls toward 2.48 GHz, where the tanks' 5f/4 is largest
 against 3f/4. The model's table below sets it beside the transistors at every corner and band

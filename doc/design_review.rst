@@ -269,7 +269,7 @@ row names another.
        and both band edges, with f/4 at -55 dBc beside 3f/4 and 5f/4: f/4 gain -6.4 to -7.5 dB
        at tt and ff_hot, -3.5 to -4.0 dB at ss_hot and -2.3 to -2.9 dB at ss_cold (pending
        buf-f4-gain); duty 48.9 to 53.0 %. Rows isrr (40.6 dB at worst, ss_cold 42.7 dB against
-       36.6 dB before) and tone (930 mV).
+       36.6 dB before; 40.4 dB at 1b30814, where ff_hot takes code 7) and tone (930 mV).
    * - D2
      - The Gm pairs ran at the edge of triode at ss_cold (drain 0.38 V mean, 0.30 V least,
        tails near 0.26 V), and the tanks came out 2.9 degrees apart: main 31.7 dB.
@@ -324,8 +324,9 @@ row names another.
      - can stop every landing
      - gen, kick, start and the core bench run trapezoidal with KLU at 6 to 10 ps, within 0.3 dB
        of runs at 2 ps where gear at 4 ps was 0.5 dB off, and gen records 100 ns at tt and ff.
-     - CPU minutes of the clean-clone run in the README: 239, still above 200 (pending ci-cpu,
-       doc/notes/ci-cpu-time.md).
+     - CPU minutes of the clean-clone run in the README: 239 on the host of 00584cf, and 114 for
+       the same runs on the host of 1b30814, whose speed made the difference
+       (doc/notes/ci-cpu-time.md).
    * - D9
      - Comments and documents that the figures contradicted.
      - misleads

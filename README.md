@@ -28,7 +28,7 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 00584cf on 2026-12-21, which runs
+Every figure below comes from the clean-clone `.ci/run` of commit 1b30814 on 2026-12-21, which runs
 `signoff run` on both configurations. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
@@ -41,14 +41,14 @@ SIGNOFF PASS.
 |---|---|---|---|---|
 | main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 49.3 dB | tt, 2.48 GHz | extracted |
 | main | at least 30 dB | 45.7 dB | ss_hot, 2.48 GHz | extracted |
-| isrr, image rejection at the outputs | at least 30 dB | 40.6 dB | ff_hot, 2.40 GHz | extracted |
+| isrr, image rejection at the outputs | at least 30 dB | 40.4 dB | ff_hot, 2.48 GHz | extracted |
 | isrr_mismatch, 20 seeds | at least 26 dB | 43.4 dB (43.4 to 45.1) | tt, 2.44 GHz | extracted |
 | isrr_40, stretch | at least 40 dB | 42.9 dB, met | tt, 2.48 GHz | extracted |
 | tone, 3f/4 on each pin | at least 250 mV | 930 mV | ss_cold, 2.48 GHz | extracted |
 | wake, EN to within 1 dB | at most 40 ns | 16.3 ns | ss_hot, 2.48 GHz | extracted |
-| wake_isrr, 20 ns after wake | at least 30 dB | 31.5 dB | ff_hot, 2.40 GHz | extracted |
+| wake_isrr, 20 ns after wake | at least 30 dB | 31.6 dB | ss_hot, 2.40 GHz | extracted |
 | idd, 1.8 V and 27 C | at most 24 mA | 19.5 mA | ff process, 2.48 GHz | extracted |
-| pd, after running | at most 10 uA | 2.41 uA | ff_hot | extracted |
+| pd, after running | at most 10 uA | 2.43 uA | ff_hot | extracted |
 | kick_small, 50 mV kick | at most 10 mV | 0.0004 mV | tt, code 0 | extracted |
 | kick_large, 1.2 V kick | at most 10 mV | 0.001 mV | ss_hot, code 7 | extracted |
 | loop_pm, buffer self-bias | at least 45 deg | 88.5 deg | tt | schematic |
@@ -72,20 +72,21 @@ Rows of our own:
 | quad_headroom | at least 0 mV | 38 mV | ss_cold, 2.44 GHz | extracted |
 | tank_swing, band centre | at least 500 mV | 285 mV, missed (490 mV at tt) | ss_hot | extracted |
 | tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.12 dB | ss_hot, 2.44 GHz | extracted |
-| model_q, loaded Q at the model's swing | at least 9 | 10.2 | tt | model |
+| model_q, loaded Q at the model's swing | at least 9 | 10.17 | tt | model |
 | core_drift, the core bench's tank drift | at most 0.2 dB | 0.086 dB | ss_cold, 2.48 GHz | extracted |
 
-Against the aims of this design step, isrr and main are at least 40.6 dB at every corner and band
+Against the aims of this design step, isrr and main are at least 40.4 dB at every corner and band
 point. wake_isrr holds 33 dB at ss_cold and at tt above 2.40 GHz, but not at ff_hot and ss_hot
-(31.5 to 33.0 dB across the band) or at tt, 2.40 GHz (31.9 dB). isrr_40 has 2.9 dB of margin at
+(31.6 to 33.0 dB across the band) or at tt, 2.40 GHz (31.9 dB). isrr_40 has 2.9 dB of margin at
 tt, 0.1 dB short of 3 dB. These stand in the pending list as aims.
 
 In gen's final window the pins swing from about -0.05 V to 0.06 or 0.07 V above VDD with a duty cycle of
-48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz, tt at band centre, ff_hot at 2.40 GHz),
+48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz and tt at band centre in the records of
+00584cf, and ff_hot at 2.40 GHz with its new code in those of 1b30814, -0.04 to 2.04 V and 51.5 %),
 so every output figure comes from buffers that limit.
 
 gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 452,
-247, 243 and 662 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench reads
+247, 243 and 663 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench reads
 482, 266, 263 and 702 mV with the same LO network, 20 to 40 mV above gen, and the devices' own
 V_dsat there is 147, 129, 181 and 160 mV, so gen's margin at ss_hot is about 62 mV.
 
@@ -97,7 +98,7 @@ The core bench reads the tanks' quadrature as gen does. core_main against gen's 
 | tt | 48.45 / 47.73 / 47.11 | 48.28 / 47.69 / 47.05 | 0.17 |
 | ss_cold | 46.41 / 46.13 / 45.00 | 47.04 / 46.55 / 45.10 | 0.63 |
 | ss_hot | 44.08 / 44.06 / 44.14 | 44.17 / 44.06 / 44.26 | 0.12 |
-| ff_hot | 49.35 / 49.10 / 48.76 | 49.29 / 49.06 / 48.75 | 0.06 |
+| ff_hot | 49.33 / 48.99 / 48.67 | 49.28 / 48.97 / 48.65 | 0.05 |
 
 They agree within 0.5 dB everywhere but at ss_cold and 2.40 GHz, where the core bench reads
 0.63 dB low. The core bench starts with EN high and records 80 ns at ss and 60 ns at tt and ff,
@@ -167,7 +168,7 @@ that runs them, fits the model, runs gen once and compares. At tt, band centre, 
 phase-noise estimate (`catsy/noise.py`) comes from `.noise` at rest and is labelled as such. The
 code sweeps (`make model-codes`) are recorded in the datasheet with a table of the model beside
 the transistors at every corner and band point: within 3 dB at tt and at ss_cold from 2.42 GHz
-up, 4.6 dB low at ss_cold and 2.40 GHz, and 3.4 to 7.9 dB high at ss_hot and ff_hot. The model's
+up, 4.6 dB low at ss_cold and 2.40 GHz, and 3.4 to 7.7 dB high at ss_hot and ff_hot (4adc662). The model's
 mismatch statistics (`make model-mismatch`) were not rerun on this design.
 
 ## Using it
@@ -177,15 +178,17 @@ Two commands do everything on a fresh machine with the tools below:
     make gen      # builds the core, runs the whole generator once at tt, band centre, and prints its figures
     make test     # builds everything, runs the unit tests and signoff, prints the pending list
 
-`make gen` takes about three CPU minutes. It runs one gen at the corner's own supply and
-temperature, so that the idd row's 1.8 V, 27 C point falls on the same run, and leaves its run in
-`build/gen/CORNER/`. Another corner or band point is chosen with `CORNER` and `FVCO`, for example
-`make gen CORNER=ss_cold FVCO=3.30667e9`. signoff judges every row that the run carries and
-`make gen` ends with its status, so it stops with an error where a row misses at that point: at
-tt, band centre, our own row tank_swing (490 mV against 500 mV), which stands in the pending list. `make test` is what CI runs. Block benches run one at
-a time through signoff, for example `make bench-load CORNER=ss_cold`; `make bench-ind` runs the
-inductor model alone. Every target that simulates the core builds the control netlist, the
-core's layout and its merged extraction first.
+`make gen` takes about two CPU minutes on a fresh clone (116 s for 1b30814, the build included). It
+runs one gen at the corner's own supply and temperature, so that the idd row's 1.8 V, 27 C point
+falls on the same run, and leaves its run in `build/gen/CORNER/`. Another corner or band point is
+chosen with `CORNER` and `FVCO`, for example `make gen CORNER=ss_cold FVCO=3.30667e9`. signoff
+judges every row that the run carries and `make gen` ends with its status, so it stops with an error
+where a row misses at that point: at tt, band centre, our own row tank_swing (490.3 mV against 500
+mV in the 100 ns record, 502.5 mV once settled at 250 ns), which stands in the pending list, and
+`make gen` on a fresh clone of 1b30814 exits with status 2 after printing every figure. `make test`
+is what CI runs. Block benches run one at a time through signoff, for example `make bench-load
+CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that simulates the
+core builds the control netlist, the core's layout and its merged extraction first.
 
 | target | what it runs |
 |---|---|
@@ -245,7 +248,7 @@ Five faults are planted, each a patch under `tests/faults/` that signoff applies
 | replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 496.2 uA at ff_hot |
 | replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: 4.52 at tt |
 | gm_replica_resistor_length | the Gm replica's tail resistor drawn 19 um long, twice its 9.5 um | gm_headroom: -58 mV at ss_hot (2 of 4 corners outside) |
-| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 10.8 to 17.9 dB, all 12 points |
+| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 10.8 to 18.3 dB, all 12 points |
 | ctrl_code_bit_order | CODE0 and CODE2 swapped on their way to the cap switches | logic_bench: 9280 failures |
 
 The catches are from the clean-clone run above.
@@ -268,17 +271,22 @@ The catches are from the clean-clone run above.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 00584cf used 239 CPU minutes (14,201 s user and 120 s system,
-`/usr/bin/time` on `.ci/run`) and took 79 minutes of wall time on 8 cores, while make targets
-outside CI ran beside it at a lower priority. A second clean-clone run of 1527240, the same design,
-alone on the machine, used 246 CPU minutes (14,620 s user and 118 s system) in 42 minutes of wall
-time, with the same verdicts. CI must stay within 200 CPU minutes, so that a
-machine with two cores finishes within CI's 120 minutes, and it does not yet: the pending list
-holds this. The last clean-clone run with three corners (601445d) used 304 CPU minutes, and the
-fourth corner alone would have taken it to about 330 minutes.
+The clean-clone `.ci/run` of commit 1b30814 used 114 CPU minutes (6,731 s user and 79 s system,
+`/usr/bin/time` on `.ci/run`) and took 19 minutes of wall time on 8 cores, alone on the machine,
+with a copy of the shared folder beside the clone as CI has it. A clean-clone run of d48e8d8, the
+design before the code table's step for fast transistors, used 107 CPU minutes in 18 minutes. Both
+are within the 200 CPU minutes that let a machine with two cores finish within CI's 120 minutes.
 
-We made the runs faster, with no corner, seed, band point or row left out, and held each change
-against a finer run (`doc/notes/gen-time-step.md`, `doc/notes/ci-cpu-time.md`):
+The same runs took 239 and 246 CPU minutes (clean-clone runs of 00584cf and 1527240) on the host of
+the previous landing, where a gen run took about 3.6 CPU minutes. Here one gen at tt, band centre,
+takes 73 CPU seconds alone and 72 to 101 s with eight beside it. Nothing in the runs changed
+between those measurements, so the difference is the host's speed, and on a host as slow as that
+one CI would again need about 245 CPU minutes. The margin that does not depend on the host has to
+come from shorter gen records, which wait for the load's bias line (`doc/notes/ci-cpu-time.md`).
+
+The runs are as fast as their accuracy allows, with no corner, seed, band point or row left out,
+and each change was held against a finer run (`doc/notes/gen-time-step.md`,
+`doc/notes/ci-cpu-time.md`):
 
 - gen runs trapezoidal integration with steps of at most 6 ps and KLU, in place of gear at 4 ps.
   Its output rejection stays within 0.3 dB of runs at 2 and 3 ps at tt, ss_cold, ss_hot and
@@ -289,20 +297,20 @@ against a finer run (`doc/notes/gen-time-step.md`, `doc/notes/ci-cpu-time.md`):
 - kick runs trapezoidal at 20 ps, start at 12 ps and the load bench at 6 ps, each with KLU, and
   the core bench records 60 ns at tt and ff.
 
-The whole `signoff run` of both configurations before the last three changes (design of 855a8c9)
-took these CPU minutes, from the run folders' times on a loaded machine:
+The run folders of the clean-clone run of 1b30814 give these times, each run on one core:
 
-| bench | runs | CPU minutes |
+| bench | runs | minutes |
 |---|---|---|
-| gen: rows at 4 corners and 3 band points, idd at each corner, 20 mismatch samples at tt | 36 | 130 |
-| kick: 8 codes at 4 corners | 32 | 35 (about 21 at 20 ps) |
-| load at 4 corners | 4 | 20 (about 16 at 6 ps) |
-| start at 4 corners | 4 | 14 (about 11 at 12 ps) |
-| model bench with its gen and block runs | 1 | 8 |
-| pd, loop, gilbert, logic, flow | 11 | 6 |
-| faults: pd, model, gilbert, logic | | 10 |
-| core configuration: 12 core runs, DRC, LVS and its fault's 12 runs | 24 | 42 |
+| gen: rows at 4 corners and 3 band points, idd at each corner, 20 mismatch samples at tt | 36 | 60 |
+| model bench with its gen and block runs | 1 | 10 |
+| core bench, core configuration | 12 | 9 |
+| load at 4 corners | 4 | 8 |
+| kick: 8 codes at 4 corners | 32 | 7 |
+| start at 4 corners | 4 | 5 |
+| pd, loop, gilbert, logic, flow | 11 | 3 |
+| faults: model, pd, gilbert and logic in the generator, the core's fault | 26 | 20 |
 
 Rejected on their measured errors: gen at 8 ps (0.55 dB off the 3 ps run at ff_hot), ngspice's
-device bypass (0.4 dB), the core bench at 12 ps (0.3 dB) and shorter ss records. What remains
-is mostly gen: 36 runs of about 3.6 CPU minutes, 20 of them for the mismatch row.
+device bypass (0.4 dB), the core bench at 12 ps (0.3 dB) and shorter ss records. signoff runs the
+idd row's point at tt, 1.8 V, 27 C and 2.48 GHz apart from the identical point of the band rows,
+which costs one gen run.

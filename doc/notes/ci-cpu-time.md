@@ -36,3 +36,14 @@ The core configuration adds 42 minutes, half of it for its layout fault's reruns
 The remaining time is gen's, set by its step and its records. The records are set by how fast
 the load's bias line settles after EN, which is the load's next piece of work: a VBP that settles
 in 40 ns would let every corner record 80 ns and take about a fifth off gen.
+
+## On the host of the code-table step
+
+The clean-clone `.ci/run` of d48e8d8, the design of 1527240 with documents changed, used 107 CPU
+minutes (6,316 s user, 84 s system) in 18 minutes of wall time on the host of the next step, and
+that of 1b30814, with ff_hot on its new code, 114 CPU minutes (6,731 s user, 79 s system) in 19
+minutes. One gen at tt, band centre, takes 73 CPU seconds there alone and 72 to 101 s each with
+eight running at once, against about 3.6 CPU minutes on the earlier host. The runs are the same,
+so the host's speed made the difference. CI is within 200 CPU minutes on this host, but not with
+margin on one as slow as the earlier: shorter gen records, from a load bias line that settles
+sooner, are still what would take time off on every host.
