@@ -140,8 +140,10 @@ a test current into the I tank (``make datasheet-runs`` at commit 00584cf, extra
 LO coupling and the differential buffers, put the centres 0.7 to 1.4 % above those of the design
 before it, and at ff_hot the code of the MIM corner alone (6) centred the tank at 2.490 GHz,
 outside the band, as it did at the four crossings of fast transistors with high MIM (2.488 to
-2.492 GHz at code 2). One code more for fast transistors puts the centre back inside the band.
-The table below gives the tank centre of every code, and the plot of f0 against code shows it
+2.492 GHz at code 2). One code more for fast transistors puts the centre back inside the band:
+2.455 GHz at ff_hot (code 7) and 2.439 to 2.442 GHz at the fast, high-MIM crossings (code 3,
+``make crossings`` at 9815290), where the slow, low-MIM crossings sit at 2.469 to 2.472 GHz
+(code 6). The table below gives the tank centre of every code, and the plot of f0 against code shows it
 with the band.
 
 .. list-table:: Tank centre (GHz) against code (tune bench, 00584cf, extracted core)

@@ -94,6 +94,22 @@ def test_nan_figure_fails(tmp_path):
     assert state == "FAILED" and "pm_deg is nan" in reason
 
 
+def buf_log(duty):
+    figures = (f"tone_mv=960, tone_small_mv=950, duty_pct={duty}, duty_small_pct=50, f4_gain_db=-4, "
+               f"fold_dbc=-40, idd_ma=1.6, pd_ua=0.03, wake_ns=1.6, wake_tone_ns=2.5")
+    return f"buf {CORNER}: {figures}\n" + TAIL
+
+
+@pytest.mark.parametrize("duty, problems", [
+    (50.4, []),
+    (53.6, ["duty_pct 53.6 over 53"]),
+    (46.4, ["duty_pct 46.4 under 47"]),
+])
+def test_buffer_duty_judged_on_both_sides(tmp_path, duty, problems):
+    run(tmp_path, "buf", CORNER, buf_log(duty))
+    assert verdict(tmp_path, "buf") == (("misses", problems) if problems else ("meets", []))
+
+
 def tune_log(centres):
     figures = ", ".join(f"f0_code{code}={centre}" for code, centre in enumerate(centres))
     return f"tune {CORNER}: {figures}\n" + TAIL
