@@ -25,7 +25,12 @@ def code_table(path=CODE_TABLE):
     return lambda mim, proc: (high if mim < -0.5 else low if mim > 0.5 else typical) + (fast if proc > 0.5 else 0)
 
 
-def corner_code(corner, table):
-    """The code at a corner of a configuration file; mim defaults to the process index, as in code.sp."""
+def mim_index(corner):
+    """The MIM corner of a configuration file's corner; it defaults to the process index, as in code.sp."""
     params = corner.get("params", {})
-    return table(params.get("mim", params.get("proc", 0)), params.get("proc", 0))
+    return params.get("mim", params.get("proc", 0))
+
+
+def corner_code(corner, table):
+    """The code at a corner of a configuration file."""
+    return table(mim_index(corner), corner.get("params", {}).get("proc", 0))

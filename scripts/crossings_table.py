@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from catsy.codes import CodeTableError, code_table, corner_code
+from catsy.codes import CodeTableError, code_table, corner_code, mim_index
 
 ROOT = Path(__file__).resolve().parents[1]
 BAND_HZ = (2.40e9, 2.48e9)
@@ -272,7 +272,7 @@ def write(config_path, folder, output, benches):
         "|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
-        mim = corner.get("params", {}).get("mim", corner.get("params", {}).get("proc", 0))
+        mim = mim_index(corner)
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
                      f"{corner.get('res', 'typical')} | {mim} | {corner_code(corner, table)} |")
 

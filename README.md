@@ -109,18 +109,18 @@ moves by about 1 dB between 100 and 120 ns at 2.40 GHz.
 
 These are not part of CI except the load and Gilbert benches, which carry our own rows. The load,
 Gilbert and tune figures come from the clean-clone run of 00584cf and `make datasheet-runs` at the
-same commit (ff_hot's tune at the code of the present table from `make datasheet-runs` at 4adc662),
-with the core extracted; the buffer's from its bench on the schematic (the buffer
+same commit, and at ff_hot, which takes code 7 in the present table, from the clean-clone run of
+25b32e5 and `make datasheet-runs` at 4adc662, with the core extracted; the buffer's from its bench on the schematic (the buffer
 design note, design of 9988066, the buffer of 00584cf); the inductor's from its own model. The
 divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | ind: inductor Q at 2.44 GHz | 8.00 | 10.83 | 6.52 | 6.52 |
-| load: net conductance per side at rest | 1.68 mS | 1.40 mS | 2.68 mS | 3.00 mS |
+| load: net conductance per side at rest | 1.68 mS | 1.40 mS | 2.68 mS | 2.98 mS |
 | load: inductor's own loss per side | 2.68 mS | 1.99 mS | 3.26 mS | 3.26 mS |
-| load: loaded Q at 0.6 V, against the inductor's | 8.98 (8.12) | 14.3 (10.9) | 7.06 (6.68) | 5.44 (6.68) |
-| load: epsilon, d ln Q / d ln A at 0.6 V | -0.60 | -0.45 | -0.50 | -0.54 |
+| load: loaded Q at 0.6 V, against the inductor's | 8.98 (8.12) | 14.3 (10.9) | 7.06 (6.68) | 5.47 (6.68) |
+| load: epsilon, d ln Q / d ln A at 0.6 V | -0.60 | -0.45 | -0.50 | -0.55 |
 | load: single branch | yes | yes | yes | yes |
 | tune: tank centre at the table's code | 2.460 GHz (4) | 2.470 GHz (2) | 2.469 GHz (2) | 2.455 GHz (7) |
 | buf: f/4 gain against 3f/4, 550 mV tank, 2.40 and 2.48 GHz | -6.4, -6.6 dB | -2.3, -2.9 dB | -3.5, -4.0 dB | -7.4, -7.5 dB |
