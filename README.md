@@ -178,17 +178,18 @@ Two commands do everything on a fresh machine with the tools below:
     make gen      # builds the core, runs the whole generator once at tt, band centre, and prints its figures
     make test     # builds everything, runs the unit tests and signoff, prints the pending list
 
-`make gen` takes about two CPU minutes on a fresh clone (116 s for 1b30814, the build included). It
+`make gen` takes under two CPU minutes on a fresh clone (85 s for f86a182, the build included). It
 runs one gen at the corner's own supply and temperature, so that the idd row's 1.8 V, 27 C point
 falls on the same run, and leaves its run in `build/gen/CORNER/`. Another corner or band point is
 chosen with `CORNER` and `FVCO`, for example `make gen CORNER=ss_cold FVCO=3.30667e9`. signoff
 judges every row that the run carries and `make gen` ends with its status, so it stops with an error
 where a row misses at that point: at tt, band centre, our own row tank_swing (490.3 mV against 500
 mV in the 100 ns record, 502.5 mV once settled at 250 ns), which stands in the pending list, and
-`make gen` on a fresh clone of 1b30814 exits with status 2 after printing every figure. `make test`
-is what CI runs. Block benches run one at a time through signoff, for example `make bench-load
-CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that simulates the
-core builds the control netlist, the core's layout and its merged extraction first.
+`make gen` on a fresh clone of f86a182 prints every figure of that run (isrr 44.27 dB, quadrature
+50.66 dB, tone 1078 mV, wake 5.84 ns, wake_isrr 33.39 dB, idd 19.26 mA) and then exits with status
+2. `make test` is what CI runs. Block benches run one at a time through signoff, for example `make
+bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that
+simulates the core builds the control netlist, the core's layout and its merged extraction first.
 
 | target | what it runs |
 |---|---|
@@ -271,9 +272,10 @@ The catches are from the clean-clone run above.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 1b30814 used 114 CPU minutes (6,731 s user and 79 s system,
-`/usr/bin/time` on `.ci/run`) and took 19 minutes of wall time on 8 cores, alone on the machine,
-with a copy of the shared folder beside the clone as CI has it. A clean-clone run of d48e8d8, the
+The clean-clone `.ci/run` of commit f86a182 used 111 CPU minutes (6,600 s user and 81 s system,
+`/usr/bin/time` on `.ci/run`) and took 18 minutes of wall time on 8 cores, alone on the machine,
+with a copy of the shared folder beside the clone as CI has it. It gave the figures above, as did
+the run of 1b30814 (114 CPU minutes, 19 minutes). A clean-clone run of d48e8d8, the
 design before the code table's step for fast transistors, used 107 CPU minutes in 18 minutes. Both
 are within the 200 CPU minutes that let a machine with two cores finish within CI's 120 minutes.
 
