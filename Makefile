@@ -210,6 +210,52 @@ build/gen-crossings/%.status:
 		--at fvco=$(GEN_FVCO_$(word 2,$(subst -, ,$*))) --at tstop=120n $$at --out build/gen-crossings/$* > build/gen-crossings/$*.log 2>&1; \
 	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
 
+# WAKE AFTER A SLEEP AND WITH A LATE LO
+# rewake at band centre at every locked corner after each sleep, and gen at 2.40 GHz with the LO
+# running well before EN, starting as gen starts it, at EN and 5 ns after it, at tt, ff_hot and the
+# two fast crossings at 1.98 V. Each run at the corner's own supply and temperature on one core, six
+# at a time. The table lands in doc/wake.md; a run that fails still writes its status.
+WAKE_CORNERS := tt ss_cold ss_hot ff_hot
+WAKE_SLEEPS := 1 2 3 4 6 20 100
+LO_CORNERS := tt ff_hot ff_cold_1v98_high_rc ff_hot_1v98_high_rc
+LO_STARTS := ahead gen at_en late5
+LO_AT_ahead := --at ten=40n
+LO_AT_gen :=
+LO_AT_at_en := --at lo_start=2n
+LO_AT_late5 := --at lo_start=7n
+WAKE_RUNS = $(foreach sleep,$(WAKE_SLEEPS),$(foreach corner,$(WAKE_CORNERS),build/wake/rewake-$(corner)-$(sleep).status)) \
+	$(foreach start,$(LO_STARTS),$(foreach corner,$(LO_CORNERS),build/wake/lo-$(corner)-$(start).status))
+# a corner of the crossing configuration has its supply in its name
+wake_config = $(if $(findstring _1v,$(1)),$(CROSSING_CONFIG),signoff/catsy.toml)
+wake_limits = $(if $(findstring _1v,$(1)),$(CROSSING_CONFIG),signoff/catsy.limits.toml)
+
+.PHONY: wake-table wake-runs
+
+wake-table: $(CORE_BUILT)
+	rm -rf build/wake
+	mkdir -p build/wake
+	git describe --always --dirty > build/wake/commit
+	$(MAKE) --no-print-directory -j6 wake-runs
+	$(PYTHON) scripts/wake_table.py build/wake doc/wake.md "$(WAKE_CORNERS)" "$(WAKE_SLEEPS)" "$(LO_CORNERS)" "$(LO_STARTS)"
+
+wake-runs: $(WAKE_RUNS)
+
+build/wake/rewake-%.status:
+	@corner=$(word 1,$(subst -, ,$*)); sleep=$(word 2,$(subst -, ,$*)); start=$$(date +%s); \
+	echo "rewake at $$corner after $$sleep ns"; \
+	at=$$($(CORNER_AT) signoff/catsy.limits.toml $$corner) && \
+	timeout $(CROSSING_TIMEOUT) $(SIGNOFF) sim signoff/catsy.toml rewake --corner $$corner --samples 0 -j 1 \
+		--at fvco=3.25333e9 --at tsleep=$${sleep}n $$at --out build/wake/rewake-$* > build/wake/rewake-$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
+build/wake/lo-%.status:
+	@corner=$(word 1,$(subst -, ,$*)); lo=$(word 2,$(subst -, ,$*)); start=$$(date +%s); \
+	echo "gen at $$corner with the LO $$lo"; \
+	at=$$($(CORNER_AT) $(call wake_limits,$(word 1,$(subst -, ,$*))) $$corner) && \
+	timeout $(CROSSING_TIMEOUT) $(SIGNOFF) sim $(call wake_config,$(word 1,$(subst -, ,$*))) gen --corner $$corner --samples 0 -j 1 \
+		--at fvco=3.2e9 $(LO_AT_$(word 2,$(subst -, ,$*))) $$at --out build/wake/lo-$* > build/wake/lo-$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
 # LO AND COUPLING TOLERANCES
 # gen at ss_cold and both band edges with one change to the LO (lo2.sp's parameters) or a coupling
 # K between the tank inductors (gen_coupled adds it to a copy of gen's deck), and 20 mismatch samples at the

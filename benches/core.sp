@@ -42,9 +42,9 @@ BIB 0 ibias I={50u/vdd}*max(0, min(v(en), {vdd}))
 CPAD ibias 0 0.5p
 
 * THE CORE AND THE BLOCKS AROUND IT, WIRED AS IN catsy_top
-XBIAS vdd 0 ibias en enb nb_div nb_gc vgm vbp catsy_bias
+XBIAS vdd 0 ibias en enb nb_div nb_gc vgm vbp losetb catsy_bias
 XDIV vdd 0 lo2_ip lo2_in lo2_qp lo2_qn nb_div enb i4p i4n q4p q4n catsy_div
-XCORE tip tin tqp tqn cti ctq lo2_ip lo2_in lo2_qp lo2_qn i4p i4n q4p q4n vgm nb_gc vbp code0 code1 code2 vdd 0 catsy_core
+XCORE tip tin tqp tqn cti ctq lo2_ip lo2_in lo2_qp lo2_qn i4p i4n q4p q4n vgm nb_gc vbp code0 code1 code2 vdd 0 losetb catsy_core
 XLI tip tin cti catsy_ind
 XLQ tqp tqn ctq catsy_ind
 XBIP tip tin out_ip en enb vdd 0 catsy_buf

@@ -6,11 +6,11 @@ Catsy whole generator from EN to a settled LO
 .include parts/code.sp
 .param ten=2n tmax=6p
 
-* RECORD LENGTH BY PROCESS
+* RECORD LENGTH BY PROCESS, FROM EN
 * At ss the bias line VBP settles with a time constant near 40 ns, and the tank meets the drift row
 * only near the end of 120 ns. At tt and ff the tank has settled by 100 ns: against 120 ns runs,
 * every figure agrees within 0.05 dB, except the tank swing at tt (0.17 dB low, drift 0.12 dB).
-.param tstop={proc < -0.5 ? 120e-9 : 100e-9}
+.param tstop={ten + (proc < -0.5 ? 118e-9 : 98e-9)}
 
 * SUPPLY THROUGH 1 OHM
 VSUP vsup 0 {vdd}
@@ -24,7 +24,7 @@ VTEN ten_v 0 {ten}
 RTEN ten_v 0 1meg
 
 * The core is its flat extraction, so its inner nets go by Magic's names (xga_dp).
-.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_sp) v(xtop.xcore.xga_sn) v(xtop.xcore.xgb_dp) v(xtop.xcore.xgb_dn) v(xtop.xcore.xgb_sp) v(xtop.xcore.xgb_sn) v(xtop.xcore.xgc_dp) v(xtop.xcore.xgc_dn) v(xtop.xcore.xgc_sp) v(xtop.xcore.xgc_sn) v(xtop.xcore.xgd_dp) v(xtop.xcore.xgd_dn) v(xtop.xcore.xgd_sp) v(xtop.xcore.xgd_sn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) v(xtop.xcore.lip) v(xtop.xcore.lin) i(vsup) v(fvco_v) v(ten_v)
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_sp) v(xtop.xcore.xga_sn) v(xtop.xcore.xgb_dp) v(xtop.xcore.xgb_dn) v(xtop.xcore.xgb_sp) v(xtop.xcore.xgb_sn) v(xtop.xcore.xgc_dp) v(xtop.xcore.xgc_dn) v(xtop.xcore.xgc_sp) v(xtop.xcore.xgc_sn) v(xtop.xcore.xgd_dp) v(xtop.xcore.xgd_dn) v(xtop.xcore.xgd_sp) v(xtop.xcore.xgd_sn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) v(xtop.xcore.lip) v(xtop.xcore.lin) v(xtop.xcore.lqp) v(xtop.xcore.lqn) i(vsup) v(fvco_v) v(ten_v)
 * Trapezoidal steps of at most 6 ps give the output rejection within 0.3 dB of runs at 2 and 3 ps,
 * where gear at 4 ps read it 0.5 dB high and 8 ps reads it 0.55 dB low at ff_hot. KLU is set here, not in the configuration, because it breaks
 * .noise in the other benches.
@@ -42,6 +42,6 @@ option numdgt=8
 let idd = -i(vsup)
 let fvco = v(fvco_v)
 let ten = v(ten_v)
-wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_sp) v(xtop.xcore.xga_sn) v(xtop.xcore.xgb_dp) v(xtop.xcore.xgb_dn) v(xtop.xcore.xgb_sp) v(xtop.xcore.xgb_sn) v(xtop.xcore.xgc_dp) v(xtop.xcore.xgc_dn) v(xtop.xcore.xgc_sp) v(xtop.xcore.xgc_sn) v(xtop.xcore.xgd_dp) v(xtop.xcore.xgd_dn) v(xtop.xcore.xgd_sp) v(xtop.xcore.xgd_sn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) v(xtop.xcore.lip) v(xtop.xcore.lin) idd fvco ten
+wrdata gen.txt v(out_ip) v(out_in) v(out_qp) v(out_qn) v(xtop.tip) v(xtop.tin) v(xtop.tqp) v(xtop.tqn) v(xtop.xcore.xga_dp) v(xtop.xcore.xga_dn) v(xtop.xcore.xga_sp) v(xtop.xcore.xga_sn) v(xtop.xcore.xgb_dp) v(xtop.xcore.xgb_dn) v(xtop.xcore.xgb_sp) v(xtop.xcore.xgb_sn) v(xtop.xcore.xgc_dp) v(xtop.xcore.xgc_dn) v(xtop.xcore.xgc_sp) v(xtop.xcore.xgc_sn) v(xtop.xcore.xgd_dp) v(xtop.xcore.xgd_dn) v(xtop.xcore.xgd_sp) v(xtop.xcore.xgd_sn) v(xtop.xcore.xga_gp) v(xtop.xcore.xga_gn) v(xtop.xcore.lip) v(xtop.xcore.lin) v(xtop.xcore.lqp) v(xtop.xcore.lqn) idd fvco ten
 .endc
 .end

@@ -21,6 +21,9 @@ TANK_PAIRS = (("v(xtop.tip)", "v(xtop.tin)"), ("v(xtop.tqp)", "v(xtop.tqn)"))
 GM_DEVICES = tuple((f"v(xtop.xcore.xg{cell}_d{side})", f"v(xtop.xcore.xg{cell}_s{side})")
                    for cell in "abcd" for side in "pn")
 CORE_TANKS = (("v(tip)", "v(tin)"), ("v(tqp)", "v(tqn)"))
+QUAD_GATES = (("v(xtop.xcore.lip)", "v(xtop.xcore.lin)"), ("v(xtop.xcore.lqp)", "v(xtop.xcore.lqn)"))
+GM_SOURCES = tuple(source for _, source in GM_DEVICES)
+TAIL_DELAY_NS = 10.0
 FINAL_NS = 20.0
 WAKE_WINDOW_NS = 20.0
 
@@ -54,6 +57,20 @@ def drift_db(record, pair, fvco, start, stop):
     first = abs(spectrum.phasor(record, values, 3 * quarter, begin, middle))
     second = abs(spectrum.phasor(record, values, 3 * quarter, middle, middle + (periods // 2) / quarter))
     return spectrum.ratio_db(second, first)
+
+
+def quad_gate_offset_mv(record, fvco, start):
+    """Largest mean differential level of the quad gate pairs over the f/4 period from start."""
+    stop = start + 4 / fvco
+    return max(abs(time_mean(record, record.signal(positive), start, stop)
+                   - time_mean(record, record.signal(negative), start, stop))
+               for positive, negative in QUAD_GATES) * 1e3
+
+
+def gm_tail_mv(record, fvco, start):
+    """Lowest mean Gm source level over the f/4 period from start: the tails' drain voltage."""
+    stop = start + 4 / fvco
+    return min(time_mean(record, record.signal(name), start, stop) for name in GM_SOURCES) * 1e3
 
 
 def gen(record):
@@ -90,6 +107,8 @@ def gen(record):
     yield "gate_mv", abs(spectrum.phasor(record, gate, quarter, start, stop)) * 1e3
     wake = spectrum.wake_ns(record, OUT_PAIRS, fvco, enable, start, stop)
     yield "wake_ns", wake
+    yield "quad_gate_offset_mv", quad_gate_offset_mv(record, fvco, enable + wake * 1e-9)
+    yield "gm_tail_mv", gm_tail_mv(record, fvco, enable + TAIL_DELAY_NS * 1e-9)
 
     # The wake window can run past the record when the wake is late; that is a missing figure.
     wake_start = enable + wake * 1e-9
@@ -238,7 +257,7 @@ def differential(record, positive, negative):
     return spectrum.differential(record, positive, negative)
 
 
-BENCHES = {"gen": gen, "core": core, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert, "buf": buf}
+BENCHES = {"gen": gen, "rewake": gen, "core": core, "kick": kick, "pd": pd, "start": start, "gilbert": gilbert, "buf": buf}
 
 
 def main(argv):

@@ -1,10 +1,13 @@
-.subckt catsy_bias VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP
+.subckt catsy_bias VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP LOSETB
 
 * WAKE PULSE
 * PULSE is high from the EN edge until ENB_DLY falls through the NAND threshold (3.1 ns at tt, 3.9 ns at ss_cold).
+* ENB_DLY is pulled back to VDD as soon as EN falls. Through the resistor alone it took about 5 ns, so
+* a sleep of 1.5 to 4 ns left it part-charged and the next wake had no pulse.
 XRPD ENB ENB_DLY VSS sky130_fd_pr__res_high_po W=0.35 L=20 ; about 20 kOhm, with XCPD sets the pulse width
 XCPD ENB_DLY VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 ; about 0.1 pF
-XMPA PRE_B ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND, drives 0.4 pF of pull-up gates
+XMRA ENB_DLY ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; re-arm, 0.1 pF in about 0.2 ns
+XMPA PRE_B ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND, drives about 0.3 pF of pull-up gates
 XMPB PRE_B ENB_DLY VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND
 XMNA PRE_B ENA NAND_MID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND stack
 XMNB NAND_MID ENB_DLY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND stack
@@ -13,6 +16,17 @@ XMNI PULSE PRE_B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58
 * PRE_B2 lags PRE_B, so the PMIR clamp lets go only after the PMIR pull-down has stopped.
 XMPI2 PRE_B2 PULSE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; inverter
 XMNI2 PRE_B2 PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter
+
+* LO SETTLE WINDOW
+* LOSETB is low for about 10 ns from the EN edge and closes the core's LO settle switches. The
+* timer is a slower copy of the wake pulse's, re-armed the same way.
+XRLS ENB ENB_LS VSS sky130_fd_pr__res_high_po W=0.35 L=72 ; about 72 kOhm
+XCLS ENB_LS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; about 0.2 pF
+XMRLS ENB_LS ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; re-arm
+XMLPA LOSETB ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND, drives four 3 um gates
+XMLPB LOSETB ENB_LS VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND
+XMLNA LOSETB ENA LS_MID VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND stack
+XMLNB LS_MID ENB_LS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND stack
 
 * REFERENCE DIODE
 XMN0A IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 25 uA of IBIAS, L=1 to match XMN1 at its lower drain
@@ -61,11 +75,15 @@ XMPGM VGM PMIR VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.5 nf=6 ad=10.44 as=13.92
 * At twice the Gm devices' density the replica holds their tails 30 to 60 mV above its own
 * 0.25 V. At their 25 uA/um (W=6) the tails sank by as much and the core bench's tank at tt
 * fell by 0.55 dB, so the replica stays narrow.
-XMRGM VGM VGM GM_TAIL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 uA/um
+XMRGM VGM_D VGM GM_TAIL VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 50 uA/um
 XRGM GM_TAIL VSS VSS sky130_fd_pr__res_high_po W=2 L=9.5 ; 0.25 V at 150 uA
-XMSGM VGM ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
-* The pull-up overdrives VGM during PULSE so that the Gm gates behind 5 kOhm catch up.
-XMUGM VGM PRE_B VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; wake pull-up
+* In sleep VGM is parked at VDD with the replica opened and the tails off. At the wake the
+* divider's outputs fall by about 0.5 V from VDD and pull the Gm gates down through their
+* caps, so the gates start near their running level and the replica pulls VGM the rest of the
+* way. Parked at VSS, the gates started 0.4 V below ground and the tails sat in triode near
+* 30 mV for 10 ns at ss_hot.
+XMSGM VGM ENA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sleep park
+XMOGM VGM_D ENB VGM VGM sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; opens the replica in sleep
 
 * LOAD REPLICA
 * One side of a load at 1/8: its share of the centre-tap feed, 8 x (2 x 300 + 5.75) ohm of the

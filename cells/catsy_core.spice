@@ -1,4 +1,4 @@
-.subckt catsy_core TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS
+.subckt catsy_core TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS LOSETB
 * LO COUPLING AND LOW-PASS
 * The pins' DC (VDD-0.35 V) left the Gm pairs in triode at ss, so each line is AC-coupled and
 * its quad gates are biased at VDD. In the extracted core the gates swing from about VDD-0.19 V
@@ -14,12 +14,21 @@ XRIP LIPC LIP sky130_fd_pr__res_generic_po W=1 L=12
 XRIN LINC LIN sky130_fd_pr__res_generic_po W=1 L=12
 XRQP LQPC LQP sky130_fd_pr__res_generic_po W=1 L=12
 XRQN LQNC LQN sky130_fd_pr__res_generic_po W=1 L=12
-* 5 kOhm to VDD settles the gates in about 5 ns with the coupling cap. At 10 kOhm the LO's
-* start-up offset lasted into the wake window and took the early image rejection down.
+* 5 kOhm to VDD keeps the running gates' bias from loading the LO
 XRBIP LIP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
 XRBIN LIN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
 XRBQP LQP VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
 XRBQN LQN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
+
+* LO SETTLE SWITCHES
+* The caps hold whatever the LO pins sat at while it stood still, and 5 kOhm lets that offset
+* decay with about 5 ns, into the wake window. For the first 10 ns after EN each switch puts
+* about 1 kOhm beside the 5 kOhm, so the gates settle to the LO's mean within a few ns of its
+* start, still over more than one LO period.
+XSLIP LIP LOSETB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSLIN LIN LOSETB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSLQP LQP LOSETB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSLQN LQN LOSETB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SSB-I: cos(a)cos(b) - sin(a)sin(b), the second cell's outputs crossed
 XGA TIP TIN LIP LIN I4P I4N VGM NB_GC VSS catsy_gilbert

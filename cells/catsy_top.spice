@@ -1,13 +1,13 @@
 .subckt catsy_top VDD VSS LO2_IP LO2_IN LO2_QP LO2_QN EN CODE0 CODE1 CODE2 IBIAS OUT_IP OUT_IN OUT_QP OUT_QN
 * CONTROL AND BIAS
 XCTRL EN CODE0 CODE1 CODE2 ENA ENB SW0 SW1 SW2 VDD VSS catsy_ctrl
-XBIAS VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP catsy_bias
+XBIAS VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP LOSETB catsy_bias
 
 * DIVIDER
 XDIV VDD VSS LO2_IP LO2_IN LO2_QP LO2_QN NB_DIV ENB I4P I4N Q4P Q4N catsy_div
 
 * MIXER CORE AND TANK INDUCTORS
-XCORE TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS catsy_core
+XCORE TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS LOSETB catsy_core
 XLI TIP TIN CTI catsy_ind
 XLQ TQP TQN CTQ catsy_ind
 
@@ -38,6 +38,7 @@ Cw_nb_gc NB_GC VSS 40f
 Cw_nb_div NB_DIV VSS 25f
 Cw_vgm VGM VSS 40f
 Cw_vbp VBP VSS 30f
+Cw_losetb LOSETB VSS 30f
 * enables to every block, about 400 um of met1
 Cw_ena ENA VSS 50f
 Cw_enb ENB VSS 50f

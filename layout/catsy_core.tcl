@@ -5,10 +5,12 @@
 
 # DEVICE SIZES, NAMED AFTER THE SCHEMATIC INSTANCES
 # w and l in um; a MOS w is its total width over nf fingers, as in the schematic.
-# LO coupling and low-pass (catsy_core): XCLIP..XCLQN, XRIP..XRQN, bias XRBIP..XRBQN
+# LO coupling and low-pass (catsy_core): XCLIP..XCLQN, XRIP..XRQN, bias XRBIP..XRBQN,
+# settle switches XSLIP..XSLQN
 set CORE_XCLIP  {w 20 l 20}
 set CORE_XRIP   {w 1 l 12}
 set CORE_XRBIP  {w 0.69 l 10}
+set CORE_XSLIP  {w 3 l 0.15 nf 1}
 # Gilbert cell (catsy_gilbert): XCIP XCIN, XRGP XRGN, XM1 XM2, XRD, XM5 XM6, XM7 to XM10
 set GC_XCIP     {w 11 l 11}
 set GC_XRGP     {w 0.69 l 10}
@@ -786,7 +788,7 @@ proc lab {name layer x0 y0 x1 y1} {
 # XGB's outputs and f/4 inputs are both crossed, which is the same circuit as the schematic's
 # crossed outputs, so all four cells drive their tank the same way round.
 proc draw_top {} {
-    global GC PNR ARR CORE_XCLIP CORE_XRIP CORE_XRBIP PORTS TOP
+    global GC PNR ARR CORE_XCLIP CORE_XRIP CORE_XRBIP CORE_XSLIP PORTS TOP
     set PORTS {}
     draw_gc
     draw_pnr
@@ -910,6 +912,67 @@ proc draw_top {} {
     p m2 [expr {$rxs(LIP) - 0.3}] $r0 [expr {max(4.1, $rxs(LIN) + 0.3)}] $r1
     p via2 2.6 [expr {$r0 + 0.1}] 4.0 [expr {$r1 - 0.1}]
 
+    # LO SETTLE SWITCHES ABOVE THE BIAS RESISTORS
+    # One row mirrored about the axis, the I pair outside and the Q pair inside as in the resistor
+    # column, wells 1.35 um apart. Every drain riser (m3) runs down over all four LO lines and
+    # has its via on its own line only, so each line carries the same riser metal and the same
+    # three crossings.
+    set pfet sky130_fd_pr__pfet_01v8
+    set snf [size $CORE_XSLIP nf]
+    set sfw [expr {double([size $CORE_XSLIP w]) / $snf}]
+    set sl [size $CORE_XSLIP l]
+    set yRt [expr {$yR + $hr}]
+    set svdd [list [expr {$yRt + 0.2}] [expr {$yRt + 0.8}]]
+    set yS [sn [expr {$yRt + 1.2}]]
+    set gap 1.35
+    set xs 0
+    set ws 0
+    foreach inst {xslqn xslin xslqp xslip} net {LQN LIN LQP LIP} s {1 1 -1 -1} k {0 1 0 1} {
+        set x0 [expr {$gap / 2.0 + $k * ($ws + $gap)}]
+        # Gate contact at the top only, so the source can leave at the bottom. It also keeps this
+        # cell apart from the PNR pieces: the generator names a cell by a short hash of its
+        # parameters, and w 3 nf 1 hashes like their w 4 nf 5, so Magic would reuse their cell.
+        set d [mos $pfet $inst $sfw $sl $snf [sn [expr {$s > 0 ? $x0 : -$x0 - $ws}]] $yS {botc 0}]
+        set b [dict get $d box]
+        set ws [wid $b]
+        set cy [dict get $d cy]
+        set strips [dict get $d strips]
+        set xd [lindex $strips [expr {$s > 0 ? 1 : 0}]]
+        set xv [lindex $strips [expr {$s > 0 ? 0 : 1}]]
+        lassign $svdd v0 v1
+        # source down to the VDD line, tied to the ring on the way
+        p m1 [expr {$xv - 0.115}] $v0 [expr {$xv + 0.115}] $cy
+        p m1 [expr {$xv - 0.13}] $v0 [expr {$xv + 0.13}] $v1
+        p via1 [expr {$xv - 0.13}] [expr {$v0 + 0.1}] [expr {$xv + 0.13}] [expr {$v1 - 0.1}]
+        p mcon [expr {$xv - 0.085}] [expr {[lindex $b 1] + 0.18}] [expr {$xv + 0.085}] [expr {[lindex $b 1] + 0.35}]
+        # drain riser
+        vs 1 3 [expr {$xd - 0.14}] [expr {$cy - 0.5}] [expr {$xd + 0.14}] [expr {$cy + 0.5}] 0.03
+        p m3 [expr {$xd - 0.2}] [lindex $ly(LIP) 0] [expr {$xd + 0.2}] [expr {$cy + 0.53}]
+        lassign $ly($net) y0 y1
+        vs 2 3 [expr {$xd - 0.15}] [expr {$y0 + 0.1}] [expr {$xd + 0.15}] [expr {$y1 - 0.1}] 0.05
+        set sg($inst) [list [lindex [dict get $d gates] 0] [lindex [dict get $d top] 0]]
+        set xs [expr {max($xs, abs([lindex $b 0]), abs([lindex $b 2]))}]
+        set yst [lindex $b 3]
+    }
+    # VDD line onto the riser, and LOSETB over the row with the gates up to it
+    lassign $svdd v0 v1
+    p m2 [expr {-$xs}] $v0 $xs $v1
+    p via2 2.6 [expr {$v0 + 0.1}] 4.0 [expr {$v1 - 0.1}]
+    # The VDD riser (m3, x 2.5 to 4.1) runs beside the LQN drain only, so a VDD stub mirrors it
+    # over the row and gives LQP the same neighbour.
+    p m3 -4.1 $r0 -2.5 [expr {$yst + 0.9}]
+    p via2 -4.0 [expr {$r0 + 0.1}] -2.6 [expr {$r1 - 0.1}]
+    p via2 -4.0 [expr {$v0 + 0.1}] -2.6 [expr {$v1 - 0.1}]
+    set setb [list [expr {$yst + 0.3}] [expr {$yst + 0.9}]]
+    lassign $setb y0 y1
+    p m2 [expr {-$xs}] $y0 $xs $y1
+    foreach inst {xslip xslqp xslqn xslin} {
+        lassign $sg($inst) gx gy
+        p m1 [expr {$gx - 0.16}] $gy [expr {$gx + 0.16}] $y1
+        p via1 [expr {$gx - 0.13}] [expr {$y0 + 0.1}] [expr {$gx + 0.13}] [expr {$y1 - 0.1}]
+    }
+    lab LOSETB m2 -0.5 $y0 0.5 $y1
+
     # LOADS
     array set up [dict get $ARR up]
     foreach side {I Q} m {1 0} s {-1 1} {
@@ -977,7 +1040,7 @@ proc draw_top {} {
     lab VSS m4 -1.5 [expr {$yF + [lindex [dict get $GC vss] 0]}] 1.5 [expr {$yF + [lindex [dict get $GC vss] 1]}]
 
     # PORTS IN THE SCHEMATIC'S ORDER
-    foreach name {TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS} {
+    foreach name {TIP TIN TQP TQN CTI CTQ LO2_IP LO2_IN LO2_QP LO2_QN I4P I4N Q4P Q4N VGM NB_GC VBP SW0 SW1 SW2 VDD VSS LOSETB} {
         lassign [lsearch -index 0 -inline $PORTS $name] name layer x0 y0 x1 y1
         p $layer $x0 $y0 $x1 $y1
         label $name c $layer

@@ -50,9 +50,9 @@ Cw_q4p q4p 0 22f
 Cw_q4n q4n 0 22f
 Vddc vddc 0 {vdd}
 Ibc 0 ibias_c 50u
-XBIAS vddc 0 ibias_c vddc 0 nb_div_c nb_gc vgm vbp catsy_bias
+XBIAS vddc 0 ibias_c vddc 0 nb_div_c nb_gc vgm vbp losetb catsy_bias
 XNBD 0 nb_div_c 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XCORE tip tin tqp tqn tank tank ckp ckn dmp dmn i4p i4n q4p q4n vgm nb_gc vbp 0 0 0 vddc 0 catsy_core
+XCORE tip tin tqp tqn tank tank ckp ckn dmp dmn i4p i4n q4p q4n vgm nb_gc vbp 0 0 0 vddc 0 losetb catsy_core
 Vtank tank 0 {vdd-0.47}
 Vtip tank tip 0
 Vtin tank tin 0

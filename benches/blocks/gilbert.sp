@@ -11,7 +11,7 @@ VDD vdd 0 {vdd}
 VENA ena 0 {vdd}
 VENB enb 0 0
 IBIAS 0 ibias 50u
-XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp catsy_bias
+XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp losetb catsy_bias
 XNBD 0 nb_div 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * HELD CELL
@@ -40,6 +40,9 @@ XRIP lipc lip sky130_fd_pr__res_generic_po W=1 L=12
 XRIN linc lin sky130_fd_pr__res_generic_po W=1 L=12
 XRBIP lip vdd 0 sky130_fd_pr__res_high_po W=0.69 L=10
 XRBIN lin vdd 0 sky130_fd_pr__res_high_po W=0.69 L=10
+* the LO settle switches, open while running
+XSLIP lip losetb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSLIN lin losetb vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * F/4 FROM THE DIVIDER'S OUTPUT NETWORK
 * A current into the divider buffer's load and second pole, Q lagging I. At i4=0.115 mA peak

@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 VENA ena 0 {vdd}
 VENB enb 0 0
 IBIAS 0 ibias 50u
-XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp catsy_bias
+XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp losetb catsy_bias
 XNBD 0 nb_div 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 VS0 sw0 0 {vdd*(code - 2*floor(code/2))}
 VS1 sw1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -23,7 +23,7 @@ VS2 sw2 0 {vdd*floor(code/4)}
 V4 f4dc 0 {vdd-0.5}
 
 * CORE, INDUCTORS AND BUFFER INPUTS
-XCORE tip tin tqp tqn cti ctq lo2_ip lo2_in lo2_qp lo2_qn f4dc f4dc f4dc f4dc vgm nb_gc vbp sw0 sw1 sw2 vdd 0 catsy_core
+XCORE tip tin tqp tqn cti ctq lo2_ip lo2_in lo2_qp lo2_qn f4dc f4dc f4dc f4dc vgm nb_gc vbp sw0 sw1 sw2 vdd 0 losetb catsy_core
 XLI tip tin cti catsy_ind
 XLQ tqp tqn ctq catsy_ind
 XBIP tip tin out_ip ena enb vdd 0 catsy_buf

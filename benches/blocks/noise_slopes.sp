@@ -18,7 +18,7 @@ VDD vdd 0 {vdd}
 VENA ena 0 {vdd}
 VENB enb 0 0
 IBIAS 0 ibias 50u
-XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp catsy_bias
+XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp losetb catsy_bias
 
 .include ../parts/lo2.sp
 

@@ -11,7 +11,7 @@ VDD vdd 0 {vdd}
 VENA ena 0 {vdd}
 VENB enb 0 0
 IBIAS 0 ibias 50u
-XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp catsy_bias
+XBIAS vdd 0 ibias ena enb nb_div nb_gc vgm vbp losetb catsy_bias
 XNBD 0 nb_div 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 VS0 sw0 0 {vdd*(code - 2*floor(code/2))}
 VS1 sw1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -34,7 +34,7 @@ RQ4N q4dc q4n 300
 * CORE WITH ITS TANKS HELD
 * The sources carry every AC current of the tank nodes, and the centre taps sit at the tank
 * level as the inductors would hold them.
-XCORE tip tin tqp tqn tank_v tank_v lo2_ip lo2_in lo2_qp lo2_qn i4p i4n q4p q4n vgm nb_gc vbp sw0 sw1 sw2 vdd 0 catsy_core
+XCORE tip tin tqp tqn tank_v tank_v lo2_ip lo2_in lo2_qp lo2_qn i4p i4n q4p q4n vgm nb_gc vbp sw0 sw1 sw2 vdd 0 losetb catsy_core
 VTIP tank_v tip 0
 VTIN tank_v tin 0
 VTQP tank_v tqp 0

@@ -44,14 +44,18 @@ is its mirror image, so every route of one tank is the mirror of the other's.
   ports at the outer end. The array's switch lines, its VDD and VSS and the PNR's VBP line run
   to the axis, where the VDD strap (m5) and the VSS strap (m4) join the halves. The four LO
   resistors stand in the axis column, and the four gate bias resistors above the LO lines, with
-  their tops on an m2 bar that an m3 riser takes up to the VDD strap.
+  their tops on an m2 bar that an m3 riser takes up to the VDD strap. The four LO settle switches
+  (XSLIP..XSLQN) stand in one row above the bias resistors, each over its own resistor in its
+  own tapped n-well, mirrored about the axis with the I pair outside and the Q pair inside. Every
+  drain reaches its LO line on an m3 riser that runs down over all four lines, so each line
+  carries the same riser metal, and LOSETB runs on m2 over the row to all four gates.
 - **LO coupling caps** (XCLIP..XCLQN, 20 x 20 um) lie in a row under the core, mirrored about
   the axis, LIP and LIN outside and LQP and LQN inside. Each top plate reaches its resistor's m3
   riser on an m4 track under the f/4 lines, the outer pair's tracks above the inner pair's.
 - **Ports** are labelled in the top cell in the schematic's order: tank ports at the outer ends
   of the tank lines, CTI and CTQ and the array lines at the top, the LO2 ports on the coupling
-  caps' bottom plates at the bottom edge, the f/4 ports on their lines, and VGM, NB_GC, VBP, VDD
-  and VSS on their straps at the axis.
+  caps' bottom plates at the bottom edge, the f/4 ports on their lines, and VGM, NB_GC, VBP,
+  LOSETB, VDD and VSS on their straps at the axis.
 
 ## Matching
 
@@ -134,8 +138,8 @@ ss_cold`, extracted) gives quad_db 42.7 / 43.3 / 43.5 dB at the three band point
 
 - No metal fill or density check, no antenna check, no LEF.
 - The VBP replica lies in the bias block, which is not drawn, so it is not on the pairs' strap.
-- The tank ports sit at the outer ends of the tank lines on m5; the LO2, f/4, VGM, NB_GC and
-  VBP ports are labels inside the core where their lines cross the axis or at the bottom edge.
+- The tank ports sit at the outer ends of the tank lines on m5; the LO2, f/4, VGM, NB_GC, VBP
+  and LOSETB ports are labels inside the core where their lines cross the axis or at the bottom edge.
   The top level will have to reach them there.
 - Substrate taps are the devices' own guard rings, tied to VSS at the tails, the switch row and
   through the dummy ring; no separate guard ring surrounds the Gilbert cells.
