@@ -66,18 +66,74 @@ Operation
 Sequencing
 ~~~~~~~~~~
 
-- IBIAS must be off in sleep and on with EN. Every bench switches it with EN. With IBIAS on in
-  sleep the sleep current grows by 50 uA.
 - CODE must be set from the code table before EN rises and held while EN is high. The control
   block is combinational, so the code reaches the cap arrays from power-up on, also when EN is
   tied high.
-- EN rising wakes the generator. A 3 ns pulse pulls every bias line up, and the outputs are
-  within 1 dB of their final level 4.3 to 16.3 ns after EN, with at least 31.6 dB of image
-  rejection over the 20 ns that follow.
+- IBIAS should be switched on with EN and off in sleep; with IBIAS on in sleep the sleep current
+  grows by 50 uA. It may come up to 10 ns after EN. With IBIAS 5 ns late the outputs are within
+  1 dB of their final level 10.0 ns (ss_cold) and 14.1 ns (ss_hot) after EN at 2.40 GHz, and
+  with it 10 ns late 18.4 and 20.3 ns, with every row of the specification held and at least
+  33.5 dB of rejection over the 20 ns that follow (gen with ``--at ibias_at`` on the circuit of 27d1652).
+- The LO may run through sleep, start before EN or start with it. Running from 38 ns before EN,
+  starting 2 ns before it or starting at EN gives the same wake at tt, ff_hot and the fast
+  crossings at 1.98 V, within 0.7 ns and 0.3 dB of rejection. Started 5 ns after EN, the outputs
+  come up to 2.2 ns later and every row still holds (``make wake-table`` at 27d1652,
+  doc/wake.md).
+- EN rising wakes the generator. A 2.2 to 4.6 ns pulse pulls every bias line up, and for the
+  first 10 to 20 ns the LO settle switches, 3 um PMOS beside the quad gates' 5 kOhm bias
+  resistors, let the coupling caps lose whatever the idle LO left on them.
 - EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
-  bias at VSS, so the tanks cannot ring in sleep. The sleep current is at most 2.41 uA at
-  ff, 1.98 V and 85 C. The LO may keep running in sleep: the quad gates stay biased at VDD
-  through their own resistors, so their coupling caps need no recharge at the wake.
+  bias at VSS, so the tanks cannot ring in sleep. The wake pulse's timer is re-armed at once, so
+  any sleep from 1 ns up is followed by a full wake. After 50 ns of running and a sleep of 1 to
+  100 ns the outputs are within 1 dB 4.9 to 13.5 ns after EN, with at least 34.8 dB of rejection
+  over the 20 ns that follow (``make wake-table`` at 27d1652, doc/wake.md).
+- With EN high and no LO the outputs carry no tone. All four move together, swing between the
+  rails for about 40 ns after EN and then settle near 0.86 V at tt, with about 0.1 V of ripple
+  when the LO pins idle at their common mode and the divider free-runs near 2.6 GHz (gen at tt
+  with ``--at lo_start=1u``, on 27d1652). A receiver must not use them until the LO runs.
+
+Sleep levels of the AC-coupled nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each AC-coupled node is parked in sleep so that it starts near its running level, or so that its
+recovery is part of the wake. Running levels are from the bias bench at 27d1652 (ss_cold to
+ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 20 20 20
+
+   * - Node
+     - Coupling
+     - In sleep
+     - Running
+     - Restored by
+   * - Quad gates
+     - 0.8 pF from the LO pins, 5 kOhm to VDD
+     - VDD, plus the LO's swing if it runs
+     - the LO's swing around VDD
+     - the LO settle switches for 10 to 20 ns from EN, then 5 kOhm
+   * - Gm gates
+     - 0.25 pF from the divider's outputs, 5 kOhm to VGM
+     - VGM parked at VDD, divider outputs at VDD
+     - VGM 1.14 to 1.27 V, divider outputs 0.5 V below VDD
+     - the divider outputs' fall at the wake, then the replica (1 % in 10 to 30 ns)
+   * - PNR gates
+     - 0.6 pF from the opposite tank side, 8 kOhm to VBP
+     - VBP clamped to VSS, tank at VDD
+     - VBP 0.19 to 0.91 V, tank about 0.45 V below VDD
+     - the VBP replica (1 % in 31 to 51 ns, the PNR gates in 37 to 61 ns). The pair comes up
+       from deep triode, where it only adds loss, on purpose.
+   * - Buffer input gates
+     - 53 fF from the tank, 38 kOhm from the opposite first-stage drain
+     - VDD, drains pulled up
+     - about 1.0 V
+     - 38 kOhm with 53 fF and the gate, about 3.5 ns (estimated)
+   * - Buffer slicer input
+     - 53 fF from the second stage, 9.5 kOhm from the slicer's output
+     - VDD
+     - the slicer's switching point
+     - 9.5 kOhm with 53 fF, a time constant of about 0.5 ns (estimated)
 
 Output phase after a wake
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -349,3 +349,79 @@ row names another.
      - D1 and D2.
      - ``make tolerances``: 20 mismatch seeds at ss_cold, 2.48 GHz (doc/tolerances.md):
        quadrature 29.8 to 57.3 dB, rejection 41.5 to 43.7 dB (pending cold-mismatch-quad).
+
+Review of the cold-margin landing
+---------------------------------
+
+This review read the gen records of the cold-margin landing, the bias, core and buffer cells, and
+ran gen after a short sleep and with the LO started at EN, and the bias bench with short sleeps
+and a late IBIAS. Every bench had woken the generator once, from a long-settled sleep, with the
+LO starting 2 ns before EN. The wake figures below are from ``make wake-table`` at 27d1652
+(doc/wake.md) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - EN low for 1.5 to 4 ns left the wake pulse's timer part-charged, so no pulse fired. After
+       a 3 ns sleep gen read a wake of 39.6 ns at ss_cold and 36.9 ns at ss_hot, 2.48 GHz, against
+       13.0 and 16.3 ns from a long sleep.
+     - can block wake
+     - A PMOS on ENA re-arms the timer within about 0.2 ns of EN falling; the RC sets only the
+       width (doc/notes/wake-pulse-rearm.md).
+     - rewake bench after sleeps of 1, 2, 3, 4, 6, 20 and 100 ns at every corner: wake 4.9 to
+       13.5 ns and wake_isrr at least 34.8 dB. Own rows rewake_wake and rewake_wake_isrr at
+       ss_cold and ss_hot after 20 ns, the sleep with the least rejection after it. Bias bench
+       with sleeps of 1 to 6 ns at every corner. Fault wake_rearm_enable (row gm_headroom).
+   * - E2
+     - The quad gates' coupling caps held the idle LO's static levels, and the offset decayed
+       with 5 to 7 ns into the wake window. At ff_hot, 2.40 GHz the gates' offset was 148, 52, 18
+       and 6 mV over the 5 ns windows after EN, and wake_isrr 31.7 dB; at ff, 1.98 V it was
+       29.3 and 29.7 dB.
+     - thins wake_isrr, misleads
+     - Four 3 um PMOS switches beside the 5 kOhm bias resistors, closed for 10 to 20 ns from EN
+       by LOSETB, a second timer in the bias block. The gates settle with about 1 ns, longer than
+       the LO's period (doc/notes/lo-settle-switches.md).
+     - gen prints the gates' offset at the wake instant (quad_gate_offset_mv). With the LO
+       running before EN, starting 2 ns before it or at it, the offset is at most 6.3 mV and
+       wake_isrr 32.5 to 36.9 dB at tt, ff_hot and the ff crossings at 1.98 V (32.6 and 35.0 dB
+       there, from 29.3 and 29.7 dB). With the LO starting 5 ns after EN, 32.9 to 35.8 dB.
+   * - E3
+     - VGM was clamped to VSS in sleep, and the divider's outputs, falling from VDD at the wake,
+       pulled the Gm gates below ground. At ss_hot the tails sat at 24 to 75 mV until EN + 10 ns
+       and the gates settled near EN + 60 ns.
+     - thins wake_isrr, misleads
+     - VGM is parked at VDD in sleep with the replica opened by a PMOS whose body is on VGM, so
+       the divider's fall leaves the gates near their running level (doc/notes/gm-gate-park.md).
+       The other AC-coupled nodes are listed with what they hold in sleep in the datasheet.
+     - gen prints the Gm tails' lowest level over the f/4 period from EN + 10 ns (gm_tail_mv):
+       330 to 487 mV after every sleep in the rewake sweep, and 325 mV at ss_hot, 2.40 GHz from a
+       long sleep, where a probe run of cd96ac2 read 28 mV at that instant. Bias bench at every
+       corner: the Gm gates reach 1 % in 10 to 30 ns.
+   * - E4
+     - IBIAS 10 ns after EN: the Gm gates took 42 ns and the PNR gates 50 ns to settle at ss_cold.
+     - can block wake
+     - The datasheet states how late IBIAS may come, from runs.
+     - gen at ss_cold and ss_hot, 2.40 GHz with IBIAS 5 and 10 ns late (``--at ibias_at``):
+       every row of the specification held, wake 10.0 and 14.1 ns at 5 ns late and 18.4 and
+       20.3 ns at 10 ns late, wake_isrr 33.5 dB or more. Bias bench with IBIAS 5 and 10 ns late
+       at every corner.
+   * - E5
+     - pn_added comes from ``.noise`` at rest, where the buffers' self-biased stages see their
+       small-signal gain and not their slope at the crossings.
+     - misleads a stretch row
+     - Open: the buffers' jitter term is to be checked against a seeded noise transient of the
+       drawn buffer, with the divider, buffer and bias layouts.
+     - not yet covered.
+   * - E6
+     - ``make gen`` exits with an error on a fresh clone, because the own row tank_swing misses
+       at tt (490 mV in the 100 ns record against 500 mV).
+     - fails the main command
+     - Open: the load's next step.
+     - pending row catsy:spec:tank_swing.

@@ -4,7 +4,9 @@ VC1 code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
 VC2 code2 0 {vdd*floor(code/4)}
 
 * BIAS CURRENT FROM ITS OWN SUPPLY, SWITCHED WITH EN
-BIB 0 ibias I={50u/vdd}*max(0, min(v(en), {vdd}))
+* A run may hold it off until ibias_at, from where it ramps on over 100 ps.
+.param ibias_at=0
+BIB 0 ibias I={50u/vdd}*max(0, min(v(en), {vdd}))*({ibias_at} > 0 ? min(1, max(0, (time-{ibias_at})/100p)) : 1)
 CPAD ibias 0 0.5p
 
 * GENERATOR AND OUTPUT LOADS
