@@ -8,7 +8,7 @@ Catsy whole generator from EN to a settled LO
 
 * RECORD LENGTH BY PROCESS, FROM EN
 * At ss the bias line VBP settles with a time constant near 40 ns, and the tank meets the drift row
-* only near the end of 120 ns. At tt and ff the tank has settled by 100 ns: against 120 ns runs,
+* only near the end of 118 ns after EN. At tt and ff 98 ns after EN suffice: against 120 ns runs,
 * every figure agrees within 0.05 dB, except the tank swing at tt (0.17 dB low, drift 0.12 dB).
 .param tstop={ten + (proc < -0.5 ? 118e-9 : 98e-9)}
 

@@ -1,12 +1,12 @@
 .subckt catsy_bias VDD VSS IBIAS ENA ENB NB_DIV NB_GC VGM VBP LOSETB
 
 * WAKE PULSE
-* PULSE is high from the EN edge until ENB_DLY falls through the NAND threshold (3.1 ns at tt, 3.9 ns at ss_cold).
+* PULSE is high from the EN edge until ENB_DLY falls through the NAND threshold (3.0 ns at tt, 4.6 ns at ss_cold).
 * ENB_DLY is pulled back to VDD as soon as EN falls. Through the resistor alone it took about 5 ns, so
 * a sleep of 1.5 to 4 ns left it part-charged and the next wake had no pulse.
 XRPD ENB ENB_DLY VSS sky130_fd_pr__res_high_po W=0.35 L=20 ; about 20 kOhm, with XCPD sets the pulse width
 XCPD ENB_DLY VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7 ; about 0.1 pF
-XMRA ENB_DLY ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; re-arm, 0.1 pF in about 0.2 ns
+XMRA ENB_DLY ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; re-arm, recharges 0.1 pF within a 1 ns sleep
 XMPA PRE_B ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND, drives about 0.3 pF of pull-up gates
 XMPB PRE_B ENB_DLY VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND
 XMNA PRE_B ENA NAND_MID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NAND stack
@@ -18,8 +18,8 @@ XMPI2 PRE_B2 PULSE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.
 XMNI2 PRE_B2 PULSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; inverter
 
 * LO SETTLE WINDOW
-* LOSETB is low for about 10 ns from the EN edge and closes the core's LO settle switches. The
-* timer is a slower copy of the wake pulse's, re-armed the same way.
+* LOSETB is low for 10 to 20 ns from the EN edge (13 ns at tt) and closes the core's LO settle
+* switches. The timer is a slower copy of the wake pulse's, re-armed the same way.
 XRLS ENB ENB_LS VSS sky130_fd_pr__res_high_po W=0.35 L=72 ; about 72 kOhm
 XCLS ENB_LS VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; about 0.2 pF
 XMRLS ENB_LS ENA VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; re-arm
@@ -82,8 +82,8 @@ XRGM GM_TAIL VSS VSS sky130_fd_pr__res_high_po W=2 L=9.5 ; 0.25 V at 150 uA
 * caps, so the gates start near their running level and the replica pulls VGM the rest of the
 * way. Parked at VSS, the gates started 0.4 V below ground and the tails sat in triode near
 * 30 mV for 10 ns at ss_hot.
-XMSGM VGM ENA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sleep park
-XMOGM VGM_D ENB VGM VGM sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; opens the replica in sleep
+XMSGM VGM ENA VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sleep park, narrow so a short sleep moves VGM little
+XMOGM VGM_D ENB VGM VGM sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; opens the replica in sleep; body on VGM, its drop lifts VGM by 10 mV
 
 * LOAD REPLICA
 * One side of a load at 1/8: its share of the centre-tap feed, 8 x (2 x 300 + 5.75) ohm of the

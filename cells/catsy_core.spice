@@ -22,8 +22,8 @@ XRBQN LQN VDD VSS sky130_fd_pr__res_high_po W=0.69 L=10
 
 * LO SETTLE SWITCHES
 * The caps hold whatever the LO pins sat at while it stood still, and 5 kOhm lets that offset
-* decay with about 5 ns, into the wake window. For the first 10 ns after EN each switch puts
-* about 1 kOhm beside the 5 kOhm, so the gates settle to the LO's mean within a few ns of its
+* decay with about 5 ns, into the wake window. For the first 10 to 20 ns after EN each switch puts
+* 1.1 to 1.5 kOhm beside the 5 kOhm, so the gates settle to the LO's mean within a few ns of its
 * start, still over more than one LO period.
 XSLIP LIP LOSETB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSLIN LIN LOSETB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -24,3 +24,8 @@ switches on their own window (LOSETB, from a second timer in the bias block), wh
 running circuit as it was. With a 3 um switch the gates settle with about 1 ns, still longer than
 the LO's 0.62 ns period, so they settle to the LO's mean. The window lasts 10 ns at ff_hot and
 20 ns at ss_cold, so an LO that starts up to 5 ns after EN is also settled by the end of it.
+
+The switches are not free while running. Their drains and wiring add about 5 fF to each gate
+line, and the LO at the quad gates falls from 338.7 to 332.5 mV at tt, band centre, with the
+settled tank from 502.5 to 494.7 mV (gen for 250 ns, cd96ac2 against 6224b25). The tank_swing
+row, which was already missed, moves further off by that much.
