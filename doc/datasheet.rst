@@ -81,12 +81,17 @@ Sequencing
   doc/wake.md).
 - EN rising wakes the generator. A 2.2 to 4.6 ns pulse pulls every bias line up, and for the
   first 10 to 20 ns the LO settle switches, 3 um PMOS beside the quad gates' 5 kOhm bias
-  resistors, let the coupling caps lose whatever the idle LO left on them.
+  resistors, let the coupling caps lose whatever the idle LO left on them. From a long sleep the
+  outputs are within 1 dB of their final level 4.8 to 14.5 ns after EN, with at least 33.2 dB of
+  image rejection over the 20 ns that follow (clean-clone CI of 9f75838, every corner and band
+  point).
 - EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
   bias at VSS, so the tanks cannot ring in sleep. The wake pulse's timer is re-armed at once, so
   any sleep from 1 ns up is followed by a full wake. After 50 ns of running and a sleep of 1 to
   100 ns the outputs are within 1 dB 4.9 to 13.5 ns after EN, with at least 34.8 dB of rejection
-  over the 20 ns that follow (``make wake-table`` at 27d1652, doc/wake.md).
+  over the 20 ns that follow (``make wake-table`` at 27d1652, doc/wake.md). In sleep VGM is
+  parked at VDD, so the Gm tails leak. The sleep current is 5.50 uA at ff, 1.98 V and 85 C
+  (clean-clone CI of 9f75838), of which about 3.1 uA is that leakage.
 - With EN high and no LO the outputs carry no tone. All four move together, swing between the
   rails for about 40 ns after EN and then settle near 0.86 V at tt, with about 0.1 V of ripple
   when the LO pins idle at their common mode and the divider free-runs near 2.6 GHz (gen at tt
@@ -259,7 +264,7 @@ ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C), the band's edges and centre and, for ki
 The source column says whether the figure comes from the generator with the drawn core extracted,
 a schematic bench, the model or the logic's own tools.
 
-.. list-table:: Rows of the specification (clean-clone CI of commit 1b30814, 2026-12-21)
+.. list-table:: Rows of the specification (clean-clone CI of commit 9f75838, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -272,26 +277,26 @@ a schematic bench, the model or the logic's own tools.
    * - main_tt
      - quadrature of the outputs at 3f/4, tt
      - at least 30 dB
-     - 49.3 dB
+     - 50.1 dB
      - tt, 2.48 GHz
      - extracted
    * - main
      - quadrature of the outputs at 3f/4
      - at least 30 dB
-     - 45.7 dB
+     - 46.4 dB
      - ss_hot, 2.48 GHz
      - extracted
    * - isrr
      - image rejection at the outputs
      - at least 30 dB
-     - 40.4 dB
+     - 40.5 dB
      - ff_hot, 2.48 GHz
      - extracted
    * - isrr_mismatch
      - rejection on 20 mismatch seeds, tt
      - at least 26 dB
-     - 43.4 dB
-     - tt, 2.44 GHz, seed 11
+     - 43.2 dB
+     - tt, 2.44 GHz, seed 1
      - extracted
    * - isrr_40
      - stretch: rejection at tt
@@ -308,13 +313,13 @@ a schematic bench, the model or the logic's own tools.
    * - wake
      - EN to within 1 dB of the final tone
      - at most 40 ns
-     - 16.3 ns
+     - 14.5 ns
      - ss_hot, 2.48 GHz
      - extracted
    * - wake_isrr
      - rejection over the 20 ns after the wake
      - at least 30 dB
-     - 31.6 dB
+     - 33.2 dB
      - ss_hot, 2.40 GHz
      - extracted
    * - idd
@@ -326,7 +331,7 @@ a schematic bench, the model or the logic's own tools.
    * - pd
      - sleep current after running
      - at most 10 uA
-     - 2.43 uA
+     - 5.50 uA
      - ff_hot
      - extracted
    * - kick_small
@@ -356,7 +361,7 @@ a schematic bench, the model or the logic's own tools.
    * - model_agree
      - model against gen on rejection
      - at most 3 dB
-     - 1.66 dB
+     - 1.75 dB
      - tt, 2.44 GHz
      - model and extracted
    * - pn_added
@@ -398,11 +403,11 @@ a schematic bench, the model or the logic's own tools.
    * - core_main
      - quadrature of the extracted core's tanks
      - at least 30 dB
-     - 44.1 dB
+     - 44.5 dB
      - ss_hot, 2.44 GHz
      - extracted
 
-.. list-table:: Rows of our own (clean-clone CI of commit 1b30814, 2026-12-21)
+.. list-table:: Rows of our own (clean-clone CI of commit 9f75838, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -415,13 +420,13 @@ a schematic bench, the model or the logic's own tools.
    * - gm_headroom
      - least V_DS - V_dsat of the Gm devices, Gilbert bench
      - at least 50 mV
-     - 85.5 mV
+     - 81.5 mV
      - ss_hot
      - schematic cell
    * - load_passive
      - least net conductance of a load up to 1.4 V
      - at least 0 mS
-     - 1.32 mS
+     - 1.31 mS
      - ss_cold
      - extracted
    * - load_single_branch
@@ -433,19 +438,31 @@ a schematic bench, the model or the logic's own tools.
    * - quad_headroom
      - least V_DS of a quad device
      - at least 0 mV
-     - 38 mV
+     - 45 mV
      - ss_cold, 2.44 GHz
      - extracted
    * - tank_swing
      - tank swing at band centre
      - at least 500 mV
-     - 285 mV, missed
+     - 278 mV, missed
      - ss_hot
      - extracted
    * - tank_drift
      - tank drift across gen's final window
      - at most 0.2 dB
-     - 0.12 dB
+     - 0.10 dB
+     - ss_hot, 2.44 GHz
+     - extracted
+   * - rewake_wake
+     - EN to within 1 dB at the second wake, after a 20 ns sleep
+     - at most 40 ns
+     - 12.6 ns
+     - ss_hot, 2.44 GHz
+     - extracted
+   * - rewake_wake_isrr
+     - rejection over the 20 ns after the second wake
+     - at least 30 dB
+     - 34.8 dB
      - ss_hot, 2.44 GHz
      - extracted
    * - model_q
@@ -457,8 +474,8 @@ a schematic bench, the model or the logic's own tools.
    * - core_drift
      - tank drift across the core bench's final window
      - at most 0.2 dB
-     - 0.086 dB
-     - ss_cold, 2.48 GHz
+     - 0.087 dB
+     - ss_cold, 2.44 GHz
      - extracted
 
 Extracted means the generator with its core drawn and extracted and its other blocks as
@@ -539,8 +556,8 @@ The I tank and I output after EN at tt, band centre. The outputs limit, so they 
 of their final level 5.8 ns after EN, while the tank grows with the loaded tank's time constant
 and is still rising slowly at 80 ns, which is why the gen record runs to 100 ns at tt and 120 ns
 at ss. In the first 6 ns the outputs show a burst of 3f/4 as the bias lines and the buffers'
-self-bias come up. A receiver should use the LO only after the wake time, at most 16.3 ns at the
-signoff corners.
+self-bias come up. A receiver should use the LO only after the wake time, at most 14.5 ns at the
+signoff corners from a long sleep and 13.5 ns after any sleep from 1 to 100 ns.
 
 .. image:: plot_spectrum_tt.png
    :width: 640
@@ -766,7 +783,7 @@ with a 5 % derate.
 The flow times EN and CODE against a virtual clock of 2.2 ns, that is 2 ns for the block and 0.1 ns
 for each port. The wake budget gives the enables 1 ns, but the kit's slow Liberty view is 1.5 to
 1.7 times slower than ngspice for a 16x driver into 1 pF, so no kit cell meets 1 ns in that view.
-The real delay is in every transistor run of the generator, whose wake is at most 16.3 ns against
+The real delay is in every transistor run of the generator, whose wake is at most 14.5 ns against
 40 ns.
 
 
@@ -799,12 +816,12 @@ Caveats
   It enhances Q from rest and limits its own swing, but it is not the specification's load that
   turns negative only at large swing. At ff_hot its Q at 0.6 V (5.4) lies below the inductor's
   own. This stays on the pending list.
-- The tank swing at band centre is 285 mV at ss_hot and 296 mV at ff_hot, short of our own 500 mV
-  target, and 490 mV at tt. The buffers limit from 150 mV, so the outputs still reach both rails.
+- The tank swing at band centre is 278 mV at ss_hot and 287 mV at ff_hot, short of our own 500 mV
+  target, and 483 mV at tt (494.7 mV once settled). The buffers limit from 150 mV, so the outputs still reach both rails.
 - The tanks settle over 60 to 120 ns after EN while the outputs, which limit, settle within
-  16.3 ns. gen records 100 ns at tt and ff and 120 ns at ss, where its tank drift is at most
-  0.12 dB across the final window.
-- At ss_cold the quads keep only about 40 mV of V_DS at the tank's troughs at band centre, because
+  14.5 ns. gen records 100 ns at tt and ff and 120 ns at ss, where its tank drift is at most
+  0.10 dB across the final window.
+- At ss_cold the quads keep only about 45 mV of V_DS at the tank's troughs at band centre, because
   the quad gates sit at VDD, which the Gm pairs' headroom needs at ss. The tank's troughs there
   see the quads near triode.
 - The phase-noise figure is an estimate from ``.noise`` at rest with an assumed input of

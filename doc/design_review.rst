@@ -338,10 +338,10 @@ row names another.
      - blocks tone, isrr and wake at a crossing
      - The corner ss_hot is locked. The buffers limit from the smallest tank, and the LO
        coupling raises the Gm's drive there.
-     - every row at ss_hot: tank 285 mV, tone 931 mV, isrr 41.0 dB, main 45.7 dB, wake 16.3 ns,
-       wake_isrr 31.6 dB; ``make gen-crossings`` (doc/gen-crossings.md): every binding row met
-       at the eight crossings but wake_isrr at ff and 1.98 V, 2.40 GHz (29.7 and 29.3 dB,
-       pending gen-crossings).
+     - every row at ss_hot: tank 278 mV, tone 930 mV, isrr 41.0 dB, main 46.4 dB, wake 14.5 ns,
+       wake_isrr 33.2 dB (clean-clone CI of 9f75838); ``make gen-crossings`` at 27d1652
+       (doc/gen-crossings.md): every binding row met at the eight crossings, wake_isrr at least
+       32.6 dB (29.3 and 29.7 dB at ff, 1.98 V, 2.40 GHz before the wake work).
    * - D11
      - Mismatch at ss_cold, 2.48 GHz gave quadrature of 17 to 29 dB through buffers that did
        not limit and the triode Gm.
@@ -378,7 +378,8 @@ LO starting 2 ns before EN. The wake figures below are from ``make wake-table`` 
      - rewake bench after sleeps of 1, 2, 3, 4, 6, 20 and 100 ns at every corner: wake 4.9 to
        13.5 ns and wake_isrr at least 34.8 dB. Own rows rewake_wake and rewake_wake_isrr at
        ss_cold and ss_hot after 20 ns, the sleep with the least rejection after it. Bias bench
-       with sleeps of 1 to 6 ns at every corner. Fault wake_rearm_enable (row gm_headroom).
+       with sleeps of 1 to 6 ns at every corner. Fault wake_rearm_enable, caught by gm_headroom
+       at every corner (-104 to -60 mV, clean-clone CI of 9f75838).
    * - E2
      - The quad gates' coupling caps held the idle LO's static levels, and the offset decayed
        with 5 to 7 ns into the wake window. At ff_hot, 2.40 GHz the gates' offset was 148, 52, 18
@@ -399,7 +400,8 @@ LO starting 2 ns before EN. The wake figures below are from ``make wake-table`` 
      - thins wake_isrr, misleads
      - VGM is parked at VDD in sleep with the replica opened by a PMOS whose body is on VGM, so
        the divider's fall leaves the gates near their running level (doc/notes/gm-gate-park.md).
-       The other AC-coupled nodes are listed with what they hold in sleep in the datasheet.
+       The Gm tails then leak in sleep: pd reads 5.50 uA at ff_hot against 2.42 uA. The other
+       AC-coupled nodes are listed with what they hold in sleep in the datasheet.
      - gen prints the Gm tails' lowest level over the f/4 period from EN + 10 ns (gm_tail_mv):
        330 to 487 mV after every sleep in the rewake sweep, and 325 mV at ss_hot, 2.40 GHz from a
        long sleep, where a probe run of cd96ac2 read 28 mV at that instant. Bias bench at every

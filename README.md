@@ -28,7 +28,7 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 1b30814 on 2026-12-21, which runs
+Every figure below comes from the clean-clone `.ci/run` of commit 9f75838 on 2026-12-21, which runs
 `signoff run` on both configurations. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
@@ -39,69 +39,80 @@ SIGNOFF PASS.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 49.3 dB | tt, 2.48 GHz | extracted |
-| main | at least 30 dB | 45.7 dB | ss_hot, 2.48 GHz | extracted |
-| isrr, image rejection at the outputs | at least 30 dB | 40.4 dB | ff_hot, 2.48 GHz | extracted |
-| isrr_mismatch, 20 seeds | at least 26 dB | 43.4 dB (43.4 to 45.1) | tt, 2.44 GHz | extracted |
+| main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 50.1 dB | tt, 2.48 GHz | extracted |
+| main | at least 30 dB | 46.4 dB | ss_hot, 2.48 GHz | extracted |
+| isrr, image rejection at the outputs | at least 30 dB | 40.5 dB | ff_hot, 2.48 GHz | extracted |
+| isrr_mismatch, 20 seeds | at least 26 dB | 43.2 dB (43.2 to 44.9) | tt, 2.44 GHz | extracted |
 | isrr_40, stretch | at least 40 dB | 42.9 dB, met | tt, 2.48 GHz | extracted |
 | tone, 3f/4 on each pin | at least 250 mV | 930 mV | ss_cold, 2.48 GHz | extracted |
-| wake, EN to within 1 dB | at most 40 ns | 16.3 ns | ss_hot, 2.48 GHz | extracted |
-| wake_isrr, 20 ns after wake | at least 30 dB | 31.6 dB | ss_hot, 2.40 GHz | extracted |
+| wake, EN to within 1 dB | at most 40 ns | 14.5 ns | ss_hot, 2.48 GHz | extracted |
+| wake_isrr, 20 ns after wake | at least 30 dB | 33.2 dB | ss_hot, 2.40 GHz | extracted |
 | idd, 1.8 V and 27 C | at most 24 mA | 19.5 mA | ff process, 2.48 GHz | extracted |
-| pd, after running | at most 10 uA | 2.43 uA | ff_hot | extracted |
+| pd, after running | at most 10 uA | 5.50 uA | ff_hot | extracted |
 | kick_small, 50 mV kick | at most 10 mV | 0.0004 mV | tt, code 0 | extracted |
 | kick_large, 1.2 V kick | at most 10 mV | 0.001 mV | ss_hot, code 7 | extracted |
 | loop_pm, buffer self-bias | at least 45 deg | 88.5 deg | tt | schematic |
 | startup, supply ramp | at least 250 mV | 931 mV | ss_hot | extracted |
-| model_agree, model against gen on rejection | at most 3 dB | 1.66 dB | tt, 2.44 GHz | model and extracted |
+| model_agree, model against gen on rejection | at most 3 dB | 1.75 dB | tt, 2.44 GHz | model and extracted |
 | pn_added, stretch, added phase noise at 1 MHz | 2.52 to 4.52 dB | 4.46 dB, met | tt | model, estimate from .noise |
 | logic_bench, testbench failures | 0 | 0 | RTL and netlist | Icarus |
 | logic_reset, unknown outputs after power-up | 0 | 0 | RTL and netlist | Icarus |
 | flow_slack_slow, 5 % derate | at least 0 ns | 0.19 ns | ss, -40 C, 1.60 V | routed block |
 | flow_slack_fast, 5 % derate | at least 0 ns | 0.25 ns | ff, 100 C, 1.95 V | routed block |
 | flow_violations | 0 | 0 | | routed block |
-| core_main, quadrature of the extracted core's tanks | at least 30 dB | 44.1 dB | ss_hot, 2.44 GHz | extracted |
+| core_main, quadrature of the extracted core's tanks | at least 30 dB | 44.5 dB | ss_hot, 2.44 GHz | extracted |
 
 Rows of our own:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| gm_headroom, least V_DS - V_dsat of the Gm devices (Gilbert bench) | at least 50 mV | 85.5 mV | ss_hot | schematic cell, LO through the core's network |
-| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.32 mS | ss_cold | extracted |
+| gm_headroom, least V_DS - V_dsat of the Gm devices (Gilbert bench) | at least 50 mV | 81.5 mV | ss_hot | schematic cell, LO through the core's network |
+| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.31 mS | ss_cold | extracted |
 | load_single_branch | 1 | 1 | every corner | extracted |
-| quad_headroom | at least 0 mV | 38 mV | ss_cold, 2.44 GHz | extracted |
-| tank_swing, band centre | at least 500 mV | 285 mV, missed (490 mV at tt) | ss_hot | extracted |
-| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.12 dB | ss_hot, 2.44 GHz | extracted |
-| model_q, loaded Q at the model's swing | at least 9 | 10.17 | tt | model |
-| core_drift, the core bench's tank drift | at most 0.2 dB | 0.086 dB | ss_cold, 2.48 GHz | extracted |
+| quad_headroom | at least 0 mV | 45 mV | ss_cold, 2.44 GHz | extracted |
+| tank_swing, band centre | at least 500 mV | 278 mV, missed (483 mV at tt) | ss_hot | extracted |
+| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.10 dB | ss_hot, 2.44 GHz | extracted |
+| rewake_wake, second wake after a 20 ns sleep | at most 40 ns | 12.6 ns | ss_hot, 2.44 GHz | extracted |
+| rewake_wake_isrr, 20 ns after the second wake | at least 30 dB | 34.8 dB | ss_hot, 2.44 GHz | extracted |
+| model_q, loaded Q at the model's swing | at least 9 | 10.16 | tt | model |
+| core_drift, the core bench's tank drift | at most 0.2 dB | 0.087 dB | ss_cold, 2.44 GHz | extracted |
 
-Against the aims of this design step, isrr and main are at least 40.4 dB at every corner and band
-point. wake_isrr holds 33 dB at ss_cold and at tt above 2.40 GHz, but not at ff_hot and ss_hot
-(31.6 to 33.0 dB across the band) or at tt, 2.40 GHz (31.9 dB). isrr_40 has 2.9 dB of margin at
-tt, 0.1 dB short of 3 dB. These stand in the pending list as aims.
+Against the aims of the wake work, wake_isrr is at least 33.2 dB at every locked corner and band
+point, and the generator wakes within 14.5 ns. After 50 ns of running and a sleep of 1 to 100 ns
+it wakes within 4.9 to 13.5 ns with at least 34.8 dB of rejection after it, and with the LO
+started before EN, at EN or 5 ns after it, within 7.8 ns with at least 32.5 dB (`make wake-table`
+at 27d1652, `doc/wake.md`). The 33 dB aim is missed at one crossing, ff, 85 C, 1.98 V, at 32.6
+and 32.9 dB (`make gen-crossings` at 27d1652), where the load's settling sets it. isrr_40 has
+2.9 dB of margin at tt, 0.1 dB short of 3 dB. These stand in the pending list as aims.
+
+The wake path's changes cost two figures. The LO settle switches load the quad gates while
+running, and the settled tank at tt, band centre, falls from 502.5 to 494.7 mV (gen for 250 ns,
+cd96ac2 against 6224b25), so our tank_swing row moves further from 500 mV. With the Gm gates
+parked high the Gm tails leak in sleep, and pd reads 5.50 uA at ff_hot against 2.42 uA with VGM
+at VSS (the pd bench's run with only that change, 9f75838), still within 10 uA.
 
 In gen's final window the pins swing from about -0.05 V to 0.06 or 0.07 V above VDD with a duty cycle of
 48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz and tt at band centre in the records of
 00584cf, and ff_hot at 2.40 GHz with its new code in those of 1b30814, -0.04 to 2.04 V and 51.5 %),
 so every output figure comes from buffers that limit.
 
-gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 452,
-247, 243 and 663 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench reads
-482, 266, 263 and 702 mV with the same LO network, 20 to 40 mV above gen, and the devices' own
-V_dsat there is 147, 129, 181 and 160 mV, so gen's margin at ss_hot is about 62 mV.
+gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 445,
+238, 240 and 656 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench's own row
+reads 81.5 mV of V_DS - V_dsat at ss_hot with the same LO network, 4 mV less than before, as the
+switch that opens VGM's replica in sleep lifts VGM by 10 mV.
 
 The core bench reads the tanks' quadrature as gen does. core_main against gen's `quad_tank_db`,
 2.40 / 2.44 / 2.48 GHz, in dB:
 
 | corner | core_main | gen's quad_tank_db | largest difference |
 |---|---|---|---|
-| tt | 48.45 / 47.73 / 47.11 | 48.28 / 47.69 / 47.05 | 0.17 |
-| ss_cold | 46.41 / 46.13 / 45.00 | 47.04 / 46.55 / 45.10 | 0.63 |
-| ss_hot | 44.08 / 44.06 / 44.14 | 44.17 / 44.06 / 44.26 | 0.12 |
-| ff_hot | 49.33 / 48.99 / 48.67 | 49.28 / 48.97 / 48.65 | 0.05 |
+| tt | 48.78 / 48.10 / 47.47 | 48.57 / 48.05 / 47.42 | 0.21 |
+| ss_cold | 46.61 / 46.40 / 45.29 | 47.25 / 46.88 / 45.43 | 0.64 |
+| ss_hot | 44.54 / 44.52 / 44.60 | 44.61 / 44.53 / 44.72 | 0.12 |
+| ff_hot | 49.59 / 49.29 / 48.98 | 49.53 / 49.25 / 48.95 | 0.06 |
 
 They agree within 0.5 dB everywhere but at ss_cold and 2.40 GHz, where the core bench reads
-0.63 dB low. The core bench starts with EN high and records 80 ns at ss and 60 ns at tt and ff,
+0.64 dB low. The core bench starts with EN high and records 80 ns at ss and 60 ns at tt and ff,
 while gen wakes at 2 ns and records 120 and 100 ns, and at ss_cold gen's own quadrature still
 moves by about 1 dB between 100 and 120 ns at 2.40 GHz.
 
@@ -130,7 +141,17 @@ divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 
 The buffer bench folds 5f/4 onto f/4 at -38.9 to -40.4 dBc from a -32 dBc tone, and its pins
 reach both rails with a duty cycle of 48.9 to 51.4 % from a 550 mV tank and 49.8 to 53.0 % from a
-150 mV tank. The bias bench was not rerun at the locked corners on this design.
+150 mV tank.
+
+The bias bench (`make bench-bias`, 27d1652, schematic) wakes the block from a long sleep, after
+sleeps of 1 to 6 ns and with IBIAS 5 and 10 ns late, with the Gm gates' caps driven from VDD in
+sleep and the divider's running level after it and the present PNR pair on VBP. From a long sleep
+NB_DIV and NB_GC reach 1 % in 6.7 to 13.5 ns, VGM and the Gm gates in 7.2 to 29.8 ns, VBP in 31 to
+51 ns and the PNR gates in 37 to 61 ns. The wake pulse lasts 2.2 to 4.6 ns and the LO settle window
+10.0 to 19.6 ns, the same after sleeps of 2 ns and more and up to 4.5 ns shorter after a 1 ns
+sleep, which leaves the window's slower timer part-charged. After a short sleep every line comes up as fast or
+faster at tt and ff_hot. At ss the NB lines take up to 0.6 ns longer and VGM up to 6.8 ns longer
+(13.9 against 7.2 ns at ss_hot), which the pending list holds.
 
 `make crossings` at 9815290 ran every block bench once at the eight crossings of the ranges (on the
 schematic netlists) and every one meets its criterion (`doc/crossings.md`). The large kick at
@@ -163,8 +184,9 @@ Q / (1 - epsilon / 2), since it meets the load's incremental conductance average
 cycle (`doc/notes/model-line-quality.md`). `catsy/fit.py` takes its parameters from the divider,
 Gilbert, switching, tune, load and buffer benches, and `catsy/model_bench.py` is the signoff bench
 that runs them, fits the model, runs gen once and compares. At tt, band centre, the model gives
-45.9 dB of output rejection against gen's 44.3 dB (model_agree, 1.66 dB against at most 3 dB),
-48.7 dB at the tank against 48.9 dB, a tank of 449 mV against 490 mV and a loaded Q of 10.2. The
+46.3 dB of output rejection against gen's 44.5 dB (model_agree, 1.75 dB against at most 3 dB),
+48.7 dB at the tank against 48.6 dB, a tank of 442 mV against 483 mV and a loaded Q of 10.2
+(clean-clone CI of 9f75838). The
 phase-noise estimate (`catsy/noise.py`) comes from `.noise` at rest and is labelled as such. The
 code sweeps (`make model-codes`) are recorded in the datasheet with a table of the model beside
 the transistors at every corner and band point: within 3 dB at tt and at ss_cold from 2.42 GHz
@@ -178,15 +200,15 @@ Two commands do everything on a fresh machine with the tools below:
     make gen      # builds the core, runs the whole generator once at tt, band centre, and prints its figures
     make test     # builds everything, runs the unit tests and signoff, prints the pending list
 
-`make gen` takes under two CPU minutes on a fresh clone (85 s for f86a182, the build included). It
+`make gen` takes about one CPU minute on a fresh clone (57 s for 9f75838, the build included). It
 runs one gen at the corner's own supply and temperature, so that the idd row's 1.8 V, 27 C point
 falls on the same run, and leaves its run in `build/gen/CORNER/`. Another corner or band point is
 chosen with `CORNER` and `FVCO`, for example `make gen CORNER=ss_cold FVCO=3.30667e9`. signoff
 judges every row that the run carries and `make gen` ends with its status, so it stops with an error
-where a row misses at that point: at tt, band centre, our own row tank_swing (490.3 mV against 500
-mV in the 100 ns record, 502.5 mV once settled at 250 ns), which stands in the pending list, and
-`make gen` on a fresh clone of f86a182 prints every figure of that run (isrr 44.27 dB, quadrature
-50.66 dB, tone 1078 mV, wake 5.84 ns, wake_isrr 33.39 dB, idd 19.26 mA) and then exits with status
+where a row misses at that point: at tt, band centre, our own row tank_swing (482.9 mV against 500
+mV in the 100 ns record, 494.7 mV once settled at 250 ns), which stands in the pending list, and
+`make gen` on a fresh clone of 9f75838 prints every figure of that run (isrr 44.52 dB, quadrature
+51.53 dB, tone 1078 mV, wake 5.53 ns, wake_isrr 35.98 dB, idd 19.28 mA) and then exits with status
 2. `make test` is what CI runs. Block benches run one at a time through signoff, for example `make
 bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that
 simulates the core builds the control netlist, the core's layout and its merged extraction first.
@@ -199,6 +221,7 @@ simulates the core builds the control netlist, the core's layout and its merged 
 | `make gen-long` | gen for 250 ns at every corner and band point |
 | `make gen-epsilon` | gen with the drive stepped by plus and minus 1 dB at each corner |
 | `make gen-crossings` | gen at the eight crossings of the ranges and both band edges, 120 ns each (`doc/gen-crossings.md`) |
+| `make wake-table` | the rewake bench after sleeps of 1 to 100 ns at every corner, and gen with the LO started before, at and after EN (`doc/wake.md`) |
 | `make tolerances` | gen at ss_cold, both band edges, with the LO's duty, offset and common mode moved, with the tank inductors coupled, and over 20 mismatch samples (`doc/tolerances.md`) |
 | `make crossings` | every block bench at the eight crossings of the ranges (`doc/crossings.md`) |
 | `make datasheet-runs`, `make datasheet-plots` | gen at five band points and tune at each corner, then the datasheet's plots |
@@ -242,14 +265,15 @@ the extracted tank capacitance.
 
 ![catsy_core](doc/catsy_core.png)
 
-Five faults are planted, each a patch under `tests/faults/` that signoff applies to a copy:
+Six faults are planted, each a patch under `tests/faults/` that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
-| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 496.2 uA at ff_hot |
-| replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: 4.52 at tt |
+| replica_switch_polarity | the load replica's PMOS sleep switch driven by ENA, so it conducts in sleep | pd: 499.3 uA at ff_hot |
+| replica_overdrive_decimal | the replica's 100 ohm overdrive resistor drawn 41.5 um long, 1 kOhm | model_q: 4.51 at tt |
 | gm_replica_resistor_length | the Gm replica's tail resistor drawn 19 um long, twice its 9.5 um | gm_headroom: -58 mV at ss_hot (2 of 4 corners outside) |
-| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 10.8 to 18.3 dB, all 12 points |
+| wake_rearm_enable | the wake pulse's re-arm switch driven by ENB, so the pulse never ends and a short sleep leaves its timer part-charged | gm_headroom: -104 to -60 mV, every corner |
+| q_tank_line_overrun | the Q half's tank lines run 150 um past their ports, about 28 fF more on each Q tank node | core_main: 10.7 to 18.3 dB, all 12 points |
 | ctrl_code_bit_order | CODE0 and CODE2 swapped on their way to the cap switches | logic_bench: 9280 failures |
 
 The catches are from the clean-clone run above.
@@ -267,17 +291,21 @@ The catches are from the clean-clone run above.
 | `catsy/` | the rejection extractor, the benches' post scripts, the model, its fit and its bench, the phase-noise estimate, and the logic and flow benches |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, kept out of CI |
-| `doc/` | the datasheet and its plots, the design review table, the layout note, the crossing, gen crossing and tolerance tables, the notes on each design failure and the core's picture |
+| `doc/` | the datasheet and its plots, the design review table, the layout note, the crossing, gen crossing, wake and tolerance tables, the notes on each design failure and the core's picture |
 | `tests/` | unit tests; `tests/cases/` holds the inputs they write themselves; `tests/faults/` the planted faults |
 
 ## Run time
 
-The clean-clone `.ci/run` of commit f86a182 used 111 CPU minutes (6,600 s user and 81 s system,
-`/usr/bin/time` on `.ci/run`) and took 18 minutes of wall time on 8 cores, alone on the machine,
-with a copy of the shared folder beside the clone as CI has it. It gave the figures above, as did
-the run of 1b30814 (114 CPU minutes, 19 minutes). A clean-clone run of d48e8d8, the
-design before the code table's step for fast transistors, used 107 CPU minutes in 18 minutes. Both
-are within the 200 CPU minutes that let a machine with two cores finish within CI's 120 minutes.
+The clean-clone `.ci/run` of commit 9f75838 used 64 CPU minutes (3,798 s user and 52 s system,
+`/usr/bin/time` on `.ci/run`) and took 10:47 of wall time on 8 cores, with a copy of the shared
+folder beside the clone as CI has it and a `make gen` in another clone beside it for its first minute. It
+ran every run that the run of f86a182 did (36 gen, 32 kick, the model bench and the rest) and two
+rewake runs more, and gave the figures above. The run of f86a182 used 111 CPU minutes in 18
+minutes on this host, alone on the machine; we did not find what made the difference. An earlier
+clean-clone run of 6224b25, the same circuit, used 76 CPU minutes in 13 minutes and ended SIGNOFF
+FAIL, because two fault patches no longer applied to the changed bias cell, which 9f75838 mended.
+Both are within the 200 CPU minutes that let a machine with two cores finish within CI's 120
+minutes.
 
 The same runs took 239 and 246 CPU minutes (clean-clone runs of 00584cf and 1527240) on the host of
 the previous landing, where a gen run took about 3.6 CPU minutes. Here one gen at tt, band centre,
@@ -299,7 +327,8 @@ and each change was held against a finer run (`doc/notes/gen-time-step.md`,
 - kick runs trapezoidal at 20 ps, start at 12 ps and the load bench at 6 ps, each with KLU, and
   the core bench records 60 ns at tt and ff.
 
-The run folders of the clean-clone run of 1b30814 give these times, each run on one core:
+The run folders of the clean-clone run of 1b30814 give these times, each run on one core (the
+rewake rows of 9f75838 add two runs of about 190 ns at ss):
 
 | bench | runs | minutes |
 |---|---|---|

@@ -25,3 +25,10 @@ At L = 0.5 the body effect, with the source near 1.2 V, left the switch too weak
 ran in triode. With its body on VGM the switch costs 10 mV of VGM and no sleep current. The
 narrow park switch moves VGM little during a short sleep, so the gates need no more time after
 a 1 ns sleep than after a long one at tt and ff_hot.
+
+Parking the gates high has a price in sleep. With the Gm devices on, their sources sit near
+VDD - V_T and the 1600 um of Gm tails, their gates at VSS, leak across that voltage. The pd bench
+at ff_hot reads 5.50 uA against 2.42 uA with VGM clamped to VSS, the one change between two runs
+on 9f75838's netlist. A source follower from VDD, which parks VGM one V_GS lower, gave 3.43 uA
+in the same bench; we kept VDD, because the follower's V_GS grows at ss, where the gates need to
+start highest, and we did not simulate its wake. The pd row's 10 uA still holds.
