@@ -32,3 +32,10 @@ at ff_hot reads 5.50 uA against 2.42 uA with VGM clamped to VSS, the one change 
 on 9f75838's netlist. A source follower from VDD, which parks VGM one V_GS lower, gave 3.43 uA
 in the same bench; we kept VDD, because the follower's V_GS grows at ss, where the gates need to
 start highest, and we did not simulate its wake. The pd row's 10 uA still holds.
+
+After a sleep of 1 to 6 ns VGM comes up more slowly than from a long sleep at ss: 13.9 against
+7.2 ns at ss_hot and 19.8 against 17.7 ns at ss_cold to 1 % (bias bench, 27d1652). The divider's
+outputs rise by 0.5 V in the sleep and fall again at the wake, and the Gm gates carry both steps
+into VGM through their 5 kOhm. The 2 um park switch gave the same 13.9 against 7.2 ns at ss_hot,
+so the park switch's strength does not set it. gen after those sleeps wakes faster and with more
+rejection than from a long sleep (doc/wake.md), and the pending list holds the line's time.
