@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, the first cut once and the landed design once.
-Reviewers worked concrete cases through it by hand and reported only faults that they could
+The plan was reviewed twice before and during the first cut, the first cut once, the landed design
+once and the cold-margin landing once.
+Reviewers worked concrete cases through it and reported only faults that they could
 show. These tables keep each finding, its fix or the reason for none, and the bench or run that
 now covers it. Figures are from the generator with its core drawn and extracted unless a row
 says otherwise; the README lists the runs.

@@ -138,3 +138,54 @@ def test_run_without_a_log_fails(tmp_path):
     (tmp_path / "spec" / "gen_coupled" / "ss_cold_coupling_0.003").mkdir(parents=True)
     with pytest.raises(gen_runs.CaseError):
         gen_runs.single_run(tmp_path, "gen_coupled")
+
+
+# WAKE TABLE
+
+wake_table = load("wake_table")
+WAKE_ARGS = ["tt ss_hot", "1 20", "tt", "gen at_en"]
+
+
+def wake_runs(folder, case="woken.txt", skip=None):
+    for sleep in WAKE_ARGS[1].split():
+        for corner in WAKE_ARGS[0].split():
+            name = f"rewake-{corner}-{sleep}"
+            if name != skip:
+                place(folder / name, "rewake", f"{corner}_run", case)
+    for start in WAKE_ARGS[3].split():
+        name = f"lo-tt-{start}"
+        if name != skip:
+            place(folder / name, "gen", "tt_run", case)
+
+
+def test_wake_table_judges_the_rows_and_the_aims(tmp_path):
+    runs = tmp_path / "runs"
+    wake_runs(runs)
+    output = tmp_path / "wake.md"
+    assert wake_table.main(["x", str(runs), str(output)] + WAKE_ARGS) == 0
+    lines = [line for line in output.read_text().splitlines() if line.startswith("| 20 | ss_hot |")]
+    assert lines == ["| 20 | ss_hot | 12.6 met | 31.5 met | 12.6 met | 31.5 missed | 0.4483 | 342.4 | 41.04 | 933.6 "
+                     "| 0.09246 |"]
+    assert "| starting at EN | tt | 12.6 met |" in output.read_text()
+
+
+def test_wake_table_missing_run_fails(tmp_path):
+    runs = tmp_path / "runs"
+    wake_runs(runs, skip="rewake-tt-1")
+    output = tmp_path / "wake.md"
+    assert wake_table.main(["x", str(runs), str(output)] + WAKE_ARGS) == 1
+    assert "| 1 | tt | no figure |" in output.read_text()
+
+
+def test_wake_table_missing_figure_fails(tmp_path):
+    runs = tmp_path / "runs"
+    wake_runs(runs, case="settled.txt")
+    output = tmp_path / "wake.md"
+    assert wake_table.main(["x", str(runs), str(output)] + WAKE_ARGS) == 1
+    assert "printed no quad_gate_offset_mv" in output.read_text()
+
+
+def test_wake_table_refuses_an_unknown_lo_start(tmp_path):
+    runs = tmp_path / "runs"
+    wake_runs(runs)
+    assert wake_table.main(["x", str(runs), str(tmp_path / "wake.md")] + WAKE_ARGS[:3] + ["early"]) == 1
