@@ -296,16 +296,17 @@ The catches are from the clean-clone run above.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 9f75838 used 64 CPU minutes (3,798 s user and 52 s system,
-`/usr/bin/time` on `.ci/run`) and took 10:47 of wall time on 8 cores, with a copy of the shared
-folder beside the clone as CI has it and a `make gen` in another clone beside it for its first minute. It
-ran every run that the run of f86a182 did (36 gen, 32 kick, the model bench and the rest) and two
-rewake runs more, and gave the figures above. The run of f86a182 used 111 CPU minutes in 18
-minutes on this host, alone on the machine; we did not find what made the difference. An earlier
-clean-clone run of 6224b25, the same circuit, used 76 CPU minutes in 13 minutes and ended SIGNOFF
-FAIL, because two fault patches no longer applied to the changed bias cell, which 9f75838 mended.
-Both are within the 200 CPU minutes that let a machine with two cores finish within CI's 120
-minutes.
+The clean-clone `.ci/run` of commit b9e6ad9 used 70 CPU minutes (4,168 s user and 59 s system,
+`/usr/bin/time` on `.ci/run`) and took 11:48 of wall time on 8 cores, with a copy of the shared
+folder beside the clone as CI has it. It exited 0 with the same verdicts and the same figures as
+the run of 9f75838 above, which used 64 CPU minutes in 10:47 with a `make gen` in another clone
+beside it for its first minute. b9e6ad9 adds the wake table's tests and the review table's
+introduction to 9f75838. Both ran every run that the run of f86a182 did (36 gen, 32 kick, the
+model bench and the rest) and two rewake runs more. The run of f86a182 used 111 CPU minutes in 18
+minutes on this host; we did not find what made the difference. An earlier clean-clone run of
+6224b25, the same circuit, used 76 CPU minutes in 13 minutes and ended SIGNOFF FAIL, because two
+fault patches no longer applied to the changed bias cell, which 9f75838 mended. All are within
+the 200 CPU minutes that let a machine with two cores finish within CI's 120 minutes.
 
 The same runs took 239 and 246 CPU minutes (clean-clone runs of 00584cf and 1527240) on the host of
 the previous landing, where a gen run took about 3.6 CPU minutes. Here one gen at tt, band centre,
