@@ -8,8 +8,9 @@ Catsy whole generator from EN to a settled LO
 
 * RECORD LENGTH BY PROCESS, FROM EN
 * At ss the bias line VBP settles with a time constant near 40 ns, and the tank meets the drift row
-* only near the end of 118 ns after EN. At tt and ff 98 ns after EN suffice: against 120 ns runs,
-* every figure agrees within 0.05 dB, except the tank swing at tt (0.17 dB low, drift 0.12 dB).
+* only near the end of 118 ns after EN. At tt and ff the record ends 98 ns after EN: at tt, band
+* centre, a 250 ns run reads the tank 0.21 dB and the output rejection 0.21 dB higher, with a
+* drift of 0.09 dB at 98 ns.
 .param tstop={ten + (proc < -0.5 ? 118e-9 : 98e-9)}
 
 * SUPPLY THROUGH 1 OHM

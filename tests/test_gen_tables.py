@@ -169,20 +169,14 @@ def test_wake_table_judges_the_rows_and_the_aims(tmp_path):
     assert "| starting at EN | tt | 12.6 met |" in output.read_text()
 
 
-def test_wake_table_missing_run_fails(tmp_path):
+@pytest.mark.parametrize("change, message", [({"skip": "rewake-tt-1"}, "| 1 | tt | no figure |"),
+                                             ({"case": "settled.txt"}, "printed no quad_gate_offset_mv")])
+def test_wake_table_missing_run_or_figure_fails(tmp_path, change, message):
     runs = tmp_path / "runs"
-    wake_runs(runs, skip="rewake-tt-1")
+    wake_runs(runs, **change)
     output = tmp_path / "wake.md"
     assert wake_table.main(["x", str(runs), str(output)] + WAKE_ARGS) == 1
-    assert "| 1 | tt | no figure |" in output.read_text()
-
-
-def test_wake_table_missing_figure_fails(tmp_path):
-    runs = tmp_path / "runs"
-    wake_runs(runs, case="settled.txt")
-    output = tmp_path / "wake.md"
-    assert wake_table.main(["x", str(runs), str(output)] + WAKE_ARGS) == 1
-    assert "printed no quad_gate_offset_mv" in output.read_text()
+    assert message in output.read_text()
 
 
 def test_wake_table_refuses_an_unknown_lo_start(tmp_path):
