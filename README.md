@@ -207,7 +207,7 @@ chosen with `CORNER` and `FVCO`, for example `make gen CORNER=ss_cold FVCO=3.306
 judges every row that the run carries and `make gen` ends with its status, so it stops with an error
 where a row misses at that point: at tt, band centre, our own row tank_swing (482.9 mV against 500
 mV in the 100 ns record, 494.7 mV once settled at 250 ns), which stands in the pending list, and
-`make gen` on a fresh clone of 9f75838 prints every figure of that run (isrr 44.52 dB, quadrature
+`make gen` on a fresh clone of 9f75838, and again of 5b34e38, prints every figure of that run (isrr 44.52 dB, quadrature
 51.53 dB, tone 1078 mV, wake 5.53 ns, wake_isrr 35.98 dB, idd 19.28 mA) and then exits with status
 2. `make test` is what CI runs. Block benches run one at a time through signoff, for example `make
 bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that
@@ -296,12 +296,13 @@ The catches are from the clean-clone run above.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit b9e6ad9 used 70 CPU minutes (4,168 s user and 59 s system,
-`/usr/bin/time` on `.ci/run`) and took 11:48 of wall time on 8 cores, with a copy of the shared
-folder beside the clone as CI has it. It exited 0 with the same verdicts and the same figures as
-the run of 9f75838 above, which used 64 CPU minutes in 10:47 with a `make gen` in another clone
-beside it for its first minute. b9e6ad9 adds the wake table's tests and the review table's
-introduction to 9f75838. Both ran every run that the run of f86a182 did (36 gen, 32 kick, the
+The clean-clone `.ci/run` of commit 5b34e38 used 69 CPU minutes (4,092 s user and 60 s system,
+`/usr/bin/time` on `.ci/run`) and took 11:39 of wall time on 8 cores, with a copy of the shared
+folder beside the clone as CI has it, after a `make gen` in the same clone (exit status 2 on
+tank_swing, 64 s of CPU, the figures given under Using it). It exited 0 with the same verdicts and
+the same figures as the run of 9f75838 above, which used 64 CPU minutes in 10:47 with a `make gen`
+in another clone beside it for its first minute, and as the run of b9e6ad9 (70 CPU minutes,
+11:48). The commits after 9f75838 change tests, comments and documents only. Both ran every run that the run of f86a182 did (36 gen, 32 kick, the
 model bench and the rest) and two rewake runs more. The run of f86a182 used 111 CPU minutes in 18
 minutes on this host; we did not find what made the difference. An earlier clean-clone run of
 6224b25, the same circuit, used 76 CPU minutes in 13 minutes and ended SIGNOFF FAIL, because two
