@@ -337,3 +337,44 @@ datasheet-plots:
 
 clean:
 	rm -rf build
+
+# PNR LOADS COMPARED
+# The loads bench at every locked corner, and gen on the schematic core with each load at every
+# locked corner and band point, each at the corner's own supply and temperature. gen runs in a copy
+# of the tree per load (build/load-compare/tree-LOAD), whose gen probes the schematic's hierarchy and
+# whose core holds catsy_pnr4 for the four-device load. Three runs at a time, each on one core. The
+# table lands in doc/load-compare.md; a run that fails still writes its status.
+LOAD_COMPARE_CORNERS := tt ss_cold ss_hot ff_hot
+LOAD_COMPARE_FVCO := 3.2e9 3.25333e9 3.30667e9
+LOAD_COMPARE_RUNS = $(foreach corner,$(LOAD_COMPARE_CORNERS),build/load-compare/loads-$(corner).status) \
+	$(foreach load,present four,$(foreach corner,$(LOAD_COMPARE_CORNERS),$(foreach fvco,$(LOAD_COMPARE_FVCO),\
+	build/load-compare/gen-$(load)-$(corner)-$(fvco).status)))
+
+.PHONY: load-compare load-compare-runs
+
+load-compare: build/ctrl/catsy_ctrl.spice
+	rm -rf build/load-compare
+	mkdir -p build/load-compare
+	{ git describe --always --dirty; date -u '+%Y-%m-%d %H:%M UTC'; } > build/load-compare/commit
+	$(PYTHON) scripts/load_compare.py tree . build/load-compare/tree-present present
+	$(PYTHON) scripts/load_compare.py tree . build/load-compare/tree-four four
+	$(MAKE) --no-print-directory -j3 load-compare-runs
+	$(PYTHON) scripts/load_compare.py table build/load-compare doc/load-compare.md
+
+load-compare-runs: $(LOAD_COMPARE_RUNS)
+
+build/load-compare/loads-%.status:
+	@start=$$(date +%s); echo "loads at $*"; \
+	$(SIGNOFF) sim signoff/catsy.toml loads --corner $* --samples 0 -j 1 --out build/load-compare/loads-$* \
+		> build/load-compare/loads-$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $@
+
+# A case's name is gen-LOAD-CORNER-FVCO.
+build/load-compare/gen-%.status:
+	@load=$(word 1,$(subst -, ,$*)); corner=$(word 2,$(subst -, ,$*)); fvco=$(word 3,$(subst -, ,$*)); \
+	start=$$(date +%s); echo "gen with the $$load load at $$corner, fvco $$fvco"; \
+	at=$$($(CORNER_AT) signoff/catsy.limits.toml $$corner) && \
+	cd build/load-compare/tree-$$load && \
+	$(SIGNOFF) sim signoff/catsy.toml gen --schematic --corner $$corner --samples 0 --at fvco=$$fvco $$at -j 1 \
+		--out $(CURDIR)/build/load-compare/gen-$* > $(CURDIR)/build/load-compare/gen-$*.log 2>&1; \
+	status=$$?; echo "exit $$status seconds $$(( $$(date +%s) - start ))" > $(CURDIR)/build/load-compare/gen-$*.status
