@@ -6,7 +6,9 @@ the VCO frequency. A CML divider turns the f/2 input into f/4, two single-sideba
 Gilbert cells add f/2 and f/4, and LC tanks select the sum at 3f/4. Each tank's loss is partly
 cancelled by a cross-coupled PMOS pair whose gates are biased into triode, the passive negative
 resistance (PNR) load of "A Quadrature Single Side-Band Mixer with Passive Negative Resistance in
-Software-Defined Frequency Synthesizer" (Liu, Hu and Zhang, 2018). Four self-biased buffers, each
+Software-Defined Frequency Synthesizer" (Liu, Hu and Zhang, 2018). The pair's bias comes from a
+half-scale replica of one side of the load, whose current falls with temperature through a metal-1
+resistor, so the pair's strength follows the inductor's loss. Four self-biased buffers, each
 taking both sides of its tank, drive the outputs rail to rail. The image of the mixers falls at f/4, which is the divider's own
 frequency, so the tanks' selectivity and the buffers' folding of 5f/4 onto f/4 set the image
 rejection. There is no I/Q trim.
@@ -71,37 +73,38 @@ Sequencing
   tied high.
 - IBIAS should be switched on with EN and off in sleep; with IBIAS on in sleep the sleep current
   grows by 50 uA. It may come up to 10 ns after EN. With IBIAS 5 ns late the outputs are within
-  1 dB of their final level 10.0 ns (ss_cold) and 14.1 ns (ss_hot) after EN at 2.40 GHz, and
-  with it 10 ns late 18.4 and 20.3 ns, with every row of the specification held and at least
-  33.5 dB of rejection over the 20 ns that follow (gen with ``--at ibias_at`` on the circuit of 27d1652).
+  1 dB of their final level 7.5 ns (ss_cold) and 8.1 ns (ss_hot) after EN at 2.40 GHz, and with
+  it 10 ns late 7.5 and 18.4 ns, with every row of the specification held and at least 39.0 dB of
+  rejection over the 20 ns that follow (gen with ``--at ibias_at`` on 63c51d9).
 - The LO may run through sleep, start before EN or start with it. Running from 38 ns before EN,
   starting 2 ns before it or starting at EN gives the same wake at tt, ff_hot and the fast
-  crossings at 1.98 V, within 0.7 ns and 0.3 dB of rejection. Started 5 ns after EN, the outputs
-  come up to 2.2 ns later and every row still holds (``make wake-table`` at 27d1652,
+  crossings at 1.98 V, within 0.4 ns and 0.5 dB of rejection. Started 5 ns after EN, the outputs
+  come up to 1.6 ns later and every row still holds (``make wake-table`` at 63c51d9,
   doc/wake.md).
 - EN rising wakes the generator. A 2.2 to 4.6 ns pulse pulls every bias line up, and for the
   first 10 to 20 ns the LO settle switches, 3 um PMOS beside the quad gates' 5 kOhm bias
   resistors, let the coupling caps lose whatever the idle LO left on them. From a long sleep the
-  outputs are within 1 dB of their final level 4.8 to 14.5 ns after EN, with at least 33.2 dB of
-  image rejection over the 20 ns that follow (clean-clone CI of 9f75838, every corner and band
+  outputs are within 1 dB of their final level 4.8 to 8.2 ns after EN, with at least 36.6 dB of
+  image rejection over the 20 ns that follow (signoff run of 63c51d9, every corner and band
   point).
 - EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
   bias at VSS, so the tanks cannot ring in sleep. The wake pulse's timer is re-armed at once, so
   any sleep from 1 ns up is followed by a full wake. After 50 ns of running and a sleep of 1 to
-  100 ns the outputs are within 1 dB 4.9 to 13.5 ns after EN, with at least 34.8 dB of rejection
-  over the 20 ns that follow (``make wake-table`` at 27d1652, doc/wake.md). In sleep VGM is
-  parked at VDD, so the Gm tails leak. The sleep current is 5.50 uA at ff, 1.98 V and 85 C
-  (clean-clone CI of 9f75838), of which about 3.1 uA is that leakage.
+  100 ns the outputs are within 1 dB 4.9 to 8.0 ns after EN, with at least 35.7 dB of rejection
+  over the 20 ns that follow (``make wake-table`` at 63c51d9, doc/wake.md). In sleep VGM is
+  parked at VDD, so the Gm tails leak. The sleep current is 6.96 uA at ff, 1.98 V and 85 C
+  (signoff run of 63c51d9), of which about 3.1 uA is that leakage. It was 5.50 uA before the
+  load replica went to half scale and gained its tracking mirror.
 - With EN high and no LO the outputs carry no tone. All four move together, swing between the
-  rails for about 40 ns after EN and then settle near 0.86 V at tt, with about 0.1 V of ripple
-  when the LO pins idle at their common mode and the divider free-runs near 2.6 GHz (gen at tt
-  with ``--at lo_start=1u``, on 27d1652). A receiver must not use them until the LO runs.
+  rails for about 40 ns after EN and then settle near 0.87 V at tt, with about 20 mV of ripple
+  when the LO pins idle at their common mode and the divider free-runs (gen at tt with
+  ``--at lo_start=1u``, on 63c51d9). A receiver must not use them until the LO runs.
 
 Sleep levels of the AC-coupled nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each AC-coupled node is parked in sleep so that it starts near its running level, or so that its
-recovery is part of the wake. Running levels are from the bias bench at 27d1652 (ss_cold to
+recovery is part of the wake. Running levels are from the bias bench at 63c51d9 (ss_cold to
 ff_hot).
 
 .. list-table::
@@ -126,9 +129,9 @@ ff_hot).
    * - PNR gates
      - 0.6 pF from the opposite tank side, 8 kOhm to VBP
      - VBP clamped to VSS, tank at VDD
-     - VBP 0.19 to 0.91 V, tank about 0.45 V below VDD
-     - the VBP replica (1 % in 31 to 51 ns, the PNR gates in 37 to 61 ns). The pair comes up
-       from deep triode, where it only adds loss, on purpose.
+     - VBP 0.18 to 0.89 V, tank about 0.45 V below VDD
+     - the half-scale VBP replica (1 % in 16 to 23 ns, the PNR gates in 25 to 34 ns, bias bench
+       at 63c51d9). The pair comes up from deep triode, where it only adds loss, on purpose.
    * - Buffer input gates
      - 53 fF from the tank, 38 kOhm from the opposite first-stage drain
      - VDD, drains pulled up
@@ -264,7 +267,7 @@ ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C), the band's edges and centre and, for ki
 The source column says whether the figure comes from the generator with the drawn core extracted,
 a schematic bench, the model or the logic's own tools.
 
-.. list-table:: Rows of the specification (clean-clone CI of commit 9f75838, 2026-12-21)
+.. list-table:: Rows of the specification (signoff run of commit 63c51d9, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -283,20 +286,20 @@ a schematic bench, the model or the logic's own tools.
    * - main
      - quadrature of the outputs at 3f/4
      - at least 30 dB
-     - 46.4 dB
-     - ss_hot, 2.48 GHz
+     - 47.0 dB
+     - ss_cold, 2.48 GHz
      - extracted
    * - isrr
      - image rejection at the outputs
      - at least 30 dB
-     - 40.5 dB
+     - 40.2 dB
      - ff_hot, 2.48 GHz
      - extracted
    * - isrr_mismatch
      - rejection on 20 mismatch seeds, tt
      - at least 26 dB
-     - 43.2 dB
-     - tt, 2.44 GHz, seed 1
+     - 43.8 dB
+     - tt, 2.44 GHz, seed 5
      - extracted
    * - isrr_40
      - stretch: rejection at tt
@@ -307,44 +310,44 @@ a schematic bench, the model or the logic's own tools.
    * - tone
      - 3f/4 on each output pin
      - at least 250 mV
-     - 930 mV
+     - 929 mV
      - ss_cold, 2.48 GHz
      - extracted
    * - wake
      - EN to within 1 dB of the final tone
      - at most 40 ns
-     - 14.5 ns
+     - 8.2 ns
      - ss_hot, 2.48 GHz
      - extracted
    * - wake_isrr
      - rejection over the 20 ns after the wake
      - at least 30 dB
-     - 33.2 dB
-     - ss_hot, 2.40 GHz
+     - 36.6 dB
+     - ff_hot, 2.40 GHz
      - extracted
    * - idd
      - supply current at 1.8 V, 27 C
      - at most 24 mA
-     - 19.5 mA
+     - 20.5 mA
      - ff process, 2.48 GHz
      - extracted
    * - pd
      - sleep current after running
      - at most 10 uA
-     - 5.50 uA
+     - 6.96 uA
      - ff_hot
      - extracted
    * - kick_small
      - residual of a 50 mV kick
      - at most 10 mV
-     - 0.0004 mV
-     - tt, code 0
+     - 0.0014 mV
+     - ss_cold, code 0
      - extracted
    * - kick_large
      - residual of a 1.2 V kick
      - at most 10 mV
-     - 0.001 mV
-     - ss_hot, code 7
+     - 0.004 mV
+     - ss_hot, code 0
      - extracted
    * - loop_pm
      - phase margin of the buffers' self-bias loops
@@ -356,12 +359,12 @@ a schematic bench, the model or the logic's own tools.
      - tone 100 ns after a supply ramp, EN tied high
      - at least 250 mV
      - 931 mV
-     - ss_hot
+     - ss_cold
      - extracted
    * - model_agree
      - model against gen on rejection
      - at most 3 dB
-     - 1.75 dB
+     - 2.04 dB
      - tt, 2.44 GHz
      - model and extracted
    * - pn_added
@@ -403,11 +406,11 @@ a schematic bench, the model or the logic's own tools.
    * - core_main
      - quadrature of the extracted core's tanks
      - at least 30 dB
-     - 44.5 dB
-     - ss_hot, 2.44 GHz
+     - 45.4 dB
+     - ss_cold, 2.48 GHz
      - extracted
 
-.. list-table:: Rows of our own (clean-clone CI of commit 9f75838, 2026-12-21)
+.. list-table:: Rows of our own (signoff run of commit 63c51d9, 2026-12-21)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -426,7 +429,7 @@ a schematic bench, the model or the logic's own tools.
    * - load_passive
      - least net conductance of a load up to 1.4 V
      - at least 0 mS
-     - 1.31 mS
+     - 1.38 mS
      - ss_cold
      - extracted
    * - load_single_branch
@@ -438,44 +441,44 @@ a schematic bench, the model or the logic's own tools.
    * - quad_headroom
      - least V_DS of a quad device
      - at least 0 mV
-     - 45 mV
+     - 33 mV
      - ss_cold, 2.44 GHz
      - extracted
    * - tank_swing
      - tank swing at band centre
      - at least 500 mV
-     - 278 mV, missed
-     - ss_hot
+     - 273 mV, missed
+     - ff_hot
      - extracted
    * - tank_drift
      - tank drift across gen's final window
      - at most 0.2 dB
-     - 0.10 dB
-     - ss_hot, 2.44 GHz
+     - 0.019 dB
+     - tt, 2.44 GHz
      - extracted
    * - rewake_wake
      - EN to within 1 dB at the second wake, after a 20 ns sleep
      - at most 40 ns
-     - 12.6 ns
+     - 8.0 ns
      - ss_hot, 2.44 GHz
      - extracted
    * - rewake_wake_isrr
      - rejection over the 20 ns after the second wake
      - at least 30 dB
-     - 34.8 dB
+     - 40.5 dB
      - ss_hot, 2.44 GHz
      - extracted
    * - model_q
      - loaded Q at the model's swing
      - at least 9
-     - 10.2
+     - 9.8
      - tt
      - model
    * - core_drift
      - tank drift across the core bench's final window
      - at most 0.2 dB
-     - 0.087 dB
-     - ss_cold, 2.44 GHz
+     - 0.052 dB
+     - ss_cold, 2.48 GHz
      - extracted
 
 Extracted means the generator with its core drawn and extracted and its other blocks as
@@ -556,8 +559,8 @@ The I tank and I output after EN at tt, band centre. The outputs limit, so they 
 of their final level 5.8 ns after EN, while the tank grows with the loaded tank's time constant
 and is still rising slowly at 80 ns, which is why the gen record runs to 100 ns at tt and 120 ns
 at ss. In the first 6 ns the outputs show a burst of 3f/4 as the bias lines and the buffers'
-self-bias come up. A receiver should use the LO only after the wake time, at most 14.5 ns at the
-signoff corners from a long sleep and 13.5 ns after any sleep from 1 to 100 ns.
+self-bias come up. A receiver should use the LO only after the wake time, at most 8.2 ns at the
+signoff corners from a long sleep and 8.0 ns after any sleep from 1 to 100 ns.
 
 .. image:: plot_spectrum_tt.png
    :width: 640
@@ -783,7 +786,7 @@ with a 5 % derate.
 The flow times EN and CODE against a virtual clock of 2.2 ns, that is 2 ns for the block and 0.1 ns
 for each port. The wake budget gives the enables 1 ns, but the kit's slow Liberty view is 1.5 to
 1.7 times slower than ngspice for a 16x driver into 1 pF, so no kit cell meets 1 ns in that view.
-The real delay is in every transistor run of the generator, whose wake is at most 14.5 ns against
+The real delay is in every transistor run of the generator, whose wake is at most 8.2 ns against
 40 ns.
 
 
@@ -812,29 +815,35 @@ Caveats
   are not in the MIM model.
 - The inductors are a model of lumped parts outside the core, Q 8.0 at 27 C. With a lower Q the
   tank swing, and the margins that depend on it, fall. They must couple by no more than 0.3 %.
-- The load is negative from rest at every corner and its negative part shrinks as the swing grows.
-  It enhances Q from rest and limits its own swing, but it is not the specification's load that
-  turns negative only at large swing. At ff_hot its Q at 0.6 V (5.4) lies below the inductor's
-  own. This stays on the pending list.
-- The tank swing at band centre is 278 mV at ss_hot and 287 mV at ff_hot, short of our own 500 mV
-  target, and 483 mV at tt (494.7 mV once settled). The buffers limit from 150 mV, so the outputs still reach both rails.
-- The tanks settle over 60 to 120 ns after EN while the outputs, which limit, settle within
-  14.5 ns. gen records 100 ns at tt and ff and 120 ns at ss, where its tank drift is at most
-  0.10 dB across the final window.
-- At ss_cold the quads keep only about 45 mV of V_DS at the tank's troughs at band centre, because
-  the quad gates sit at VDD, which the Gm pairs' headroom needs at ss. The tank's troughs there
-  see the quads near triode.
+- The load is negative from rest at tt, ss_cold and ss_hot and its negative part shrinks as the
+  swing grows. It enhances Q from rest and limits its own swing, but it is not the specification's
+  load that turns negative only at large swing. At ff the pair gives almost nothing, and at
+  ff_hot its Q at 0.6 V (5.3) lies below the inductor's own. A four-device load read from the
+  reference (``cells/catsy_pnr4.spice``, ``doc/load-compare.md``) stays positive at every swing.
+  Both stay on the pending list.
+- The pair's bias follows the inductor's loss at ss and tt, but the share of the loss it cancels
+  moves very fast with the replica's current at cold, and at -40 C and 1.98 V the pair adds a
+  little loss at rest.
+- The tank swing at band centre is 273 mV at ff_hot and 372 mV at ss_hot, short of our own 500 mV
+  target, and 480 mV at tt. The buffers limit from 150 mV, so the outputs still reach both rails.
+- The outputs settle within 8.2 ns of EN and the tanks' drift across gen's final window is at most
+  0.02 dB (100 ns at tt and ff, 120 ns at ss).
+- At ss_cold the quads keep only about 33 mV of V_DS at the tank's troughs at band centre, because
+  the quad gates sit at VDD, which the Gm pairs' headroom needs at ss, and the high inductor Q at
+  -40 C gives the largest swing (703 mV). The tank's troughs there see the quads near triode.
 - The phase-noise figure is an estimate from ``.noise`` at rest with an assumed input of
   -120 dBc/Hz at f/2, and its buffer term is the least certain.
 - The control block is timed in the flow to 2 ns from EN to the enables, not to the 1 ns of the
   wake budget, because the kit's slow Liberty view cannot meet 1 ns into 1 pF. The transistor
   runs, which include the real delay, meet the wake row.
-- At the crossings of the ranges every block bench meets its criterion (``make crossings`` at
-  9815290, ``doc/crossings.md``, on the schematic netlists). The whole generator at the eight
-  crossings and both band edges (``make gen-crossings`` at 9815290, ``doc/gen-crossings.md``)
-  meets every binding row but the wake window's rejection at ff and 1.98 V, 2.40 GHz: 29.9 dB at
-  -40 C and 29.5 dB at 85 C. At -40 C and 1.98 V the quads see up to 26 mV of reversed V_DS at
-  the tank's troughs.
+- At the crossings of the ranges every block bench meets its criterion but the bias bench at ff
+  and 1.98 V, where the PNR gates reach 1 % in 42 and 44 ns against 40 ns (``make crossings`` at
+  63c51d9, ``doc/crossings.md``, on the schematic netlists). The whole generator at the eight
+  crossings and both band edges (``make gen-crossings`` at 63c51d9, ``doc/gen-crossings.md``)
+  meets every binding row, with at least 34.0 dB of rejection in the wake window and at least
+  56 mV of V_DS on the quads.
 - The VBP replica of the load lies in the bias block, which is not drawn. The bias block must take
-  its VDD from the core's supply strap, so that the replica sees the pairs' supply within 1 mV.
+  its VDD from the core's supply strap, so that the replica sees the pairs' supply within 1 mV. Its
+  tracking resistor is 4460 um of 0.5 um metal 1, which the drawn bias block must hold as a
+  serpentine at that width.
   Every mV between them moves each pair's conductance by about 0.075 mS.

@@ -6,8 +6,11 @@ VCO), divides it to f/4 in a CML divider, adds f/2 and f/4 in two SSB mixers of 
 and selects 3f/4 in LC tanks whose loss is partly cancelled by a cross-coupled PMOS pair, the
 load that the project calls the PNR (passive negative resistance). Each pair carries most of its
 mixer's DC, and 300 ohm of poly from the inductor's centre tap takes the rest, so the tank level
-and the swing stay bounded. As built, the pair is negative from rest and its negative part
-shrinks as the swing grows, which the pending list records against the specification's load.
+and the swing stay bounded. The pair's bias comes from a half-scale replica of one side of the
+load, whose current falls with temperature through a metal-1 resistor, so the pair gets stronger
+as the inductor's loss rises. As built, the pair is negative from rest and its negative part
+shrinks as the swing grows, which the pending list records against the specification's load. The
+reference's four-device load was built beside it (`cells/catsy_pnr4.spice`) and measured worse.
 Self-biased buffers, each taking both sides of its tank, drive the four outputs rail to rail. The image falls at f/4, the divider's own
 frequency, so the tank's selectivity and the buffers' folding of 5f/4 set the image rejection.
 The mixer core (four Gilbert cells, two PNR pairs, two cap arrays) is drawn in Magic, and every
@@ -28,8 +31,8 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 9f75838 on 2026-12-21, which runs
-`signoff run` on both configurations. The mixer core in every generator bench is its extraction,
+Every figure below comes from `signoff run` on both configurations at commit 63c51d9 on
+2026-12-21. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
 figure is the worst over the four locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot
@@ -40,64 +43,65 @@ SIGNOFF PASS.
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | main_tt, quadrature of I and Q at 3f/4 | at least 30 dB | 50.1 dB | tt, 2.48 GHz | extracted |
-| main | at least 30 dB | 46.4 dB | ss_hot, 2.48 GHz | extracted |
-| isrr, image rejection at the outputs | at least 30 dB | 40.5 dB | ff_hot, 2.48 GHz | extracted |
-| isrr_mismatch, 20 seeds | at least 26 dB | 43.2 dB (43.2 to 44.9) | tt, 2.44 GHz | extracted |
+| main | at least 30 dB | 47.0 dB | ss_cold, 2.48 GHz | extracted |
+| isrr, image rejection at the outputs | at least 30 dB | 40.2 dB | ff_hot, 2.48 GHz | extracted |
+| isrr_mismatch, 20 seeds | at least 26 dB | 43.8 dB (43.8 to 45.1) | tt, 2.44 GHz | extracted |
 | isrr_40, stretch | at least 40 dB | 42.9 dB, met | tt, 2.48 GHz | extracted |
-| tone, 3f/4 on each pin | at least 250 mV | 930 mV | ss_cold, 2.48 GHz | extracted |
-| wake, EN to within 1 dB | at most 40 ns | 14.5 ns | ss_hot, 2.48 GHz | extracted |
-| wake_isrr, 20 ns after wake | at least 30 dB | 33.2 dB | ss_hot, 2.40 GHz | extracted |
-| idd, 1.8 V and 27 C | at most 24 mA | 19.5 mA | ff process, 2.48 GHz | extracted |
-| pd, after running | at most 10 uA | 5.50 uA | ff_hot | extracted |
-| kick_small, 50 mV kick | at most 10 mV | 0.0004 mV | tt, code 0 | extracted |
-| kick_large, 1.2 V kick | at most 10 mV | 0.001 mV | ss_hot, code 7 | extracted |
+| tone, 3f/4 on each pin | at least 250 mV | 929 mV | ss_cold, 2.48 GHz | extracted |
+| wake, EN to within 1 dB | at most 40 ns | 8.2 ns | ss_hot, 2.48 GHz | extracted |
+| wake_isrr, 20 ns after wake | at least 30 dB | 36.6 dB | ff_hot, 2.40 GHz | extracted |
+| idd, 1.8 V and 27 C | at most 24 mA | 20.5 mA | ff process, 2.48 GHz | extracted |
+| pd, after running | at most 10 uA | 6.96 uA | ff_hot | extracted |
+| kick_small, 50 mV kick | at most 10 mV | 0.0014 mV | ss_cold, code 0 | extracted |
+| kick_large, 1.2 V kick | at most 10 mV | 0.004 mV | ss_hot, code 0 | extracted |
 | loop_pm, buffer self-bias | at least 45 deg | 88.5 deg | tt | schematic |
-| startup, supply ramp | at least 250 mV | 931 mV | ss_hot | extracted |
-| model_agree, model against gen on rejection | at most 3 dB | 1.75 dB | tt, 2.44 GHz | model and extracted |
+| startup, supply ramp | at least 250 mV | 931 mV | ss_cold | extracted |
+| model_agree, model against gen on rejection | at most 3 dB | 2.04 dB | tt, 2.44 GHz | model and extracted |
 | pn_added, stretch, added phase noise at 1 MHz | 2.52 to 4.52 dB | 4.46 dB, met | tt | model, estimate from .noise |
 | logic_bench, testbench failures | 0 | 0 | RTL and netlist | Icarus |
 | logic_reset, unknown outputs after power-up | 0 | 0 | RTL and netlist | Icarus |
 | flow_slack_slow, 5 % derate | at least 0 ns | 0.19 ns | ss, -40 C, 1.60 V | routed block |
 | flow_slack_fast, 5 % derate | at least 0 ns | 0.25 ns | ff, 100 C, 1.95 V | routed block |
 | flow_violations | 0 | 0 | | routed block |
-| core_main, quadrature of the extracted core's tanks | at least 30 dB | 44.5 dB | ss_hot, 2.44 GHz | extracted |
+| core_main, quadrature of the extracted core's tanks | at least 30 dB | 45.4 dB | ss_cold, 2.48 GHz | extracted |
 
 Rows of our own:
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | gm_headroom, least V_DS - V_dsat of the Gm devices (Gilbert bench) | at least 50 mV | 81.5 mV | ss_hot | schematic cell, LO through the core's network |
-| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.31 mS | ss_cold | extracted |
+| load_passive, least net conductance of a load up to 1.4 V | at least 0 mS | 1.38 mS | ss_cold | extracted |
 | load_single_branch | 1 | 1 | every corner | extracted |
-| quad_headroom | at least 0 mV | 45 mV | ss_cold, 2.44 GHz | extracted |
-| tank_swing, band centre | at least 500 mV | 278 mV, missed (483 mV at tt) | ss_hot | extracted |
-| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.10 dB | ss_hot, 2.44 GHz | extracted |
-| rewake_wake, second wake after a 20 ns sleep | at most 40 ns | 12.6 ns | ss_hot, 2.44 GHz | extracted |
-| rewake_wake_isrr, 20 ns after the second wake | at least 30 dB | 34.8 dB | ss_hot, 2.44 GHz | extracted |
-| model_q, loaded Q at the model's swing | at least 9 | 10.16 | tt | model |
-| core_drift, the core bench's tank drift | at most 0.2 dB | 0.087 dB | ss_cold, 2.44 GHz | extracted |
+| quad_headroom | at least 0 mV | 33 mV | ss_cold, 2.44 GHz | extracted |
+| tank_swing, band centre | at least 500 mV | 273 mV, missed (372 mV at ss_hot, 480 mV at tt) | ff_hot | extracted |
+| tank_drift, between the halves of gen's final window | at most 0.2 dB | 0.019 dB | tt, 2.44 GHz | extracted |
+| rewake_wake, second wake after a 20 ns sleep | at most 40 ns | 8.0 ns | ss_hot, 2.44 GHz | extracted |
+| rewake_wake_isrr, 20 ns after the second wake | at least 30 dB | 40.5 dB | ss_hot, 2.44 GHz | extracted |
+| model_q, loaded Q at the model's swing | at least 9 | 9.78 | tt | model |
+| core_drift, the core bench's tank drift | at most 0.2 dB | 0.052 dB | ss_cold, 2.48 GHz | extracted |
 
-Against the aims of the wake work, wake_isrr is at least 33.2 dB at every locked corner and band
-point, and the generator wakes within 14.5 ns. After 50 ns of running and a sleep of 1 to 100 ns
-it wakes within 4.9 to 13.5 ns with at least 34.8 dB of rejection after it, and with the LO
-started before EN, at EN or 5 ns after it, within 7.8 ns with at least 32.5 dB (`make wake-table`
-at 27d1652, `doc/wake.md`). The 33 dB aim is missed at one crossing, ff, 85 C, 1.98 V, at 32.6
-and 32.9 dB (`make gen-crossings` at 27d1652), where the load's settling sets it. isrr_40 has
-2.9 dB of margin at tt, 0.1 dB short of 3 dB. These stand in the pending list as aims.
+Against the aims of the load work, wake_isrr is at least 42.2 dB at ss_cold and 39.2 dB at ss_hot
+at every band point, and every row holds at ss_hot but tank_swing. At the eight crossings gen meets
+every binding row, with wake_isrr at least 34.0 dB, the tone at least 926 mV and the quads at least
+56 mV of V_DS (`make gen-crossings` at 63c51d9, `doc/gen-crossings.md`). The kicks die at every
+crossing and code (at most 2.1 mV), and every load is passive there by at least 52 % of the
+inductor's loss (`make crossings` at 63c51d9 and the kick bench at every code on the crossing
+configuration). `make gen-long` at 63c51d9 agrees with `signoff run` of the same commit, whose
+records are CI's, within 0.11 dB on every figure in dB, 0.03 dB on the tank swing and 1.3 mV on the quads' V_DS. isrr_40 has 2.89 dB of margin at
+tt, 0.11 dB short of 3 dB, which stands in the pending list as an aim.
 
-The wake path's changes cost two figures. The LO settle switches load the quad gates while
-running, and the settled tank at tt, band centre, falls from 502.5 to 494.7 mV (gen for 250 ns,
-cd96ac2 against 6224b25), so our tank_swing row moves further from 500 mV. With the Gm gates
-parked high the Gm tails leak in sleep, and pd reads 5.50 uA at ff_hot against 2.42 uA with VGM
-at VSS (the pd bench's run with only that change, 9f75838), still within 10 uA.
+The load's bias cost some figures. The half-scale replica draws 0.75 mA more (idd 20.5 mA), its
+larger devices leak 1.5 uA more in sleep (pd 6.96 uA), and at ff_hot, where the pair now gives
+almost nothing, the tank swings 273 against 287 mV. model_q falls from 10.16 to 9.78 and
+model_agree rises from 1.75 to 2.04 dB.
 
 In gen's final window the pins swing from about -0.05 V to 0.06 or 0.07 V above VDD with a duty cycle of
 48.4 to 51.9 % (I and Q, ss_cold and ss_hot at 2.48 GHz and tt at band centre in the records of
 00584cf, and ff_hot at 2.40 GHz with its new code in those of 1b30814, -0.04 to 2.04 V and 51.5 %),
 so every output figure comes from buffers that limit.
 
-gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 445,
-238, 240 and 656 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench's own row
+gen prints the least V_DS of the eight Gm devices over its final window (`gm_vds_min_mv`): 444,
+238, 237 and 657 mV at tt, ss_cold, ss_hot and ff_hot at band centre. The Gilbert bench's own row
 reads 81.5 mV of V_DS - V_dsat at ss_hot with the same LO network, 4 mV less than before, as the
 switch that opens VGM's replica in sleep lifts VGM by 10 mV.
 
@@ -106,21 +110,20 @@ The core bench reads the tanks' quadrature as gen does. core_main against gen's 
 
 | corner | core_main | gen's quad_tank_db | largest difference |
 |---|---|---|---|
-| tt | 48.78 / 48.10 / 47.47 | 48.57 / 48.05 / 47.42 | 0.21 |
-| ss_cold | 46.61 / 46.40 / 45.29 | 47.25 / 46.88 / 45.43 | 0.64 |
-| ss_hot | 44.54 / 44.52 / 44.60 | 44.61 / 44.53 / 44.72 | 0.12 |
-| ff_hot | 49.59 / 49.29 / 48.98 | 49.53 / 49.25 / 48.95 | 0.06 |
+| tt | 48.48 / 47.91 / 47.40 | 48.42 / 47.95 / 47.40 | 0.06 |
+| ss_cold | 47.14 / 46.83 / 45.37 | 48.15 / 47.59 / 45.41 | 1.01 |
+| ss_hot | 46.61 / 46.18 / 45.48 | 46.71 / 46.28 / 45.57 | 0.10 |
+| ff_hot | 49.23 / 48.99 / 48.78 | 49.19 / 48.97 / 48.76 | 0.04 |
 
-They agree within 0.5 dB everywhere but at ss_cold and 2.40 GHz, where the core bench reads
-0.64 dB low. The core bench starts with EN high and records 80 ns at ss and 60 ns at tt and ff,
-while gen wakes at 2 ns and records 120 and 100 ns, and at ss_cold gen's own quadrature still
-moves by about 1 dB between 100 and 120 ns at 2.40 GHz.
+They agree within 0.5 dB everywhere but at ss_cold, 2.40 and 2.44 GHz, where the core bench reads
+1.01 and 0.76 dB low. The core bench starts with EN high and records 80 ns at ss and 60 ns at tt
+and ff, while gen wakes at 2 ns and records 120 and 100 ns.
 
 ### Block benches
 
-These are not part of CI except the load and Gilbert benches, which carry our own rows. The load,
-Gilbert and tune figures come from the clean-clone run of 00584cf and `make datasheet-runs` at the
-same commit, and at ff_hot, which takes code 7 in the present table, from the clean-clone run of
+These are not part of CI except the load and Gilbert benches, which carry our own rows. The load
+figures come from the signoff run of 63c51d9. The Gilbert and tune figures come from the
+clean-clone run of 00584cf and `make datasheet-runs` at the same commit, and at ff_hot, which takes code 7 in the present table, from the clean-clone run of
 25b32e5 and `make datasheet-runs` at 4adc662, with the core extracted; the buffer's from its bench on the schematic (the buffer
 design note, design of 9988066, the buffer of 00584cf); the inductor's from its own model. The
 divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
@@ -128,10 +131,10 @@ divider's f/4 at the Gm gates is gen's `gate_mv` at band centre.
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | ind: inductor Q at 2.44 GHz | 8.00 | 10.83 | 6.52 | 6.52 |
-| load: net conductance per side at rest | 1.68 mS | 1.40 mS | 2.68 mS | 2.98 mS |
+| load: net conductance per side at rest | 1.92 mS | 1.49 mS | 1.59 mS | 3.36 mS |
 | load: inductor's own loss per side | 2.68 mS | 1.99 mS | 3.26 mS | 3.26 mS |
-| load: loaded Q at 0.6 V, against the inductor's | 8.98 (8.12) | 14.3 (10.9) | 7.06 (6.68) | 5.47 (6.68) |
-| load: epsilon, d ln Q / d ln A at 0.6 V | -0.60 | -0.45 | -0.50 | -0.55 |
+| load: loaded Q at 0.6 V, against the inductor's | 8.70 (8.12) | 14.4 (10.9) | 8.13 (6.68) | 5.26 (6.68) |
+| load: epsilon, d ln Q / d ln A at 0.6 V | -0.53 | -0.42 | -0.92 | -0.46 |
 | load: single branch | yes | yes | yes | yes |
 | tune: tank centre at the table's code | 2.460 GHz (4) | 2.470 GHz (2) | 2.469 GHz (2) | 2.455 GHz (7) |
 | buf: f/4 gain against 3f/4, 550 mV tank, 2.40 and 2.48 GHz | -6.4, -6.6 dB | -2.3, -2.9 dB | -3.5, -4.0 dB | -7.4, -7.5 dB |
@@ -143,34 +146,28 @@ The buffer bench folds 5f/4 onto f/4 at -38.9 to -40.4 dBc from a -32 dBc tone, 
 reach both rails with a duty cycle of 48.9 to 51.4 % from a 550 mV tank and 49.8 to 53.0 % from a
 150 mV tank.
 
-The bias bench (`make bench-bias`, 27d1652, schematic) wakes the block from a long sleep, after
+The bias bench (`make bench-bias`, 63c51d9, schematic) wakes the block from a long sleep, after
 sleeps of 1 to 6 ns and with IBIAS 5 and 10 ns late, with the Gm gates' caps driven from VDD in
 sleep and the divider's running level after it and the present PNR pair on VBP. From a long sleep
-NB_DIV and NB_GC reach 1 % in 6.7 to 13.5 ns, VGM and the Gm gates in 7.2 to 29.8 ns, VBP in 31 to
-51 ns and the PNR gates in 37 to 61 ns. The wake pulse lasts 2.2 to 4.6 ns and the LO settle window
-10.0 to 19.6 ns, the same after sleeps of 2 ns and more and up to 4.5 ns shorter after a 1 ns
-sleep, which leaves the window's slower timer part-charged. After a short sleep every line comes up as fast or
-faster at tt and ff_hot. At ss the NB lines take up to 0.6 ns longer and VGM up to 6.8 ns longer
-(13.9 against 7.2 ns at ss_hot), which the pending list holds.
+NB_DIV and NB_GC reach 1 % in 6.3 to 13.3 ns, VGM and the Gm gates in 6.3 to 28.8 ns, VBP in 16 to
+23 ns and the PNR gates in 25 to 34 ns. The wake pulse lasts 2.2 to 4.6 ns and the LO settle window
+10.0 to 19.6 ns. After a short sleep every line comes up as fast or faster at tt and ff_hot. At
+ss VGM takes up to 6.9 ns longer (13.1 against 6.3 ns at ss_hot), and at ss_cold the PNR gates
+5.3 ns longer after a 1 ns sleep, which the pending list holds.
 
-`make crossings` at 9815290 ran every block bench once at the eight crossings of the ranges (on the
-schematic netlists) and every one meets its criterion (`doc/crossings.md`). The large kick at
--40 C and 1.98 V, which rang at 340 and 279 mV on an earlier design, now leaves at most 0.21 mV.
-The buffer's duty cycle there is 48.2 to 52.4 % from a 550 mV tank.
+`make crossings` at 63c51d9 ran every block bench once at the eight crossings of the ranges (on
+the schematic netlists, `doc/crossings.md`). Every one meets its criterion but the bias bench at
+ff and 1.98 V, where the PNR gates reach 1 % in 42 and 44 ns and the Gm gates in 42 ns against the
+table's 40 ns, which the pending list holds. The large kick at -40 C and 1.98 V leaves at most
+0.045 mV, and the small kick at most 2.1 mV (ss, -40 C, 1.62 V, code 0). The buffer's duty cycle
+there is 48.2 to 52.4 % from a 550 mV tank.
 
-At every corner the pair is negative from rest and its negative part shrinks as the swing
-grows, so the load is a Q-enhanced load that limits its own swing and stays passive up to
-1.4 V, not one that turns negative only at large swing (see the notes on the centre-tap feed
-and on wake_isrr, and the pending list). At ff_hot its Q at 0.6 V is below the inductor's own.
-
-`make gen-long` ran on this design (d48e8d8 at tt, ss_cold and ss_hot, and 4adc662 at ff_hot, whose
-code changed). Against CI's records of the same design, every locked figure of the 250 ns runs
-agrees within 0.35 dB but main at 2.40 GHz, which reads 1.76 dB higher at ss_cold (54.9 against
-53.2 dB) and 0.63 dB higher at tt. The tank swing is up to 0.35 dB higher at 250 ns, and at tt,
-band centre, it reaches 502.5 mV against 490.3 mV at 100 ns, so our tank_swing row is missed there
-in CI's record and met once the tank has settled. At ss_cold VBP and the centre tap still move
-after 100 ns. The pending row gen-long-agreement holds this. `make gen-epsilon` was not rerun on
-this design.
+At tt, ss_cold and ss_hot the pair is negative from rest and its negative part shrinks as the
+swing grows, so the load is a Q-enhanced load that limits its own swing and stays passive up to
+1.4 V, not one that turns negative only at large swing. At ff_hot the pair adds 0.10 mS a side at
+rest and its Q at 0.6 V is below the inductor's own (see the notes on the centre-tap feed, on the
+load's strength tracking and on the four-device load, and the pending list). `make gen-epsilon`
+was not rerun on this design.
 
 ## Model
 
@@ -184,9 +181,9 @@ Q / (1 - epsilon / 2), since it meets the load's incremental conductance average
 cycle (`doc/notes/model-line-quality.md`). `catsy/fit.py` takes its parameters from the divider,
 Gilbert, switching, tune, load and buffer benches, and `catsy/model_bench.py` is the signoff bench
 that runs them, fits the model, runs gen once and compares. At tt, band centre, the model gives
-46.3 dB of output rejection against gen's 44.5 dB (model_agree, 1.75 dB against at most 3 dB),
-48.7 dB at the tank against 48.6 dB, a tank of 442 mV against 483 mV and a loaded Q of 10.2
-(clean-clone CI of 9f75838). The
+46.5 dB of output rejection against gen's 44.5 dB (model_agree, 2.04 dB against at most 3 dB),
+48.7 dB at the tank against 48.4 dB, a tank of 426 mV against 480 mV and a loaded Q of 9.8
+(signoff run of 63c51d9). The
 phase-noise estimate (`catsy/noise.py`) comes from `.noise` at rest and is labelled as such. The
 code sweeps (`make model-codes`) are recorded in the datasheet with a table of the model beside
 the transistors at every corner and band point: within 3 dB at tt and at ss_cold from 2.42 GHz

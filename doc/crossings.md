@@ -2,7 +2,7 @@
 
 This file is written by `make crossings` (scripts/crossings_table.py) and is not edited by hand.
 
-The runs started on 2026-12-21 at commit 9815290, on the schematic netlists. The 72 runs took 12 minutes, three at a time on one core each.
+The runs started on 2026-12-21 at commit 63c51d9, on the schematic netlists. The 72 runs took 11 minutes, three at a time on one core each.
 
 Each block's shortest bench runs once at every crossing of the specification's ranges: slow and fast process, 1.62 and 1.98 V, -40 and 85 C. The passives are set against the transistors, low with ss and high with ff, and the MIM corner (mim: -1 high, 1 low) with the transistor corner selects the cap code from the code table, as they do at the locked corners.
 
@@ -19,7 +19,10 @@ Each block's shortest bench runs once at every crossing of the specification's r
 
 ## Results
 
-Every bench meets its criterion at every crossing.
+These cases miss their criterion or failed to run:
+
+- bias at ff_cold_1v98_high_rc: misses, settle_pnr_gate_ns 42.03 over 40; settle_pnr_gate_sleep6_ns 40.09 over 40
+- bias at ff_hot_1v98_high_rc: misses, settle_gm_gate_ns 41.85 over 40; settle_pnr_gate_ns 43.99 over 40; settle_pnr_gate_sleep3_ns 40.39 over 40; settle_pnr_gate_sleep4_ns 40.85 over 40; settle_pnr_gate_sleep6_ns 41.63 over 40
 
 ## Criteria
 
@@ -50,53 +53,53 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | settle_nb_div_ns | settle_nb_gc_ns | settle_vgm_ns | settle_vbp_ns | settle_gm_gate_ns | settle_pnr_gate_ns | idd_ua | idd_sleep_ua | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 12.79 | 13.49 | 23.65 | 26.97 | 24.77 | 29.61 | 599.5 | 3.022e-05 | meets |
-| ss_cold_1v98_low_rc | 8.019 | 9.759 | 22.9 | 21.34 | 24.04 | 24.06 | 638.4 | 1.188e-04 | meets |
-| ss_hot_1v62_low_rc | 15.93 | 17.25 | 28.31 | 20.53 | 29.51 | 23.19 | 625.9 | 0.003897 | meets |
-| ss_hot_1v98_low_rc | 10.15 | 12.53 | 22.87 | 24.25 | 24.07 | 27.07 | 653.9 | 0.006887 | meets |
-| ff_cold_1v62_high_rc | 12.65 | 12.59 | 24.65 | 23.09 | 26.67 | 28.05 | 604.4 | 1.421e-04 | meets |
-| ff_cold_1v98_high_rc | 8.117 | 10.02 | 32.28 | 28.92 | 34.3 | 33.98 | 638 | 5.298e-04 | meets |
-| ff_hot_1v62_high_rc | 13.47 | 11.95 | 30.73 | 30.77 | 32.87 | 35.89 | 627.8 | 0.3171 | meets |
-| ff_hot_1v98_high_rc | 11.21 | 13.83 | 32.97 | 32.93 | 35.11 | 38.11 | 654.6 | 0.632 | meets |
+| ss_cold_1v62_low_rc | 10.49 | 10.67 | 6.47 | 29.59 | 8.17 | 36.79 | 1646 | 3.388e-05 | meets |
+| ss_cold_1v98_low_rc | 7.71 | 9.63 | 20.71 | 21.23 | 22.03 | 28.65 | 1918 | 1.063e-04 | meets |
+| ss_hot_1v62_low_rc | 12.97 | 13.61 | 4.87 | 29.17 | 6.31 | 36.21 | 1596 | 0.01269 | meets |
+| ss_hot_1v98_low_rc | 9.43 | 12.11 | 27.11 | 23.27 | 28.43 | 30.43 | 1753 | 0.02226 | meets |
+| ff_cold_1v62_high_rc | 11.39 | 10.85 | 19.27 | 15.99 | 21.51 | 32.85 | 1548 | 3.677e-04 | meets |
+| ff_cold_1v98_high_rc | 7.89 | 9.99 | 36.59 | 27.29 | 38.81 | 42.03 | 1777 | 0.001311 | misses: settle_pnr_gate_ns 42.03 over 40; settle_pnr_gate_sleep6_ns 40.09 over 40 |
+| ff_hot_1v62_high_rc | 12.51 | 6.13 | 10.65 | 18.41 | 13.77 | 37.81 | 1482 | 1.05 | meets |
+| ff_hot_1v98_high_rc | 9.85 | 13.07 | 39.53 | 28.95 | 41.85 | 43.99 | 1630 | 2.076 | misses: settle_gm_gate_ns 41.85 over 40; settle_pnr_gate_ns 43.99 over 40; settle_pnr_gate_sleep3_ns 40.39 over 40; settle_pnr_gate_sleep4_ns 40.85 over 40; settle_pnr_gate_sleep6_ns 41.63 over 40 |
 
 ## div
 
 | corner | div_amp_mv | div_hd3_dbc | div_iq_deg | div_fund_share | idd_ma | wake_ns | verdict |
 |---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 140 | -25.66 | 2.591 | 0.9963 | 1.94 | 1.227 | meets |
-| ss_cold_1v98_low_rc | 145.1 | -26.89 | 2.595 | 0.997 | 2.025 | 1.227 | meets |
-| ss_hot_1v62_low_rc | 142.3 | -26.04 | 2.643 | 0.9966 | 1.954 | 1.227 | meets |
-| ss_hot_1v98_low_rc | 146.7 | -26.87 | 2.648 | 0.997 | 2.03 | 1.227 | meets |
-| ff_cold_1v62_high_rc | 129.3 | -28.48 | 2.693 | 0.9977 | 1.89 | 1.534 | meets |
-| ff_cold_1v98_high_rc | 135.4 | -29.38 | 2.704 | 0.998 | 1.984 | 1.534 | meets |
-| ff_hot_1v62_high_rc | 130.9 | -28.28 | 2.734 | 0.9977 | 1.916 | 1.534 | meets |
-| ff_hot_1v98_high_rc | 136.4 | -28.98 | 2.745 | 0.9979 | 2 | 1.534 | meets |
+| ss_cold_1v62_low_rc | 140.1 | -25.65 | 2.592 | 0.9963 | 1.941 | 1.227 | meets |
+| ss_cold_1v98_low_rc | 145.2 | -26.88 | 2.596 | 0.997 | 2.025 | 1.227 | meets |
+| ss_hot_1v62_low_rc | 142.3 | -26.03 | 2.644 | 0.9966 | 1.954 | 1.227 | meets |
+| ss_hot_1v98_low_rc | 146.8 | -26.86 | 2.648 | 0.997 | 2.03 | 1.227 | meets |
+| ff_cold_1v62_high_rc | 129.3 | -28.47 | 2.694 | 0.9977 | 1.891 | 1.534 | meets |
+| ff_cold_1v98_high_rc | 135.4 | -29.37 | 2.705 | 0.998 | 1.985 | 1.534 | meets |
+| ff_hot_1v62_high_rc | 130.9 | -28.28 | 2.735 | 0.9977 | 1.916 | 1.534 | meets |
+| ff_hot_1v98_high_rc | 136.4 | -28.97 | 2.746 | 0.9979 | 2 | 1.534 | meets |
 
 ## gilbert
 
 | corner | gm_ma | gm_hd3_dbc | tail_min_mv | verdict |
 |---|---|---|---|---|
-| ss_cold_1v62_low_rc | 1.072 | -35.65 | 217.7 | meets |
-| ss_cold_1v98_low_rc | 1.21 | -38.23 | 249.5 | meets |
-| ss_hot_1v62_low_rc | 0.8697 | -34.71 | 242.3 | meets |
-| ss_hot_1v98_low_rc | 1.059 | -39.8 | 278.7 | meets |
-| ff_cold_1v62_high_rc | 1.068 | -39.84 | 286.1 | meets |
-| ff_cold_1v98_high_rc | 1.215 | -38.92 | 334.8 | meets |
-| ff_hot_1v62_high_rc | 0.8633 | -41.6 | 292.4 | meets |
-| ff_hot_1v98_high_rc | 0.9619 | -43.58 | 343 | meets |
+| ss_cold_1v62_low_rc | 1.021 | -34.03 | 251.3 | meets |
+| ss_cold_1v98_low_rc | 1.21 | -38.37 | 280.3 | meets |
+| ss_hot_1v62_low_rc | 0.8568 | -34.57 | 247.9 | meets |
+| ss_hot_1v98_low_rc | 1.058 | -39.81 | 285.6 | meets |
+| ff_cold_1v62_high_rc | 1.064 | -39.93 | 297.4 | meets |
+| ff_cold_1v98_high_rc | 1.211 | -39.11 | 345.1 | meets |
+| ff_hot_1v62_high_rc | 0.8606 | -41.28 | 297.8 | meets |
+| ff_hot_1v98_high_rc | 0.9608 | -43.66 | 349 | meets |
 
 ## load
 
 | corner | g_net_rest_ms | g_net_min_ms | onset_mv | q_op | eps_op | drive_op_ma | single_branch | verdict |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 1.815 | 1.648 | none | 12.27 | -0.3275 | 1.08 | 1 | meets |
-| ss_cold_1v98_low_rc | 0.5714 | 0.5714 | none | 17.45 | -0.8011 | 0.7831 | 1 | meets |
-| ss_hot_1v62_low_rc | 3.04 | 2.986 | none | 6.646 | -0.3615 | 1.963 | 1 | meets |
-| ss_hot_1v98_low_rc | 2.258 | 2.258 | none | 7.524 | -0.5025 | 1.735 | 1 | meets |
-| ff_cold_1v62_high_rc | 1.116 | 1.116 | none | 10.07 | -0.7057 | 1.329 | 1 | meets |
-| ff_cold_1v98_high_rc | 0.472 | 0.472 | none | 12.22 | -1.055 | 1.099 | 1 | meets |
-| ff_hot_1v62_high_rc | 3.271 | 3.271 | none | 5.2 | -0.5579 | 2.545 | 1 | meets |
-| ff_hot_1v98_high_rc | 2.867 | 2.867 | none | 5.418 | -0.6593 | 2.439 | 1 | meets |
+| ss_cold_1v62_low_rc | 2.848 | 2.164 | none | 10.05 | -0.0544 | 1.309 | 1 | meets |
+| ss_cold_1v98_low_rc | 3.126 | 2.284 | none | 9.519 | 0.03558 | 1.381 | 1 | meets |
+| ss_hot_1v62_low_rc | 2.823 | 2.796 | none | 6.876 | -0.4224 | 1.898 | 1 | meets |
+| ss_hot_1v98_low_rc | 2.856 | 2.815 | none | 6.987 | -0.36 | 1.868 | 1 | meets |
+| ff_cold_1v62_high_rc | 1.041 | 1.041 | none | 10.3 | -0.7458 | 1.298 | 1 | meets |
+| ff_cold_1v98_high_rc | 1.506 | 1.506 | none | 9.339 | -0.5607 | 1.427 | 1 | meets |
+| ff_hot_1v62_high_rc | 2.646 | 2.646 | none | 5.45 | -0.8236 | 2.426 | 1 | meets |
+| ff_hot_1v98_high_rc | 2.77 | 2.77 | none | 5.443 | -0.7252 | 2.427 | 1 | meets |
 
 ## buf
 
@@ -141,14 +144,14 @@ A run that errors, times out or prints no figure is shown as FAILED with its rea
 
 | corner | f0_code0_ghz | f0_code1_ghz | f0_code2_ghz | f0_code3_ghz | f0_code4_ghz | f0_code5_ghz | f0_code6_ghz | f0_code7_ghz | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_1v62_low_rc | 2.796 | 2.739 | 2.674 | 2.632 | 2.563 | 2.519 | 2.47 | 2.437 | meets |
-| ss_cold_1v98_low_rc | 2.802 | 2.744 | 2.679 | 2.636 | 2.566 | 2.522 | 2.472 | 2.439 | meets |
-| ss_hot_1v62_low_rc | 2.796 | 2.738 | 2.674 | 2.631 | 2.562 | 2.518 | 2.469 | 2.436 | meets |
-| ss_hot_1v98_low_rc | 2.799 | 2.741 | 2.675 | 2.632 | 2.563 | 2.518 | 2.469 | 2.436 | meets |
-| ff_cold_1v62_high_rc | 2.627 | 2.56 | 2.488 | 2.439 | 2.367 | 2.319 | 2.267 | 2.229 | meets |
-| ff_cold_1v98_high_rc | 2.63 | 2.563 | 2.491 | 2.441 | 2.369 | 2.32 | 2.268 | 2.23 | meets |
-| ff_hot_1v62_high_rc | 2.629 | 2.562 | 2.49 | 2.44 | 2.369 | 2.32 | 2.268 | 2.231 | meets |
-| ff_hot_1v98_high_rc | 2.631 | 2.564 | 2.492 | 2.442 | 2.37 | 2.321 | 2.268 | 2.231 | meets |
+| ss_cold_1v62_low_rc | 2.793 | 2.736 | 2.671 | 2.629 | 2.56 | 2.517 | 2.468 | 2.435 | meets |
+| ss_cold_1v98_low_rc | 2.797 | 2.739 | 2.674 | 2.632 | 2.563 | 2.519 | 2.47 | 2.437 | meets |
+| ss_hot_1v62_low_rc | 2.795 | 2.738 | 2.673 | 2.631 | 2.562 | 2.518 | 2.469 | 2.436 | meets |
+| ss_hot_1v98_low_rc | 2.8 | 2.742 | 2.677 | 2.633 | 2.564 | 2.52 | 2.471 | 2.437 | meets |
+| ff_cold_1v62_high_rc | 2.627 | 2.56 | 2.488 | 2.439 | 2.367 | 2.319 | 2.266 | 2.229 | meets |
+| ff_cold_1v98_high_rc | 2.63 | 2.563 | 2.491 | 2.441 | 2.369 | 2.321 | 2.268 | 2.231 | meets |
+| ff_hot_1v62_high_rc | 2.627 | 2.56 | 2.488 | 2.439 | 2.367 | 2.318 | 2.266 | 2.229 | meets |
+| ff_hot_1v98_high_rc | 2.631 | 2.564 | 2.491 | 2.441 | 2.369 | 2.321 | 2.268 | 2.23 | meets |
 
 ## kick
 
@@ -156,11 +159,11 @@ Run at code=0.0.
 
 | corner | small_mv | large_mv | verdict |
 |---|---|---|---|
-| ss_cold_1v62_low_rc | 5.680e-05 | 7.970e-05 | meets |
-| ss_cold_1v98_low_rc | 3.996e-05 | 0.2143 | meets |
-| ss_hot_1v62_low_rc | 1.043e-04 | 2.072e-04 | meets |
-| ss_hot_1v98_low_rc | 1.075e-04 | 2.619e-04 | meets |
-| ff_cold_1v62_high_rc | 7.749e-05 | 3.141e-04 | meets |
-| ff_cold_1v98_high_rc | 0.04535 | 0.04524 | meets |
-| ff_hot_1v62_high_rc | 1.745e-04 | 8.208e-04 | meets |
-| ff_hot_1v98_high_rc | 2.532e-04 | 8.937e-04 | meets |
+| ss_cold_1v62_low_rc | 2.126 | 5.729e-05 | meets |
+| ss_cold_1v98_low_rc | 1.724e-05 | 5.420e-05 | meets |
+| ss_hot_1v62_low_rc | 0.00376 | 2.107e-04 | meets |
+| ss_hot_1v98_low_rc | 6.071e-05 | 2.269e-04 | meets |
+| ff_cold_1v62_high_rc | 4.203e-05 | 3.226e-04 | meets |
+| ff_cold_1v98_high_rc | 0.04587 | 0.04516 | meets |
+| ff_hot_1v62_high_rc | 1.616e-04 | 9.073e-04 | meets |
+| ff_hot_1v98_high_rc | 2.599e-04 | 9.212e-04 | meets |

@@ -49,46 +49,46 @@ current on the same V_SD, and the load adds 65 to 94 fF a side to the tank (load
 
 ## Figures
 
-All from the schematic, `make load-compare` on 88ed60b with the working tree's changes
-(`doc/load-compare.md` holds every figure). The loads bench holds a forced swing across one I
+All from the schematic, `make load-compare` on 63c51d9, with the load bias that follows the
+inductor (`doc/load-compare.md` holds every figure). The loads bench holds a forced swing across one I
 load in a schematic copy of the core's tanks (quads switching, f/4 held, inductors and buffers),
 one copy for each load, each with its own bias cell. Conductances are per side, net of the tank.
 
 | corner | load | G at rest (mS) | pair at rest (mS) | pair turns negative at | G at 0.6 V | G at 1.2 V | Q at 0.6 V | Q of the inductor | epsilon |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | present | 1.33 | -1.35 | negative from rest | 2.06 | 7.37 | 10.6 | 8.1 | -0.66 |
-| tt | four | 3.80 | +1.13 | never up to 1.4 V | 4.08 | 5.62 | 5.3 | 8.1 | -0.10 |
-| ss_cold | present | 1.12 | -0.87 | negative from rest | 1.23 | 4.88 | 17.7 | 10.9 | -0.54 |
-| ss_cold | four | 2.73 | +0.73 | never | 2.80 | 4.29 | 7.8 | 10.9 | -0.23 |
-| ss_hot | present | 2.39 | -0.87 | negative from rest | 2.77 | 8.23 | 7.9 | 6.7 | -0.50 |
-| ss_hot | four | 4.10 | +0.84 | never | 4.75 | 7.39 | 4.6 | 6.7 | -0.22 |
-| ff_hot | present | 2.34 | -0.92 | negative from rest | 3.36 | 9.59 | 6.5 | 6.7 | -0.64 |
-| ff_hot | four | 4.89 | +1.64 | never | 5.40 | 6.91 | 4.0 | 6.7 | -0.07 |
+| tt | present | 1.56 | -1.11 | negative from rest | 2.12 | 7.36 | 10.3 | 8.1 | -0.58 |
+| tt | four | 3.84 | +1.16 | never up to 1.4 V | 4.15 | 5.57 | 5.2 | 8.1 | -0.07 |
+| ss_cold | present | 1.23 | -0.76 | negative from rest | 1.21 | 4.91 | 17.9 | 10.9 | -0.49 |
+| ss_cold | four | 2.77 | +0.77 | never | 2.86 | 4.26 | 7.6 | 10.9 | -0.17 |
+| ss_hot | present | 1.28 | -1.97 | negative from rest | 2.32 | 8.90 | 9.4 | 6.7 | -0.94 |
+| ss_hot | four | 4.09 | +0.83 | never | 4.70 | 7.60 | 4.6 | 6.7 | -0.26 |
+| ff_hot | present | 2.70 | -0.55 | negative from rest | 3.49 | 9.46 | 6.2 | 6.7 | -0.54 |
+| ff_hot | four | 4.96 | +1.70 | never | 5.51 | 6.86 | 3.9 | 6.7 | -0.05 |
 
-In the loads bench the four-device load rests at 1.38 V at tt (present 1.43 V), 1.16 V at both
-ss corners (present 1.30 and 1.23 V) and 1.61 V at ff_hot (present 1.57 V).
+In the loads bench on 88ed60b the four-device load rested at 1.38 V at tt (present 1.43 V),
+1.16 V at both ss corners (present 1.30 and 1.23 V) and 1.61 V at ff_hot (present 1.57 V).
 
 gen at band centre, both loads on the schematic core:
 
-| corner | load | tank (mV) | isrr (dB) | quad (dB) | tone (mV) | wake (ns) | wake_isrr (dB) | idd (mA) | quad V_DS min (mV) | tank drift (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | present | 339 | 30.2 | 98.8 | 1076 | 5.2 | 30.7 | 19.3 | 168 | 0.007 |
-| tt | four | 219 | 32.9 | 77.8 | 1075 | 5.2 | 31.0 | 19.3 | 378 | 0.59 |
-| ss_cold | present | 310 | 28.8 | 84.6 | 932 | 7.7 | 32.0 | 16.9 | 283 | 0.001 |
-| ss_cold | four | 404 | 36.7 | 73.4 | 932 | 7.4 | 31.2 | 16.9 | 254 | 0.18 |
-| ss_hot | present | 252 | 33.3 | 97.7 | 933 | 7.4 | 34.8 | 17.9 | 255 | 0.011 |
-| ss_hot | four | 182 | 32.8 | 78.7 | 932 | 10.1 | 29.1 | 17.8 | 397 | 0.34 |
-| ff_hot | present | 322 | 31.1 | 93.8 | 1192 | 4.6 | 30.0 | 21.5 | 108 | 0.004 |
-| ff_hot | four | 161 | 31.0 | 92.2 | 1191 | 4.9 | 28.0 | 21.8 | 389 | 0.44 |
+| corner | load | tank (mV) | isrr (dB) | quad (dB) | tone (mV) | wake (ns) | wake_isrr (dB) | idd (mA) | quad V_DS min (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | present | 338 | 30.1 | 93.4 | 1076 | 4.9 | 30.9 | 20.3 | 173 |
+| tt | four | 223 | 33.0 | 77.4 | 1074 | 5.2 | 31.1 | 20.4 | 374 |
+| ss_cold | present | 310 | 28.7 | 84.7 | 931 | 7.1 | 29.0 | 17.9 | 282 |
+| ss_cold | four | 410 | 36.6 | 74.9 | 932 | 7.4 | 32.1 | 17.9 | 246 |
+| ss_hot | present | 261 | 33.2 | 91.1 | 933 | 7.1 | 33.8 | 18.7 | 197 |
+| ss_hot | four | 198 | 33.5 | 74.7 | 932 | 10.8 | 29.4 | 18.7 | 373 |
+| ff_hot | present | 318 | 30.9 | 92.5 | 1192 | 4.6 | 29.8 | 22.6 | 126 |
+| ff_hot | four | 161 | 31.0 | 93.9 | 1190 | 4.6 | 28.0 | 22.8 | 389 |
 
 The band edges follow the same pattern (`doc/load-compare.md`). Note that gen on the schematic
 core misses tank_swing with either load, because the schematic lacks the extraction's capacitance
-and its tanks resonate above the band (the present load's tank grows from 308 to 376 mV across
+and its tanks resonate above the band (the present load's tank grows from 308 to 374 mV across
 the band at tt).
 
 The four-device load's tanks had not settled by the end of gen's record (drift 0.18 to 0.59 dB,
 row limit 0.2 dB), so the same gen ran over 250 ns at band centre in the same copies of the tree
-(`--at tstop=250n`, one run each):
+(`--at tstop=250n`, one run each, on 88ed60b with the bias before the tracking):
 
 | corner | load | tank (mV) | isrr (dB) | quad (dB) | wake_isrr (dB) | quad V_DS min (mV) | tank DC (V) | tank drift (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -111,18 +111,18 @@ hierarchy (xga.dp), and for the four-device load with catsy_pnr4 in the core.
 
 The four-device load as we read it is not the specification's load either. It is positive at rest
 at every corner, as the reference's is, but its conductance grows with swing and never turns
-negative up to 1.4 V, so it adds loss. Its Q at the operating swing is 4.0 to 7.8 against the
-inductor's 6.7 to 10.9, where the present load's is 6.5 to 17.7.
+negative up to 1.4 V, so it adds loss. Its Q at the operating swing is 3.9 to 7.6 against the
+inductor's 6.7 to 10.9, where the present load's is 6.2 to 17.9 (63c51d9).
 
 It does not meet every row at least as well as the present load:
 
 - Its tanks settle far more slowly after a wake. At gen's record length they drift by 0.18 to
   0.59 dB, and every gen figure of it in the table above comes from an unsettled tank.
-- wake_isrr is 2 to 6 dB lower at ss_hot and ff_hot (29.1 against 34.8 dB, 28.0 against 30.0 dB
-  at band centre).
-- Settled, its tank swings 12 % less at ff_hot (283 against 322 mV).
+- wake_isrr is 2 to 6 dB lower at ss_hot and ff_hot on 88ed60b, and 4.4 and 1.8 dB lower at
+  band centre on 63c51d9 (29.4 against 33.8 dB, 28.0 against 29.8 dB).
+- Settled, its tank swings 12 % less at ff_hot (283 against 322 mV, 88ed60b).
 
-Settled, and against the present load's runs at gen's own length (drift 0.013 dB at most), its output rejection
+On 88ed60b, settled, and against the present load's runs at gen's own length (drift 0.013 dB at most), its output rejection
 is 2.3 to 5.7 dB higher at every corner, and its tanks swing 4 to
 22 % more at tt and at both ss corners. We do not credit the load with this, because the figures
 come from the schematic core, whose tanks resonate above the band. The four-device load adds 65

@@ -30,24 +30,28 @@ stronger at hot. Both resistors follow the same resistor corner within a few per
 um, so the ratio, and the bias, move little with process.
 
 Load bench, share of the inductor's loss that the pair cancels, at rest and at 0.3 V of swing
-(the same runs as above, repeated with the final bias cell):
+(the same runs as above, repeated with the bias cell of 63c51d9):
 
 | process | VDD | -40 C | 27 C | 85 C |
 |---|---|---|---|---|
-| ss | 1.62 V | 0.51, 0.48 | 0.65, 0.52 | 0.59, 0.47 |
-| ss | 1.98 V | 0.22, 0.28 | 0.56, 0.46 | 0.56, 0.46 |
-| tt | 1.62 V | 0.37, 0.30 | 0.46, 0.34 | 0.40, 0.30 |
-| tt | 1.98 V | 0.17, 0.17 | 0.39, 0.29 | 0.37, 0.28 |
-| ff | 1.62 V | 0.25, 0.10 | 0.22, 0.10 | 0.09, -0.01 |
-| ff | 1.98 V | 0.09, 0.00 | 0.14, 0.04 | 0.05, -0.04 |
+| ss | 1.62 V | 0.21, 0.27 | 0.47, 0.40 | 0.49, 0.40 |
+| ss | 1.98 V | -0.10, 0.05 | 0.37, 0.33 | 0.46, 0.37 |
+| tt | 1.62 V | 0.07, 0.11 | 0.30, 0.23 | 0.31, 0.23 |
+| tt | 1.98 V | -0.13, -0.04 | 0.22, 0.17 | 0.27, 0.20 |
+| ff | 1.62 V | 0.00, -0.06 | 0.10, 0.01 | 0.02, -0.06 |
+| ff | 1.98 V | -0.18, -0.18 | 0.01, -0.06 | -0.04, -0.10 |
 
-At ss and tt the share at 0.3 V holds within 0.06 from -40 to 85 C, where the old bias went from
-0.34 to 0.17 at ss, 1.62 V. It no longer grows with supply, and at -40 C it falls by about 0.2 from 1.62
-to 1.98 V, because the tail copy still sees a little more of the supply than the tails. At ff
-it stays small at every temperature. These figures are for a sink of 48 um. A run at 45 um had
-left ss, -40 C, 1.62 V at 0.86 at rest, 14 % of the loss from oscillating. We kept 50 um (I_R at
-1/8 of a side's DC at 27 C), because at 48 um the ss_cold tank settled at 732 mV in a 250 ns gen
-run and left the quads 2.8 mV of V_DS; at 50 um they keep 48 mV in CI's record.
+At ss, 1.62 V the pair's own negative conductance at 0.3 V now grows from 0.54 mS at -40 C to
+1.30 mS at 85 C, more than the inductor's loss (1.99 to 3.26 mS), where it fell from 0.68 to
+0.55 mS with the old bias. It no longer grows with supply. At -40 C it now falls with supply,
+because the tail copy still sees a little more of the supply than the tails, and at 1.98 V the
+pair adds a little loss at rest there. At ff it gives almost nothing at any temperature.
+
+The share at cold is very sensitive to I_R. With the sink at 48 um (4 % less I_R) the share at
+0.3 V was 0.48, 0.52 and 0.47 at ss, 1.62 V over -40, 27 and 85 C, nearly flat, but the ss_cold
+tank then settled at 732 mV in a 250 ns gen run and left the quads 2.8 mV of V_DS. We kept
+50 um, with which the quads keep 33 mV in CI's record. A run at 45 um had left ss, -40 C, 1.62 V
+at 0.86 of the loss at rest.
 
 ## Settling of the VBP line
 

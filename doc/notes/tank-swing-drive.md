@@ -36,3 +36,19 @@ note on the divider's load in the core).
   set the limit; the rejection stays at 44 to 46 dB throughout.
 
 The row stays printed as unmet with its best figure, 380 mV at ff_hot.
+
+## With a load bias that follows the inductor
+
+Fourth attempt: the load's bias now makes the pair stronger at hot as the inductor's loss rises
+(the note on the load's strength tracking). In the full signoff run of 63c51d9 on the extracted
+core, the tank at band centre swings 479.5 mV at tt, 702.7 mV at ss_cold, 371.5 mV at ss_hot and
+273.1 mV at ff_hot, against 483, 686, 278 and 287 mV before. ss_hot gained 2.5 dB and ff_hot
+lost 0.4 dB.
+
+At ff and 85 C the load bench with an ideal offset on VBP found no bias that gives the pair more
+than 20 % of the inductor's loss at rest, or any negative share at 0.6 V. A weaker pair lowers
+the tanks' rest level until the quads load them, and a stronger one is a triode resistor. With
+this load, ff_hot cannot reach 500 mV. Four attempts are now recorded, and we ask for tank_swing
+to be marked out of reach at ff_hot and ss_hot, with best figures of 380 mV (ff_hot) and
+371.5 mV (ss_hot). At tt the settled tank is 509.7 mV in a 250 ns run with a bias 4 % stronger
+than the kept one.
