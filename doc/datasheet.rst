@@ -85,7 +85,7 @@ Sequencing
   first 10 to 20 ns the LO settle switches, 3 um PMOS beside the quad gates' 5 kOhm bias
   resistors, let the coupling caps lose whatever the idle LO left on them. From a long sleep the
   outputs are within 1 dB of their final level 4.8 to 8.2 ns after EN, with at least 36.6 dB of
-  image rejection over the 20 ns that follow (signoff run of 63c51d9, every corner and band
+  image rejection over the 20 ns that follow (clean-clone CI of e6eca4a, every corner and band
   point).
 - EN falling stops every current but leakage, drives the outputs low and parks the load pairs'
   bias at VSS, so the tanks cannot ring in sleep. The wake pulse's timer is re-armed at once, so
@@ -93,7 +93,7 @@ Sequencing
   100 ns the outputs are within 1 dB 4.9 to 8.0 ns after EN, with at least 35.7 dB of rejection
   over the 20 ns that follow (``make wake-table`` at 63c51d9, doc/wake.md). In sleep VGM is
   parked at VDD, so the Gm tails leak. The sleep current is 6.96 uA at ff, 1.98 V and 85 C
-  (signoff run of 63c51d9), of which about 3.1 uA is that leakage. It was 5.50 uA before the
+  (clean-clone CI of e6eca4a), of which about 3.1 uA is that leakage. It was 5.50 uA before the
   load replica went to half scale and gained its tracking mirror.
 - With EN high and no LO the outputs carry no tone. All four move together, swing between the
   rails for about 40 ns after EN and then settle near 0.87 V at tt, with about 20 mV of ripple
@@ -267,7 +267,7 @@ ss_hot 1.62 V 85 C, ff_hot 1.98 V 85 C), the band's edges and centre and, for ki
 The source column says whether the figure comes from the generator with the drawn core extracted,
 a schematic bench, the model or the logic's own tools.
 
-.. list-table:: Rows of the specification (signoff run of commit 63c51d9, 2026-12-21)
+.. list-table:: Rows of the specification (clean-clone CI of commit e6eca4a, 2026-12-22)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 
@@ -410,7 +410,7 @@ a schematic bench, the model or the logic's own tools.
      - ss_cold, 2.48 GHz
      - extracted
 
-.. list-table:: Rows of our own (signoff run of commit 63c51d9, 2026-12-21)
+.. list-table:: Rows of our own (clean-clone CI of commit e6eca4a, 2026-12-22)
    :header-rows: 1
    :widths: 14 30 14 14 18 10
 

@@ -323,8 +323,8 @@ row names another.
        at 63c51d9 (doc/crossings.md): every load passive by at least 52 % of the inductor's loss on
        a single branch, and the kick at code 0 at most 2.1 mV; kick at every code at the eight
        crossings (``signoff sim`` on the crossing configuration at 63c51d9): at most 2.1 mV.
-       wake_isrr at least 42.2 dB at ss_cold and 39.2 dB at ss_hot at every band point (signoff run of
-       63c51d9). ``make gen-crossings`` at 63c51d9 (doc/gen-crossings.md): every binding row
+       wake_isrr at least 42.2 dB at ss_cold and 39.2 dB at ss_hot at every band point (clean-clone CI
+       of e6eca4a). ``make gen-crossings`` at 63c51d9 (doc/gen-crossings.md): every binding row
        met, wake_isrr at least 34.0 dB, tone at least 926 mV against 250 mV, quads at least 56 mV
        of V_DS. ``make gen-long`` at 63c51d9 against ``signoff run`` of the same commit: within
        0.11 dB on every figure in dB and 0.03 dB on the tank swing. Fault
@@ -446,6 +446,6 @@ LO starting 2 ns before EN. The wake figures below are from ``make wake-table`` 
        at tt (490 mV in the 100 ns record against 500 mV).
      - fails the main command
      - Open. The load's bias that follows the inductor leaves tt at 479.5 mV in CI's record
-       (signoff run of 63c51d9). A bias 4 % stronger reached 509.7 mV once settled but left the
+       (clean-clone CI of e6eca4a). A bias 4 % stronger reached 509.7 mV once settled but left the
        quads 2.8 mV of V_DS at ss_cold.
      - pending row catsy:spec:tank_swing.

@@ -31,8 +31,8 @@ document for a radio designer who integrates Catsy.
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations at commit 63c51d9 on
-2026-12-21. The mixer core in every generator bench is its extraction,
+Every figure below comes from the clean-clone `.ci/run` of commit e6eca4a on 2026-12-22, which
+runs `signoff run` on both configurations. Its circuit is that of 63c51d9. The mixer core in every generator bench is its extraction,
 drawn from `layout/catsy_core.tcl` with each device's fingers merged, and the other blocks are
 their schematics, which is why signoff labels the generator's figures "on the schematic". Each
 figure is the worst over the four locked corners (tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot
@@ -122,7 +122,7 @@ and ff, while gen wakes at 2 ns and records 120 and 100 ns.
 ### Block benches
 
 These are not part of CI except the load and Gilbert benches, which carry our own rows. The load
-figures come from the signoff run of 63c51d9. The Gilbert and tune figures come from the
+figures come from the clean-clone run of e6eca4a. The Gilbert and tune figures come from the
 clean-clone run of 00584cf and `make datasheet-runs` at the same commit, and at ff_hot, which takes code 7 in the present table, from the clean-clone run of
 25b32e5 and `make datasheet-runs` at 4adc662, with the core extracted; the buffer's from its bench on the schematic (the buffer
 design note, design of 9988066, the buffer of 00584cf); the inductor's from its own model. The
@@ -183,7 +183,7 @@ Gilbert, switching, tune, load and buffer benches, and `catsy/model_bench.py` is
 that runs them, fits the model, runs gen once and compares. At tt, band centre, the model gives
 46.5 dB of output rejection against gen's 44.5 dB (model_agree, 2.04 dB against at most 3 dB),
 48.7 dB at the tank against 48.4 dB, a tank of 426 mV against 480 mV and a loaded Q of 9.8
-(signoff run of 63c51d9). The
+(clean-clone CI of e6eca4a). The
 phase-noise estimate (`catsy/noise.py`) comes from `.noise` at rest and is labelled as such. The
 code sweeps (`make model-codes`) are recorded in the datasheet with a table of the model beside
 the transistors at every corner and band point: within 3 dB at tt and at ss_cold from 2.42 GHz
@@ -197,15 +197,15 @@ Two commands do everything on a fresh machine with the tools below:
     make gen      # builds the core, runs the whole generator once at tt, band centre, and prints its figures
     make test     # builds everything, runs the unit tests and signoff, prints the pending list
 
-`make gen` takes about one CPU minute on a fresh clone (57 s for 9f75838, the build included). It
+`make gen` takes about one CPU minute on a fresh clone (68 s for e6eca4a, the build included). It
 runs one gen at the corner's own supply and temperature, so that the idd row's 1.8 V, 27 C point
 falls on the same run, and leaves its run in `build/gen/CORNER/`. Another corner or band point is
 chosen with `CORNER` and `FVCO`, for example `make gen CORNER=ss_cold FVCO=3.30667e9`. signoff
 judges every row that the run carries and `make gen` ends with its status, so it stops with an error
-where a row misses at that point: at tt, band centre, our own row tank_swing (482.9 mV against 500
-mV in the 100 ns record, 494.7 mV once settled at 250 ns), which stands in the pending list, and
-`make gen` on a fresh clone of 9f75838, and again of 5b34e38, prints every figure of that run (isrr 44.52 dB, quadrature
-51.53 dB, tone 1078 mV, wake 5.53 ns, wake_isrr 35.98 dB, idd 19.28 mA) and then exits with status
+where a row misses at that point: at tt, band centre, our own row tank_swing (479.5 mV against 500
+mV in the 100 ns record, 481.3 mV at 250 ns), which stands in the pending list, and `make gen` on a
+fresh clone of e6eca4a prints every figure of that run (isrr 44.46 dB, quadrature 51.52 dB, tone
+1077 mV, wake 5.23 ns, wake_isrr 39.58 dB, idd 20.29 mA) and then exits with status
 2. `make test` is what CI runs. Block benches run one at a time through signoff, for example `make
 bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that
 simulates the core builds the control netlist, the core's layout and its merged extraction first.
@@ -293,18 +293,15 @@ The catches are from the clean-clone run above.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 5b34e38 used 69 CPU minutes (4,092 s user and 60 s system,
-`/usr/bin/time` on `.ci/run`) and took 11:39 of wall time on 8 cores, with a copy of the shared
+The clean-clone `.ci/run` of commit e6eca4a used 79 CPU minutes (4,693 s user and 65 s system,
+`/usr/bin/time` on `.ci/run`) and took 15:28 of wall time on 8 cores, with a copy of the shared
 folder beside the clone as CI has it, after a `make gen` in the same clone (exit status 2 on
-tank_swing, 64 s of CPU, the figures given under Using it). It exited 0 with the same verdicts and
-the same figures as the run of 9f75838 above, which used 64 CPU minutes in 10:47 with a `make gen`
-in another clone beside it for its first minute, and as the run of b9e6ad9 (70 CPU minutes,
-11:48). The commits after 9f75838 change tests, comments and documents only. Both ran every run that the run of f86a182 did (36 gen, 32 kick, the
-model bench and the rest) and two rewake runs more. The run of f86a182 used 111 CPU minutes in 18
-minutes on this host; we did not find what made the difference. An earlier clean-clone run of
-6224b25, the same circuit, used 76 CPU minutes in 13 minutes and ended SIGNOFF FAIL, because two
-fault patches no longer applied to the changed bias cell, which 9f75838 mended. All are within
-the 200 CPU minutes that let a machine with two cores finish within CI's 120 minutes.
+tank_swing, 68 s of CPU, the figures given under Using it). It exited 0, catsy SIGNOFF OPEN with
+only tank_swing failing and catsy_core SIGNOFF PASS, with every fault caught, and its figures equal
+those of `signoff run` at 63c51d9, the same circuit. The earlier clean-clone run of 5b34e38 used 69
+CPU minutes in 11:39; we did not measure which runs take the 10 minutes more. The run of f86a182
+used 111 CPU minutes in 18 minutes on this host. All are within the 200 CPU minutes that let a
+machine with two cores finish within CI's 120 minutes.
 
 The same runs took 239 and 246 CPU minutes (clean-clone runs of 00584cf and 1527240) on the host of
 the previous landing, where a gen run took about 3.6 CPU minutes. Here one gen at tt, band centre,
