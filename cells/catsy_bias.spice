@@ -89,7 +89,7 @@ XMOGM VGM_D ENB VGM VGM sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=2 ad=1.45 as=2.9 
 * One side of a load at 1/2: its share of the centre-tap feed, 2 x (2 x 300 + 5.75) ohm of the
 * same poly, beside half a pair device, both sunk by I_R, half the mixer's DC a side. VBP_X then
 * sits at the tank's rest level, and VBP a diode, a switch and a resistor below it.
-* At 1/8 scale the 4.85 kOhm node gave VBP about 0.9 kOhm of source impedance. The PNR gates'
+* At 1/8 scale the 4.85 kOhm node left VBP with a source impedance near 1 kOhm. The PNR gates'
 * current as the tanks' level fell after the wake pulled VBP 15 mV low, and the tanks took
 * 100 ns to recover (gen at ss_cold, 2.40 GHz: 1.1 dB of quadrature between 120 and 250 ns).
 XRR VDD VBP_X sky130_fd_pr__res_generic_po W=8 L=201.1 ; 1.21 kOhm
@@ -112,9 +112,9 @@ XRC VBP_D VBP sky130_fd_pr__res_generic_po W=8 L=4.15 ; 25 ohm, the fixed part o
 * replica's current falls, follows the inductor's loss. With a fixed I_R the pair cancelled 30 %
 * of the inductor's loss at ss, -40 C and 18 % at 85 C, and more with supply.
 XMTK TKS VGM TK VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of a Gm device, holds the tail copy at the tails' V_DS
-XMTA TK NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=5 ad=3.625 as=4.35 pd=27.9 ps=33.48 ; 1/8 of a tail, 137 uA at tt
+XMTA TK NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=5 ad=3.625 as=4.35 pd=27.9 ps=33.48 ; 1/8 of a tail, about 125 uA at tt
 XMTB TKS TKS TPS VDD sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=24 ad=17.4 as=18.125 pd=137.4 ps=143.12 ; wide for V_SG at ss_cold, 1.62 V
-XRTP VDD TPS sky130_fd_pr__res_generic_po W=2 L=50 ; 1.2 kOhm, 0.16 V at tt
+XRTP VDD TPS sky130_fd_pr__res_generic_po W=2 L=50 ; 1.2 kOhm, about 0.15 V at tt
 XMTC TND TKS TMS VDD sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=24 ad=17.4 as=18.125 pd=137.4 ps=143.12 ; copy
 RTM VDD TMS sky130_fd_pr__res_generic_m1 w=0.5 l=4460 ; 1.2 kOhm of metal 1, the tracking element
 XMSTP TKS ENA VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sleep clamp
