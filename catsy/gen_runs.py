@@ -70,8 +70,11 @@ def binding_rows(config, fvco):
     return rows
 
 
-def read_figures(path):
-    """Every `name = number` line of one post.log, by name; a name printed twice is an error."""
+def read_figures(path, words=None):
+    """Every `name = number` line of one post.log, by name; a name printed twice is an error.
+
+    words maps a printed word that stands for a number (the load benches' none and never) to it.
+    """
     if not path.exists():
         raise CaseError(f"{path} is missing")
     figures = {}
@@ -80,7 +83,8 @@ def read_figures(path):
         if not match:
             continue
         try:
-            value = float(match.group(2))
+            word = match.group(2)
+            value = words[word] if words and word in words else float(word)
         except ValueError:
             raise CaseError(f"{path}: {match.group(1)} is not a number") from None
         if match.group(1) in figures:

@@ -5,7 +5,8 @@ import shutil
 import sys
 from pathlib import Path
 
-from catsy.gen_runs import CaseError, single_run, source_commit, write_table
+from catsy.gen_runs import CaseError, read_figures, single_run, source_commit, write_table
+from catsy.loads import format_value
 
 LOADS = ("present", "four")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -54,14 +55,6 @@ def prepare(source, target, load):
         raise CaseError(f"unknown load {load}")
 
 
-def format_figure(value):
-    if math.isnan(value):
-        return "none"
-    if math.isinf(value):
-        return "never"
-    return f"{value:.4g}"
-
-
 def gen_table(runs):
     lines, failures = [], []
     for fvco in FVCO:
@@ -91,20 +84,7 @@ def gen_table(runs):
 
 def load_figures(path):
     """The loads bench's figures from one post.log; none and never stand for NaN and infinity."""
-    path = Path(path)
-    if not path.exists():
-        raise CaseError(f"{path} is missing")
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
-        if not match:
-            continue
-        word = match.group(2)
-        try:
-            figures[match.group(1)] = {"none": math.nan, "never": math.inf}.get(word) or float(word)
-        except ValueError:
-            raise CaseError(f"{path}: {match.group(1)} is not a number") from None
-    return figures
+    return read_figures(Path(path), words={"none": math.nan, "never": math.inf})
 
 
 def loads_table(runs):
@@ -123,7 +103,7 @@ def loads_table(runs):
             for name in LOAD_FIGURES:
                 key = f"{load}_{name}"
                 if key in figures:
-                    cells.append(format_figure(figures[key]))
+                    cells.append(format_value(figures[key]))
                 else:
                     failures.append(f"loads-{corner}: no {key}")
                     cells.append("no figure")
