@@ -111,7 +111,7 @@ XRC VBP_D VBP sky130_fd_pr__res_generic_po W=8 L=4.15 ; 25 ohm, the fixed part o
 * metal does, so I_R falls at hot and rises at cold, and the pair, which grows stronger as the
 * replica's current falls, follows the inductor's loss. With a fixed I_R the pair cancelled 30 %
 * of the inductor's loss at ss, -40 C and 18 % at 85 C, and more with supply.
-XMTK TKS VGM TK VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of a Gm device, holds the tail copy at the tails' V_DS
+XMTK TKS VGM TK VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/8 of a Gm device, holds the tail copy near the tails' V_DS (0.28 V at tt, 0.18 V at ss_cold, where it is in triode)
 XMTA TK NB_GC VSS VSS sky130_fd_pr__nfet_01v8 W=25 L=0.5 nf=5 ad=3.625 as=4.35 pd=27.9 ps=33.48 ; 1/8 of a tail, about 125 uA at tt
 XMTB TKS TKS TPS VDD sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=24 ad=17.4 as=18.125 pd=137.4 ps=143.12 ; wide for V_SG at ss_cold, 1.62 V
 XRTP VDD TPS sky130_fd_pr__res_generic_po W=2 L=50 ; 1.2 kOhm, about 0.15 V at tt
