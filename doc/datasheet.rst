@@ -55,8 +55,11 @@ Ports
      - 50 uA sunk by an NMOS diode, from a source on its own supply (not part of IDD).
    * - OUT_IP, OUT_IN, OUT_QP, OUT_QN
      - out
-     - Rail-to-rail square at 3f/4 into 150 fF each, duty cycle 50 +/- 3 %. OUT_IP is in phase with
-       the I tank's positive side, and I leads Q by 90 degrees. Low while EN is low.
+     - Rail-to-rail square at 3f/4 into 150 fF each, duty cycle 50 +/- 3 % without device
+       mismatch (gen at the signoff corners, the buffer bench at the signoff corners and
+       crossings); with device mismatch at ss_cold it falls outside that band on some samples.
+       OUT_IP is in phase with the I tank's positive side, and I leads Q by 90 degrees. Low while
+       EN is low.
 
 The inductors (two 3 nH halves with 5.75 ohm of loss each, Q 8.0 at 2.44 GHz and 27 C,
 tc1 = 3.9e-3/K) are lumped parts outside the drawn core. The kit has no inductor model, so

@@ -449,3 +449,9 @@ LO starting 2 ns before EN. The wake figures below are from ``make wake-table`` 
        (clean-clone CI of e6eca4a). A bias 4 % stronger reached 509.7 mV once settled but left the
        quads 2.8 mV of V_DS at ss_cold.
      - pending row catsy:spec:tank_swing.
+   * - E7
+     - The datasheet gave the outputs 50 +/- 3 % duty unconditionally; with device mismatch at
+       ss_cold some samples fall outside it.
+     - misleads
+     - The statement says where it holds.
+     - Reading only: no project run reads the duty cycle with mismatch.
