@@ -197,14 +197,14 @@ Two commands do everything on a fresh machine with the tools below:
     make gen      # builds the core, runs the whole generator once at tt, band centre, and prints its figures
     make test     # builds everything, runs the unit tests and signoff, prints the pending list
 
-`make gen` takes about one CPU minute on a fresh clone (64 s for 348dd99, the build included). It
+`make gen` takes about one CPU minute on a fresh clone (70 s for 9a6477f, the build included). It
 runs one gen at the corner's own supply and temperature, so that the idd row's 1.8 V, 27 C point
 falls on the same run, and leaves its run in `build/gen/CORNER/`. Another corner or band point is
 chosen with `CORNER` and `FVCO`, for example `make gen CORNER=ss_cold FVCO=3.30667e9`. signoff
 judges every row that the run carries and `make gen` ends with its status, so it stops with an error
 where a row misses at that point: at tt, band centre, our own row tank_swing (479.5 mV against 500
 mV in the 100 ns record, 481.3 mV at 250 ns), which stands in the pending list, and `make gen` on a
-fresh clone of e6eca4a, and again of 348dd99, prints every figure of that run (isrr 44.46 dB, quadrature 51.52 dB, tone
+fresh clone of e6eca4a, and again of 348dd99 and 9a6477f, prints every figure of that run (isrr 44.46 dB, quadrature 51.52 dB, tone
 1077 mV, wake 5.23 ns, wake_isrr 39.58 dB, idd 20.29 mA) and then exits with status
 2. `make test` is what CI runs. Block benches run one at a time through signoff, for example `make
 bench-load CORNER=ss_cold`; `make bench-ind` runs the inductor model alone. Every target that
@@ -293,14 +293,14 @@ The catches are from the clean-clone run above.
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 348dd99 used 74 CPU minutes (4,382 s user and 59 s system,
-`/usr/bin/time` on `.ci/run`) and took 14:48 of wall time on 8 cores, with a copy of the shared
+The clean-clone `.ci/run` of commit 9a6477f used 76 CPU minutes (4,468 s user and 66 s system,
+`/usr/bin/time` on `.ci/run`) and took 14:52 of wall time on 8 cores, with a copy of the shared
 folder beside the clone as CI has it, after a `make gen` in the same clone (exit status 2 on
-tank_swing, 64 s of CPU, the figures given under Using it). It exited 0, catsy SIGNOFF OPEN with
+tank_swing, 70 s of CPU, the figures given under Using it). It exited 0, catsy SIGNOFF OPEN with
 only tank_swing failing and catsy_core SIGNOFF PASS, with every fault caught, and gave the same
 figures as the clean-clone run of e6eca4a above (79 CPU minutes in 15:28). The commits after
 e6eca4a change comments, the fault patch that quotes them, the load comparison's script and
-documents. The earlier clean-clone run of 5b34e38 used 69 CPU minutes in 11:39; we did not measure
+documents. The clean-clone run of 348dd99 used 74 CPU minutes in 14:48. The earlier clean-clone run of 5b34e38 used 69 CPU minutes in 11:39; we did not measure
 which runs take the extra minutes. The run of f86a182 used 111 CPU minutes in 18 minutes on this
 host. All are within the 200 CPU minutes that let a machine with two cores finish within CI's 120
 minutes.
